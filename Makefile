@@ -1,0 +1,31 @@
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/biquad.toml
+
+LEAVES := jb_ota jb_bias jb_testsw jb_limiter jb_comparator jb_control
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+TYPICAL := ac stab noise power osc thd startup
+
+.PHONY: all netlists typical test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# TYPICAL BENCHES AND RESULT TABLE
+typical: netlists
+	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# CI
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,93 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+LOOPS = (
+    ("ota_pm_deg", "ota1_dm"),
+    ("ota_pm_deg", "ota2_dm"),
+    ("cmfb_pm_deg", "ota1_cm"),
+    ("cmfb_pm_deg", "ota2_cm"),
+)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_complex(path, count):
+    """Columns as ngspice's wrdata writes them: frequency, real, imaginary for each vector."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"unreadable file {path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 3 * count:
+        raise MeasurementError(f"{path}: expected {3 * count} columns and several rows, got {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequency does not rise")
+    vectors = [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(count)]
+    return frequency, vectors
+
+
+# At each break the bench puts a voltage source from the driver side A to the load side B and a
+# current source into B, and drives each alone with a unit injection. Tian's combination of the
+# two ratios gives the loop gain whatever the impedances on either side of the break.
+def loop_gain(v_driver, v_load, current):
+    tv = -v_driver / v_load
+    ti = -current / (current + 1.0)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(frequency, gain):
+    """Unity-gain frequency and phase margin; the loop must start above unity and cross it once going down."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1.0:
+        raise MeasurementError("loop gain is below unity at the lowest frequency")
+    if abs(phase[0]) > 45.0:
+        raise MeasurementError(f"loop gain has {phase[0]:.1f} deg at the lowest frequency, so the feedback is not negative")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if below.size == 0:
+        raise MeasurementError("loop gain never falls below unity")
+    k = below[0]
+    # interpolate in log frequency and log magnitude
+    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = y0 / (y0 - y1)
+    crossing = 10 ** (x0 + share * (x1 - x0))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return crossing, 180.0 + phase_at
+
+
+def measure(folder):
+    lines = []
+    for figure, name in LOOPS:
+        frequency_v, (v_driver, v_load) = read_complex(os.path.join(folder, f"loop_{name}_v.txt"), 2)
+        frequency_i, (current,) = read_complex(os.path.join(folder, f"loop_{name}_i.txt"), 1)
+        if frequency_v.shape != frequency_i.shape or not np.allclose(frequency_v, frequency_i):
+            raise MeasurementError(f"{name}: the two runs have different frequencies")
+        crossing, margin = phase_margin(frequency_v, loop_gain(v_driver, v_load, current))
+        lines.append(f"{figure} = {margin:.2f}")
+        lines.append(f"{name}_unity_mhz = {crossing / 1e6:.3f}")
+    return lines
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        lines = measure(folder)
+    except MeasurementError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,87 @@
+* jasper-biquad osc: -3 dB corner, then the test-mode oscillation read at OSC, in one run
+.include spice/jb_network.spice
+.include spice/jb_biquad.spice
+
+.param vdd=1.8
+.param rsource=200
+.param test_on=2u
+.param clock_on=30u
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CONTROLS, REAL EDGES BEHIND 100 OHM
+* CLK runs for 1 us in filter mode, to show that OSC stays low, and again for the last periods.
+vpd pd_drive 0 0
+vtest test_drive 0 pwl(0 0 {test_on} 0 {test_on+0.2n} {vdd})
+vclk_idle clk_drive clk_mid pulse(0 {vdd} 1u 0.15n 0.15n 9.85n 20n 50)
+vclk_count clk_mid 0 pulse(0 {vdd} {clock_on} 0.15n 0.15n 9.85n 20n)
+rpd pd_drive pd 100
+rtest test_drive test 100
+rclk clk_drive clk 100
+
+* INPUT, DRIVING STAGE AT VDD/2, WITH A 10 MV DIFFERENTIAL STEP AS TEST RISES
+vinp inp_drive 0 dc {vdd/2} ac 0.5 pwl(0 {vdd/2} {test_on} {vdd/2} {test_on+1n} {vdd/2+5m})
+vinn inn_drive 0 dc {vdd/2} ac 0.5 180 pwl(0 {vdd/2} {test_on} {vdd/2} {test_on+1n} {vdd/2-5m})
+rinp inp_drive inp {rsource}
+rinn inn_drive inn {rsource}
+
+* MACRO AND LOADS
+x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
+cload_p outp 0 2p
+cload_n outn 0 2p
+xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(osc) v(clk) v(x1.out1p) v(x1.out1n)
+
+* -3 DB CORNER, FILTER MODE
+ac dec 100 1k 100meg
+let gain = vdb(outp,outn) - vdb(inp,inn)
+meas ac gain_low find gain at=1k
+let drop = gain - gain_low + 3
+meas ac f3db when drop=0 fall=1
+let f3db_mhz = f3db / 1e6
+echo "f3db_mhz = $&f3db_mhz"
+
+* TEST MODE
+tran 1n 48u 0 5n
+
+* OSC IN FILTER MODE WITH CLK RUNNING
+meas tran osc_idle_v max v(osc) from=0.5u to=2u
+echo "osc_idle_v = $&osc_idle_v"
+
+* FREQUENCY COUNTED AT OSC, 16 PERIODS IN WHOLE CLK CYCLES
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let osc_level = v(osc) - half
+meas tran first_edge when osc_level=0 rise=2 from=30.1u
+meas tran last_edge when osc_level=0 rise=18 from=30.1u
+let cycles = floor((last_edge - first_edge) / 20n + 0.5)
+let osc_out_mhz = 16 / (cycles * 20n) / 1e6
+echo "osc_out_mhz = $&osc_out_mhz"
+echo "osc_cycles = $&cycles"
+
+* OSCILLATION AT THE OUTPUT, SAME 16 PERIODS
+let differential = v(outp) - v(outn)
+meas tran start_cross when differential=0 rise=1 from=first_edge
+meas tran end_cross when differential=0 rise=17 from=first_edge
+let osc_mhz = 16 / (end_cross - start_cross) / 1e6
+let osc_error_pct = 100 * (osc_mhz - f3db_mhz) / f3db_mhz
+echo "osc_mhz = $&osc_mhz"
+echo "osc_error_pct = $&osc_error_pct"
+meas tran top max differential from=start_cross to=end_cross
+meas tran bottom min differential from=start_cross to=end_cross
+let osc_vppd = top - bottom
+echo "osc_vppd = $&osc_vppd"
+
+* HEADROOM OF THE OTA OUTPUTS DURING THOSE PERIODS
+meas tran high1 max v(x1.out1p) from=start_cross to=end_cross
+meas tran low1 min v(x1.out1p) from=start_cross to=end_cross
+meas tran high2 max v(outp) from=start_cross to=end_cross
+meas tran low2 min v(outp) from=start_cross to=end_cross
+let supply = 2 * half
+let osc_rail_margin_v = min(min(low1, low2), supply - max(high1, high2))
+echo "osc_rail_margin_v = $&osc_rail_margin_v"
+.endc
+.end

@@ -1,0 +1,117 @@
+* jasper-biquad stab: loop gain of each OTA inside the filter, differential and common mode
+.include spice/jb_network.spice
+
+.param vdd=1.8
+.param rsource=200
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+vpd pd_drive 0 0
+vtest test_drive 0 0
+vclk clk_drive 0 0
+rpd pd_drive pd 100
+rtest test_drive test 100
+rclk clk_drive clk 100
+
+* INPUT, DRIVING STAGE AT VDD/2
+vinp inp_drive 0 {vdd/2}
+vinn inn_drive 0 {vdd/2}
+rinp inp_drive inp {rsource}
+rinn inn_drive inn {rsource}
+
+* MACRO, AS IN JB_BIQUAD, WITH BREAKS AT THE OTA OUTPUTS AND AT THE CMFB SENSE NODES
+xcontrol vdd 0 pd test clk pd_i pd_b test_i test_b en en_b clk_cmp jb_control
+xbias vdd 0 pd_i pd_b ib1 ib2 vcm jb_bias
+xota1 vdd 0 vg1n vg1p drive1p drive1n vcm ib1 pd_i pd_b sense1 sense1_in jb_ota
+xota2 vdd 0 vg2n vg2p drive2p drive2n vcm ib2 pd_i pd_b sense2 sense2_in jb_ota
+xnetwork vdd 0 inp inn out1p out1n outp outn vg1p vg1n vg2p vg2n test_i test_b en en_b jb_network
+xcomparator vdd 0 outp outn clk_cmp en osc jb_comparator
+cwire_clk_cmp clk_cmp 0 20f
+
+* LOADS
+cload_p outp 0 2p
+cload_n outn 0 2p
+xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
+
+* INJECTION, DRIVER SIDE TO LOAD SIDE, ALL AT ZERO UNTIL A RUN SETS ONE
+vbreak1p out1p drive1p dc 0 ac 0
+vbreak1n out1n drive1n dc 0 ac 0
+vbreak2p outp drive2p dc 0 ac 0
+vbreak2n outn drive2n dc 0 ac 0
+vbreak1s sense1_in sense1 dc 0 ac 0
+vbreak2s sense2_in sense2 dc 0 ac 0
+iinject1p 0 out1p dc 0 ac 0
+iinject1n 0 out1n dc 0 ac 0
+iinject2p 0 outp dc 0 ac 0
+iinject2n 0 outn dc 0 ac 0
+iinject1s 0 sense1_in dc 0 ac 0
+iinject2s 0 sense2_in dc 0 ac 0
+
+.control
+set num_threads=1
+save v(drive1p) v(drive1n) v(out1p) v(out1n) v(drive2p) v(drive2n) v(outp) v(outn) v(sense1) v(sense1_in) v(sense2) v(sense2_in) i(vbreak1p) i(vbreak1n) i(vbreak2p) i(vbreak2n) i(vbreak1s) i(vbreak2s)
+
+* OTA1, DIFFERENTIAL
+alter @vbreak1p[acmag] = 0.5
+alter @vbreak1n[acmag] = 0.5
+alter @vbreak1n[acphase] = 180
+ac dec 40 1k 3g
+let driver = v(drive1p) - v(drive1n)
+let load = v(out1p) - v(out1n)
+wrdata loop_ota1_dm_v.txt driver load
+alter @vbreak1p[acmag] = 0
+alter @vbreak1n[acmag] = 0
+alter @iinject1p[acmag] = 0.5
+alter @iinject1n[acmag] = 0.5
+alter @iinject1n[acphase] = 180
+ac dec 40 1k 3g
+let current = -(i(vbreak1p) - i(vbreak1n))
+wrdata loop_ota1_dm_i.txt current
+alter @iinject1p[acmag] = 0
+alter @iinject1n[acmag] = 0
+
+* OTA2, DIFFERENTIAL
+alter @vbreak2p[acmag] = 0.5
+alter @vbreak2n[acmag] = 0.5
+alter @vbreak2n[acphase] = 180
+ac dec 40 1k 3g
+let driver = v(drive2p) - v(drive2n)
+let load = v(outp) - v(outn)
+wrdata loop_ota2_dm_v.txt driver load
+alter @vbreak2p[acmag] = 0
+alter @vbreak2n[acmag] = 0
+alter @iinject2p[acmag] = 0.5
+alter @iinject2n[acmag] = 0.5
+alter @iinject2n[acphase] = 180
+ac dec 40 1k 3g
+let current = -(i(vbreak2p) - i(vbreak2n))
+wrdata loop_ota2_dm_i.txt current
+alter @iinject2p[acmag] = 0
+alter @iinject2n[acmag] = 0
+
+* OTA1, COMMON-MODE FEEDBACK
+alter @vbreak1s[acmag] = 1
+ac dec 40 1k 3g
+let driver = v(sense1)
+let load = v(sense1_in)
+wrdata loop_ota1_cm_v.txt driver load
+alter @vbreak1s[acmag] = 0
+alter @iinject1s[acmag] = 1
+ac dec 40 1k 3g
+let current = -i(vbreak1s)
+wrdata loop_ota1_cm_i.txt current
+alter @iinject1s[acmag] = 0
+
+* OTA2, COMMON-MODE FEEDBACK
+alter @vbreak2s[acmag] = 1
+ac dec 40 1k 3g
+let driver = v(sense2)
+let load = v(sense2_in)
+wrdata loop_ota2_cm_v.txt driver load
+alter @vbreak2s[acmag] = 0
+alter @iinject2s[acmag] = 1
+ac dec 40 1k 3g
+let current = -i(vbreak2s)
+wrdata loop_ota2_cm_i.txt current
+.endc
+.end

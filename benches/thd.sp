@@ -1,0 +1,59 @@
+* jasper-biquad thd: 1 Vppd differential output at 100 kHz
+.include spice/jb_network.spice
+.include spice/jb_biquad.spice
+
+.param vdd=1.8
+.param rsource=200
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+vpd pd_drive 0 0
+vtest test_drive 0 0
+vclk clk_drive 0 0
+rpd pd_drive pd 100
+rtest test_drive test 100
+rclk clk_drive clk 100
+
+* INPUT, 1 VPPD DIFFERENTIAL AT 100 KHZ, THE PASSBAND GAIN IS 1
+vinp inp_drive 0 sin({vdd/2} 0.25 100k)
+vinn inn_drive 0 sin({vdd/2} -0.25 100k)
+rinp inp_drive inp {rsource}
+rinn inn_drive inn {rsource}
+
+* MACRO AND LOADS
+x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
+cload_p outp 0 2p
+cload_n outn 0 2p
+xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 10n 70u 50u 10n
+linearize v(outp) v(outn)
+
+* HARMONICS BY DFT OVER TWO WHOLE PERIODS
+let differential = v(outp) - v(outn)
+let points = length(differential) - 1
+let wave = differential[0,points - 1]
+let t = time[0,points - 1]
+let omega = 2 * pi * 100k
+let k = 1
+let harmonics = 0
+repeat 7
+  let in_phase = 2 * mean(wave * cos(k * omega * t))
+  let quadrature = 2 * mean(wave * sin(k * omega * t))
+  let amplitude = sqrt(in_phase^2 + quadrature^2)
+  if k = 1
+    let fundamental = amplitude
+  else
+    let harmonics = harmonics + amplitude^2
+  end
+  let k = k + 1
+end
+let thd_dbc = 20 * log10(sqrt(harmonics) / fundamental)
+let output_vppd = 2 * fundamental
+echo "thd_dbc = $&thd_dbc"
+echo "output_vppd = $&output_vppd"
+.endc
+.end
