@@ -2,7 +2,6 @@
 .include spice/jb_network.spice
 .include spice/jb_biquad.spice
 
-.param vdd=1.8
 .param rsource=200
 
 * SUPPLY AND CONTROLS
@@ -14,9 +13,10 @@ rpd pd_drive pd 100
 rtest test_drive test 100
 rclk clk_drive clk 100
 
-* INPUT, DRIVING STAGE AT VDD/2
-vinp inp_drive 0 dc {vdd/2} ac 0.5
-vinn inn_drive 0 dc {vdd/2} ac 0.5 180
+* INPUT, DRIVING STAGE AT VDD/2, SHIFTED BY VSHIFT
+vshift shift 0 dc 0
+vinp inp_drive shift dc {vdd/2} ac 0.5
+vinn inn_drive shift dc {vdd/2} ac 0.5 180
 rinp inp_drive inp {rsource}
 rinn inn_drive inn {rsource}
 
@@ -29,21 +29,28 @@ xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(x1.vg1p) v(x1.out1p) v(x1.xnetwork.rqp) v(x1.xnetwork.r1p)
-ac dec 100 1k 100meg
-let gain = vdb(outp,outn) - vdb(inp,inn)
-meas ac gain_low find gain at=1k
-let drop = gain - gain_low + 3
-meas ac f3db when drop=0 fall=1
-let f3db_mhz = f3db / 1e6
-echo "f3db_mhz = $&f3db_mhz"
-echo "passband_db = $&gain_low"
 
-* The switch current is the current in its resistor string, so the voltage ratio is Ron over R.
-let damping_share = 100 * mag((v(x1.xnetwork.rqp) - v(x1.vg1p)) / (v(x1.out1p) - v(x1.xnetwork.rqp)))
-let input_share = 100 * mag((v(x1.xnetwork.r1p) - v(x1.vg1p)) / (v(inp) - v(x1.xnetwork.r1p)))
-meas ac rq_switch_pct find damping_share at=10k
-meas ac r1_switch_pct find input_share at=10k
-echo "rq_switch_pct = $&rq_switch_pct"
-echo "r1_switch_pct = $&r1_switch_pct"
+* -3 DB CORNER AND SWITCH RON AT THE INPUT COMMON MODE VDD/2, 0.1 V ABOVE AND 0.1 V BELOW
+* The switches sit at the virtual grounds, which follow the input common mode.
+foreach shift 0 0.1 -0.1
+  alter vshift dc = $shift
+  ac dec 100 1k 100meg
+  let gain = vdb(outp,outn) - vdb(inp,inn)
+  meas ac gain_low find gain at=1k
+  let drop = gain - gain_low + 3
+  meas ac corner when drop=0 fall=1
+  let f3db_mhz = corner / 1e6
+  echo "f3db_mhz = $&f3db_mhz"
+  echo "passband_db = $&gain_low"
+
+  * The switch current is the current in its resistor string, so the voltage ratio is Ron over R.
+  let damping_share = 100 * mag((v(x1.xnetwork.rqp) - v(x1.vg1p)) / (v(x1.out1p) - v(x1.xnetwork.rqp)))
+  let input_share = 100 * mag((v(x1.xnetwork.r1p) - v(x1.vg1p)) / (v(inp) - v(x1.xnetwork.r1p)))
+  meas ac damping_at find damping_share at=10k
+  meas ac input_at find input_share at=10k
+  echo "rq_switch_pct = $&damping_at"
+  echo "r1_switch_pct = $&input_at"
+  echo "input_shift_v = $shift"
+end
 .endc
 .end

@@ -45,13 +45,11 @@ def loop_gain(v_driver, v_load, current):
 
 
 def phase_margin(frequency, gain):
-    """Unity-gain frequency and phase margin; the loop must start above unity and cross it once going down."""
+    """Unity-gain frequency and phase margin; the loop must start above unity and cross it going down."""
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1.0:
         raise MeasurementError("loop gain is below unity at the lowest frequency")
-    if abs(phase[0]) > 45.0:
-        raise MeasurementError(f"loop gain has {phase[0]:.1f} deg at the lowest frequency, so the feedback is not negative")
     below = np.nonzero(magnitude < 1.0)[0]
     if below.size == 0:
         raise MeasurementError("loop gain never falls below unity")
@@ -62,7 +60,11 @@ def phase_margin(frequency, gain):
     share = y0 / (y0 - y1)
     crossing = 10 ** (x0 + share * (x1 - x0))
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return crossing, 180.0 + phase_at
+    # The margin is the lag still to add before the crossing reaches -180 deg. A loop through both
+    # integrators starts at -180 deg and is stable, so the low-frequency phase decides nothing; a
+    # crossing above the real axis (positive feedback, or more than 180 deg of lag) reads negative.
+    lag = (-phase_at) % 360.0
+    return crossing, 180.0 - lag
 
 
 def measure(folder):

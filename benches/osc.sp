@@ -2,10 +2,9 @@
 .include spice/jb_network.spice
 .include spice/jb_biquad.spice
 
-.param vdd=1.8
 .param rsource=200
 .param test_on=2u
-.param clock_on=30u
+.param clock_on=22u
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -44,19 +43,20 @@ let drop = gain - gain_low + 3
 meas ac f3db when drop=0 fall=1
 let f3db_mhz = f3db / 1e6
 echo "f3db_mhz = $&f3db_mhz"
+set corner_mhz = $&f3db_mhz
 
 * TEST MODE
-tran 1n 48u 0 5n
+tran 1n 46u 0 5n
 
 * OSC IN FILTER MODE WITH CLK RUNNING
-meas tran osc_idle_v max v(osc) from=0.5u to=2u
-echo "osc_idle_v = $&osc_idle_v"
+meas tran idle_high max v(osc) from=0.5u to=2u
+echo "osc_idle_v = $&idle_high"
 
 * FREQUENCY COUNTED AT OSC, 16 PERIODS IN WHOLE CLK CYCLES
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let osc_level = v(osc) - half
-meas tran first_edge when osc_level=0 rise=2 from=30.1u
-meas tran last_edge when osc_level=0 rise=18 from=30.1u
+meas tran first_edge when osc_level=0 rise=2 from=22.1u
+meas tran last_edge when osc_level=0 rise=18 from=22.1u
 let cycles = floor((last_edge - first_edge) / 20n + 0.5)
 let osc_out_mhz = 16 / (cycles * 20n) / 1e6
 echo "osc_out_mhz = $&osc_out_mhz"
@@ -67,7 +67,7 @@ let differential = v(outp) - v(outn)
 meas tran start_cross when differential=0 rise=1 from=first_edge
 meas tran end_cross when differential=0 rise=17 from=first_edge
 let osc_mhz = 16 / (end_cross - start_cross) / 1e6
-let osc_error_pct = 100 * (osc_mhz - f3db_mhz) / f3db_mhz
+let osc_error_pct = 100 * (osc_mhz - $corner_mhz) / $corner_mhz
 echo "osc_mhz = $&osc_mhz"
 echo "osc_error_pct = $&osc_error_pct"
 meas tran top max differential from=start_cross to=end_cross

@@ -2,7 +2,6 @@
 .include spice/jb_network.spice
 .include spice/jb_biquad.spice
 
-.param vdd=1.8
 .param rsource=200
 .param release=20u
 

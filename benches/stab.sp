@@ -1,7 +1,6 @@
 * jasper-biquad stab: loop gain of each OTA inside the filter, differential and common mode
 .include spice/jb_network.spice
 
-.param vdd=1.8
 .param rsource=200
 
 * SUPPLY AND CONTROLS

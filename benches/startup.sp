@@ -2,7 +2,6 @@
 .include spice/jb_network.spice
 .include spice/jb_biquad.spice
 
-.param vdd=1.8
 .param rsource=200
 
 * SUPPLY RAMP, EVERY NODE STARTS AT 0 V
@@ -44,7 +43,8 @@ if settle_us < 0
   let settle_us = 0
 end
 echo "settle_us = $&settle_us"
-echo "supply_ma = $&final"
+let supply_ma = 1e3 * final
+echo "supply_ma = $&supply_ma"
 
 * BOTH OTAS' OUTPUT COMMON MODES AT VDD/2
 let half = v(vdd)[length(v(vdd)) - 1] / 2

@@ -102,11 +102,34 @@ def test_single_pole_loop_reads_ninety_degrees():
 
 # WRONG LOOPS
 
-def test_positive_feedback_is_refused():
+def test_two_integrator_loop_starts_at_minus_180_and_reads_its_margin():
+    # w0^2/s^2 * (1 + s/wz) with wz = w0/4: the phase starts at -180 deg and rises towards -90 deg
+    frequency = np.logspace(0, 9, 901)
+    s = 1j * frequency
+    w0, wz = 1e6, 0.25e6
+    gain = (w0 / s) ** 2 * (1 + s / wz)
+    crossing, margin = loopgain.phase_margin(frequency, gain)
+    expected_crossing = math.sqrt((16 + math.sqrt(256 + 4)) / 2) * 1e6
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    assert margin == pytest.approx(math.degrees(math.atan(expected_crossing / wz)), abs=0.3)
+
+
+def test_positive_feedback_reads_a_negative_margin():
     frequency = np.logspace(0, 9, 901)
     gain = -1e4 / (1 + 1j * frequency / 1e2)
-    with pytest.raises(loopgain.MeasurementError):
-        loopgain.phase_margin(frequency, gain)
+    _, margin = loopgain.phase_margin(frequency, gain)
+    assert margin == pytest.approx(-90.0, abs=0.5)
+
+
+def test_three_pole_loop_past_minus_180_reads_a_negative_margin():
+    # 1e4 / (1 + s/100)(1 + s/1e4)^2 crosses unity beyond its -180 deg point
+    frequency = np.logspace(0, 9, 901)
+    s = 1j * frequency
+    gain = 1e4 / ((1 + s / 1e2) * (1 + s / 1e4) ** 2)
+    crossing, margin = loopgain.phase_margin(frequency, gain)
+    phase = -math.degrees(math.atan(crossing / 1e2)) - 2 * math.degrees(math.atan(crossing / 1e4))
+    assert margin < 0
+    assert margin == pytest.approx(180 + phase, abs=0.5)
 
 
 def test_loop_that_never_crosses_unity_is_refused():

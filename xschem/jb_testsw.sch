@@ -23,27 +23,27 @@ C {iopin.sym} -400 120 0 0 {name=p15 lab=R2P}
 C {iopin.sym} -400 150 0 0 {name=p16 lab=R2N}
 C {iopin.sym} -400 180 0 0 {name=p17 lab=R3P}
 C {iopin.sym} -400 210 0 0 {name=p18 lab=R3N}
-T {Every switch sits at a virtual ground, which is 0.81 V at ss_cold. There the NMOS has about 0.8 V of drive and the PMOS almost none, so lvt NMOS widths were set at ss_cold for Ron near 0.5% of the branch. The branch widths scale as 1/R, so Ron/R is equal in RQ, R1, R2 and R3 and Q does not move with Ron.} -400 260 0 0 0.2 0.2 {}
+T {Every switch sits at a virtual ground, which follows the input common mode, 0.71 to 0.91 V at ss_cold. The NMOS carries the low end and the PMOS the high end, so both were sized at ss_cold for Ron near 0.5% of the branch. The branch widths scale as 1/R, so Ron/R is equal in RQ, R1, R2 and R3 and Q does not move with Ron.} -400 260 0 0 0.2 0.2 {}
 T {DAMPING SWITCH, FILTER MODE} 0 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=0.15 W=260 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=RQP}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=TEST_B}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VG1P}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
-T {70 ohm at ss_cold, 0.5% of RQ} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -80 0 0 {name=M2 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {under 0.5% of RQ at ss_cold} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -80 0 0 {name=M2 L=0.35 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l5 lab=RQP}
 C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=TEST}
 C {lab_pin.sym} 20 -50 0 1 {name=l7 lab=VG1P}
 C {lab_pin.sym} 20 -80 0 1 {name=l8 lab=VDD}
-T {helps at tt and ff, 1/5 of NMOS} 60 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=M3 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {carries the high input common mode} 60 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=M3 L=0.15 W=260 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=RQN}
 C {lab_pin.sym} -20 60 0 0 {name=l10 lab=TEST_B}
 C {lab_pin.sym} 20 90 0 1 {name=l11 lab=VG1N}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=VSS}
 T {as M1} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=M4 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=M4 L=0.35 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l13 lab=RQN}
 C {lab_pin.sym} -20 180 0 0 {name=l14 lab=TEST}
 C {lab_pin.sym} 20 210 0 1 {name=l15 lab=VG1N}
@@ -75,73 +75,73 @@ C {lab_pin.sym} 420 210 0 1 {name=l31 lab=VG1N}
 C {lab_pin.sym} 420 180 0 1 {name=l32 lab=VDD}
 T {as M6} 460 160 0 0 0.2 0.2 {}
 T {REPLICA SWITCHES, ALWAYS ON} 800 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M9 L=0.15 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M9 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 lab=R1P}
 C {lab_pin.sym} 780 -200 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 -170 0 1 {name=l35 lab=VG1P}
 C {lab_pin.sym} 820 -200 0 1 {name=l36 lab=VSS}
 T {0.70 of M1, as R/RQ} 860 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -80 0 0 {name=M10 L=0.35 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -80 0 0 {name=M10 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -110 0 1 {name=l37 lab=R1P}
 C {lab_pin.sym} 780 -80 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 820 -50 0 1 {name=l39 lab=VG1P}
 C {lab_pin.sym} 820 -80 0 1 {name=l40 lab=VDD}
 T {0.70 of M2} 860 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 60 0 0 {name=M11 L=0.15 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 60 0 0 {name=M11 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l41 lab=R1N}
 C {lab_pin.sym} 780 60 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 820 90 0 1 {name=l43 lab=VG1N}
 C {lab_pin.sym} 820 60 0 1 {name=l44 lab=VSS}
 T {as M9} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 180 0 0 {name=M12 L=0.35 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 180 0 0 {name=M12 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 150 0 1 {name=l45 lab=R1N}
 C {lab_pin.sym} 780 180 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 820 210 0 1 {name=l47 lab=VG1N}
 C {lab_pin.sym} 820 180 0 1 {name=l48 lab=VDD}
 T {as M10} 860 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M13 L=0.15 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M13 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l49 lab=R2P}
 C {lab_pin.sym} 1180 -200 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 1220 -170 0 1 {name=l51 lab=VG1P}
 C {lab_pin.sym} 1220 -200 0 1 {name=l52 lab=VSS}
 T {as M9} 1260 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -80 0 0 {name=M14 L=0.35 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -80 0 0 {name=M14 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -110 0 1 {name=l53 lab=R2P}
 C {lab_pin.sym} 1180 -80 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1220 -50 0 1 {name=l55 lab=VG1P}
 C {lab_pin.sym} 1220 -80 0 1 {name=l56 lab=VDD}
 T {as M10} 1260 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 60 0 0 {name=M15 L=0.15 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 60 0 0 {name=M15 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l57 lab=R2N}
 C {lab_pin.sym} 1180 60 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 1220 90 0 1 {name=l59 lab=VG1N}
 C {lab_pin.sym} 1220 60 0 1 {name=l60 lab=VSS}
 T {as M9} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=M16 L=0.35 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=M16 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 150 0 1 {name=l61 lab=R2N}
 C {lab_pin.sym} 1180 180 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 1220 210 0 1 {name=l63 lab=VG1N}
 C {lab_pin.sym} 1220 180 0 1 {name=l64 lab=VDD}
 T {as M10} 1260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=M17 L=0.15 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=M17 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l65 lab=R3P}
 C {lab_pin.sym} 1580 -200 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1620 -170 0 1 {name=l67 lab=VG2P}
 C {lab_pin.sym} 1620 -200 0 1 {name=l68 lab=VSS}
 T {as M9, at the second integrator} 1660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -80 0 0 {name=M18 L=0.35 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -80 0 0 {name=M18 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -110 0 1 {name=l69 lab=R3P}
 C {lab_pin.sym} 1580 -80 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 1620 -50 0 1 {name=l71 lab=VG2P}
 C {lab_pin.sym} 1620 -80 0 1 {name=l72 lab=VDD}
 T {as M10} 1660 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 60 0 0 {name=M19 L=0.15 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 60 0 0 {name=M19 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l73 lab=R3N}
 C {lab_pin.sym} 1580 60 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 1620 90 0 1 {name=l75 lab=VG2N}
 C {lab_pin.sym} 1620 60 0 1 {name=l76 lab=VSS}
 T {as M9} 1660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 180 0 0 {name=M20 L=0.35 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 180 0 0 {name=M20 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 150 0 1 {name=l77 lab=R3N}
 C {lab_pin.sym} 1580 180 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1620 210 0 1 {name=l79 lab=VG2N}
