@@ -5,8 +5,10 @@ CONFIG := signoff/biquad.toml
 LEAVES := jb_ota jb_bias jb_testsw jb_limiter jb_comparator jb_control
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TYPICAL := ac stab noise power osc thd startup
+CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
+CROSSING_BENCHES := ac stab startup
 
-.PHONY: all netlists typical test signoff clean
+.PHONY: all netlists typical crossings test clean
 
 all: netlists
 
@@ -20,7 +22,18 @@ build/xschem/%.spice: xschem/%.sch
 
 # TYPICAL BENCHES AND RESULT TABLE
 typical: netlists
-	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(TYPICAL); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/signoff/typical.$$bench || exit 1; \
+	done
+	@cat build/signoff/typical.*/spec/table.md
+
+# CROSSINGS, OUTSIDE CI
+# Every run goes on after a miss, so that the whole set is recorded.
+crossings: netlists
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/signoff/crossings.$$bench.$$corner || true; \
+	done; done
 
 # CI
 test: netlists

@@ -31,28 +31,8 @@ save v(outp) v(outn)
 tran 10n 70u 50u 10n
 linearize v(outp) v(outn)
 
-* HARMONICS BY DFT OVER TWO WHOLE PERIODS
+* HARMONICS, IN THE POST SCRIPT
 let differential = v(outp) - v(outn)
-let points = length(differential) - 1
-let wave = differential[0,points - 1]
-let t = time[0,points - 1]
-let omega = 2 * pi * 100k
-let k = 1
-let harmonics = 0
-repeat 7
-  let in_phase = 2 * mean(wave * cos(k * omega * t))
-  let quadrature = 2 * mean(wave * sin(k * omega * t))
-  let amplitude = sqrt(in_phase^2 + quadrature^2)
-  if k = 1
-    let fundamental = amplitude
-  else
-    let harmonics = harmonics + amplitude^2
-  end
-  let k = k + 1
-end
-let thd_dbc = 20 * log10(sqrt(harmonics) / fundamental)
-let output_vppd = 2 * fundamental
-echo "thd_dbc = $&thd_dbc"
-echo "output_vppd = $&output_vppd"
+wrdata thd_wave.txt differential
 .endc
 .end

@@ -760,3 +760,81 @@ C {lab_pin.sym} 1260 600 0 0 {name=l174 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1300 630 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 600 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {park} 1340 540 0 0 0.2 0.2 {}
+T {LATCH RELEASE} 0 680 0 0 0.3 0.3 {}
+T {After a supply ramp the outputs can rest at VSS with the input pair off, where the folding sources outrun what the CMFB can sink. While the output common mode is below about 0.45 V, the detector pulls both first-stage outputs low, so the loads lift the outputs into the CMFB range.} 0 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPD
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 830 0 1 {name=l200 sig_type=std_logic lab=DET}
+C {lab_pin.sym} -20 800 0 0 {name=l201 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 20 770 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 800 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {detector pull-up, 0.6 uA} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 800 0 0 {name=MD
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 770 0 1 {name=l204 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 300 800 0 0 {name=l205 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 340 830 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 800 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {detector, trips near Vt} 380 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 800 0 0 {name=MK1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 770 0 1 {name=l208 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 620 800 0 0 {name=l209 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 660 830 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 800 0 1 {name=l211 sig_type=std_logic lab=VSS}
+T {release, outruns fold source} 700 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=MK2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 980 770 0 1 {name=l212 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 940 800 0 0 {name=l213 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 980 830 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 800 0 1 {name=l215 sig_type=std_logic lab=VSS}
+T {release, outruns fold source} 1020 740 0 0 0.2 0.2 {}
