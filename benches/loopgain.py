@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+import postrun
+from postrun import MeasurementError
+
 LOOPS = (
     ("ota_pm_deg", "ota1_dm"),
     ("ota_pm_deg", "ota2_dm"),
@@ -12,22 +15,11 @@ LOOPS = (
 )
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_complex(path, count):
     """Columns as ngspice's wrdata writes them: frequency, real, imaginary for each vector."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing file {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"unreadable file {path}: {error}") from error
+    table = postrun.load_table(path)
     if table.shape[0] < 2 or table.shape[1] != 3 * count:
         raise MeasurementError(f"{path}: expected {3 * count} columns and several rows, got {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: values that are not finite")
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{path}: frequency does not rise")
@@ -81,14 +73,7 @@ def measure(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = measure(folder)
-    except MeasurementError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return postrun.main(measure, argv, "loopgain")
 
 
 if __name__ == "__main__":

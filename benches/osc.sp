@@ -46,7 +46,7 @@ echo "f3db_mhz = $&f3db_mhz"
 set corner_mhz = $&f3db_mhz
 
 * TEST MODE
-tran 1n 46u 0 5n
+tran 1n 47u 0 5n
 
 * OSC IN FILTER MODE WITH CLK RUNNING
 meas tran idle_high max v(osc) from=0.5u to=2u
@@ -62,10 +62,11 @@ let osc_out_mhz = 16 / (cycles * 20n) / 1e6
 echo "osc_out_mhz = $&osc_out_mhz"
 echo "osc_cycles = $&cycles"
 
-* OSCILLATION AT THE OUTPUT, SAME 16 PERIODS
+* OSCILLATION AT THE OUTPUT, 16 PERIODS
+* Comparator kickback can put a double crossing at 0 V, so the periods are taken at +50 mV.
 let differential = v(outp) - v(outn)
-meas tran start_cross when differential=0 rise=1 from=first_edge
-meas tran end_cross when differential=0 rise=17 from=first_edge
+meas tran start_cross when differential=0.05 rise=1 from=22.1u
+meas tran end_cross when differential=0.05 rise=17 from=22.1u
 let osc_mhz = 16 / (end_cross - start_cross) / 1e6
 let osc_error_pct = 100 * (osc_mhz - $corner_mhz) / $corner_mhz
 echo "osc_mhz = $&osc_mhz"

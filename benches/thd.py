@@ -3,26 +3,18 @@ import sys
 
 import numpy as np
 
+import postrun
+from postrun import MeasurementError
+
 FUNDAMENTAL_HZ = 100e3
 HARMONICS = 7
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_wave(path):
     """Time and one voltage, as ngspice's wrdata writes them after linearize."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing file {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"unreadable file {path}: {error}") from error
+    table = postrun.load_table(path)
     if table.shape[1] != 2 or table.shape[0] < 64:
         raise MeasurementError(f"{path}: expected two columns and many rows, got {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: values that are not finite")
     time, wave = table[:, 0], table[:, 1]
     step = np.diff(time)
     if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
@@ -58,14 +50,7 @@ def measure(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = measure(folder)
-    except MeasurementError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return postrun.main(measure, argv, "thd")
 
 
 if __name__ == "__main__":

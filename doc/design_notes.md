@@ -44,7 +44,11 @@ startup bench now fails unless both OTAs' output common modes end within 20 mV o
 
 The oscillation bench asked for the 18th OSC edge after CLK started, but the run ended first, and
 the -3 dB corner from the .ac part was no longer visible after the transient, because ngspice
-switches plots. We start CLK at 22 us, stop at 46 us, and keep the corner in a control variable.
+switches plots. We start CLK at 22 us, stop at 47 us, take both 16-period windows from 22.1 us, and keep the corner in a control variable.
+
+At ff_hot the frequency from the output crossings read 1.281 MHz while OSC counted 1.201 MHz.
+Comparator kickback put a second zero crossing 0.1 ns after a true one, so the 16 periods ended one
+period early. The bench now times the output at +50 mV, where the kickback cannot cross twice.
 
 ## Limiter amplitude
 
