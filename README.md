@@ -63,15 +63,16 @@ The project's own rows in signoff/biquad.toml hold what the design review asked 
 
 The THD figures are far below what the OTAs' loop gain alone would suggest. We have not checked how
 much of that comes from the simulator's tolerances, so they say only that the distortion is well
-under the limit. The operating point of the ac, stab, noise and thd benches needs source stepping,
-and at ss_cold ngspice's transient fallback, which signoff reports as a note.
+under the limit. The operating points of the ac, stab, noise and thd benches need gmin or source
+stepping, and at some corners ngspice's transient fallback, which signoff reports as a note. This is
+not resolved yet.
 
 The crossings outside CI (`make crossings`, schematic) are recorded in the design review. At four of
 them the -3 dB corner leaves the window, as the plan expected from the spread of the passives, and
 signoff/pending lists them.
 
-A whole CI run, with the planted fault and the 16 mismatch samples, took 13 minutes of wall time on
-8 cores (87 CPU minutes).
+A whole `.ci/run` on a clean clone, with the planted fault and the 16 mismatch samples, took 16 minutes
+of wall time on 8 cores (108 CPU minutes).
 
 ## Pins
 
