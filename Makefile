@@ -28,12 +28,12 @@ typical: netlists
 	@cat build/signoff/typical.*/spec/table.md
 
 # CROSSINGS, OUTSIDE CI
-# Every run goes on after a miss, so that the whole set is recorded.
+# Every run goes on after a miss, so that the whole set is recorded, and the target fails at the end.
 crossings: netlists
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 \
-			--out build/signoff/crossings.$$bench.$$corner || true; \
-	done; done
+			--out build/signoff/crossings.$$bench.$$corner || status=1; \
+	done; done; exit $$status
 
 # CI
 test: netlists

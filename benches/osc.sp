@@ -53,10 +53,12 @@ meas tran idle_high max v(osc) from=0.5u to=2u
 echo "osc_idle_v = $&idle_high"
 
 * FREQUENCY COUNTED AT OSC, 16 PERIODS IN WHOLE CLK CYCLES
+* The windows open 0.1 us after clock_on.
+let window_start = 22.1u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let osc_level = v(osc) - half
-meas tran first_edge when osc_level=0 rise=2 from=22.1u
-meas tran last_edge when osc_level=0 rise=18 from=22.1u
+meas tran first_edge when osc_level=0 rise=2 from=window_start
+meas tran last_edge when osc_level=0 rise=18 from=window_start
 let cycles = floor((last_edge - first_edge) / 20n + 0.5)
 let osc_out_mhz = 16 / (cycles * 20n) / 1e6
 echo "osc_out_mhz = $&osc_out_mhz"
@@ -65,8 +67,8 @@ echo "osc_cycles = $&cycles"
 * OSCILLATION AT THE OUTPUT, 16 PERIODS
 * Comparator kickback can put a double crossing at 0 V, so the periods are taken at +50 mV.
 let differential = v(outp) - v(outn)
-meas tran start_cross when differential=0.05 rise=1 from=22.1u
-meas tran end_cross when differential=0.05 rise=17 from=22.1u
+meas tran start_cross when differential=0.05 rise=1 from=window_start
+meas tran end_cross when differential=0.05 rise=17 from=window_start
 let osc_mhz = 16 / (end_cross - start_cross) / 1e6
 let osc_error_pct = 100 * (osc_mhz - $corner_mhz) / $corner_mhz
 echo "osc_mhz = $&osc_mhz"
