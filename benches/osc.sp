@@ -52,38 +52,20 @@ tran 1n 47u 0 5n
 meas tran idle_high max v(osc) from=0.5u to=2u
 echo "osc_idle_v = $&idle_high"
 
-* FREQUENCY COUNTED AT OSC, 16 PERIODS IN WHOLE CLK CYCLES
-* The windows open 0.1 us after clock_on.
-let window_start = 22.1u
-let half = v(vdd)[length(v(vdd)) - 1] / 2
-let osc_level = v(osc) - half
-meas tran first_edge when osc_level=0 rise=2 from=window_start
-meas tran last_edge when osc_level=0 rise=18 from=window_start
-let cycles = floor((last_edge - first_edge) / 20n + 0.5)
-let osc_out_mhz = 16 / (cycles * 20n) / 1e6
-echo "osc_out_mhz = $&osc_out_mhz"
-echo "osc_cycles = $&cycles"
-
-* OSCILLATION AT THE OUTPUT, 16 PERIODS
-* Comparator kickback can put a double crossing at 0 V, so the periods are taken at +50 mV.
+* PERIODS AT OSC AND AT THE OUTPUT, IN THE POST SCRIPT
+* Comparator kickback puts sub-millivolt bumps on the output's slopes, so its periods are counted
+* with hysteresis there.
+echo "$corner_mhz" > corner.txt
 let differential = v(outp) - v(outn)
-meas tran start_cross when differential=0.05 rise=1 from=window_start
-meas tran end_cross when differential=0.05 rise=17 from=window_start
-let osc_mhz = 16 / (end_cross - start_cross) / 1e6
-let osc_error_pct = 100 * (osc_mhz - $corner_mhz) / $corner_mhz
-echo "osc_mhz = $&osc_mhz"
-echo "osc_error_pct = $&osc_error_pct"
-meas tran top max differential from=start_cross to=end_cross
-meas tran bottom min differential from=start_cross to=end_cross
-let osc_vppd = top - bottom
-echo "osc_vppd = $&osc_vppd"
+wrdata osc_wave.txt differential v(osc) v(vdd)
 
-* HEADROOM OF THE OTA OUTPUTS DURING THOSE PERIODS
-meas tran high1 max v(x1.out1p) from=start_cross to=end_cross
-meas tran low1 min v(x1.out1p) from=start_cross to=end_cross
-meas tran high2 max v(outp) from=start_cross to=end_cross
-meas tran low2 min v(outp) from=start_cross to=end_cross
-let supply = 2 * half
+* HEADROOM OF THE OTA OUTPUTS WHILE CLK RUNS
+let window_start = 22.1u
+meas tran high1 max v(x1.out1p) from=window_start to=47u
+meas tran low1 min v(x1.out1p) from=window_start to=47u
+meas tran high2 max v(outp) from=window_start to=47u
+meas tran low2 min v(outp) from=window_start to=47u
+let supply = v(vdd)[length(v(vdd)) - 1]
 let osc_rail_margin_v = min(min(low1, low2), supply - max(high1, high2))
 echo "osc_rail_margin_v = $&osc_rail_margin_v"
 .endc

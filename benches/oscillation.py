@@ -1,0 +1,101 @@
+import os
+import sys
+
+import numpy as np
+
+import postrun
+from postrun import MeasurementError
+
+PERIODS = 16
+CLOCK_PERIOD = 20e-9
+HYSTERESIS_V = 0.025
+
+
+def read_record(folder):
+    """Time, differential output and OSC from osc_wave.txt, and the -3 dB corner from corner.txt."""
+    table = postrun.load_table(os.path.join(folder, "osc_wave.txt"))
+    if table.shape[1] != 6 or table.shape[0] < 100:
+        raise MeasurementError(f"osc_wave.txt: expected six columns and many rows, got {table.shape}")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("osc_wave.txt: time does not rise")
+    corner = postrun.load_table(os.path.join(folder, "corner.txt"))
+    if corner.shape != (1, 1) or not corner[0, 0] > 0:
+        raise MeasurementError("corner.txt: expected one positive frequency in MHz")
+    return time, table[:, 1], table[:, 3], table[:, 5], float(corner[0, 0])
+
+
+def crossing_time(time, wave, index, level):
+    """Interpolated time at which wave passes level between samples index and index + 1."""
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+# A rising edge counts only once the wave has been below -band since the last one, and it is
+# timed at its last upward pass through the centre before it leaves the band at +band. A
+# kickback bump near the centre can cross it several times, but it never leaves the band.
+def rising_edges(time, wave, centre, band):
+    edges = []
+    armed = False
+    last_pass = None
+    for k in range(len(wave) - 1):
+        if wave[k] <= centre - band:
+            armed = True
+        if wave[k] < centre <= wave[k + 1]:
+            last_pass = crossing_time(time, wave, k, centre)
+        if armed and wave[k + 1] >= centre + band and last_pass is not None:
+            edges.append(last_pass)
+            armed = False
+            last_pass = None
+    return np.array(edges)
+
+
+# OSC is counted as a counter reads it: every upward pass through VDD/2 is an edge.
+def threshold_edges(time, wave, level):
+    index = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
+    return np.array([crossing_time(time, wave, k, level) for k in index])
+
+
+def measure(folder):
+    time, differential, osc, supply, corner_mhz = read_record(folder)
+    half = supply[-1] / 2
+
+    # FREQUENCY COUNTED AT OSC
+    # As the counter does, the first edge after CLK starts arms the count and the next one starts it.
+    clocked = threshold_edges(time, osc, half)
+    if len(clocked) < PERIODS + 2:
+        raise MeasurementError(f"only {len(clocked)} rising edges at OSC, {PERIODS + 2} needed")
+    cycles = round((clocked[PERIODS + 1] - clocked[1]) / CLOCK_PERIOD)
+    osc_out_mhz = PERIODS / (cycles * CLOCK_PERIOD) / 1e6
+
+    # FREQUENCY AT THE OUTPUT, SAME WINDOW
+    output = rising_edges(time, differential, 0.0, HYSTERESIS_V)
+    output = output[output > clocked[0]]
+    if len(output) < PERIODS + 1:
+        raise MeasurementError(f"only {len(output)} rising edges at the output, {PERIODS + 1} needed")
+    start, end = output[0], output[PERIODS]
+    osc_mhz = PERIODS / (end - start) / 1e6
+
+    # OSC's edges follow the output's by up to a clock cycle, so their window is shifted half a period.
+    shift = (end - start) / PERIODS / 2
+    in_window = clocked[(clocked > start + shift) & (clocked <= end + shift)]
+    edge_error = abs(len(in_window) - PERIODS)
+
+    inside = (time >= start) & (time <= end)
+    vppd = differential[inside].max() - differential[inside].min()
+    return [
+        f"osc_mhz = {osc_mhz:.5f}",
+        f"osc_error_pct = {100 * (osc_mhz - corner_mhz) / corner_mhz:.3f}",
+        f"osc_out_mhz = {osc_out_mhz:.5f}",
+        f"osc_cycles = {cycles}",
+        f"osc_edge_error = {edge_error}",
+        f"osc_vppd = {vppd:.4f}",
+    ]
+
+
+def main(argv):
+    return postrun.main(measure, argv, "oscillation")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
