@@ -1,5 +1,7 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/biquad.toml
 
 LEAVES := jb_ota jb_bias jb_testsw jb_limiter jb_comparator jb_control
@@ -8,9 +10,9 @@ TYPICAL := ac stab noise power osc thd startup
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup
 
-.PHONY: all netlists typical crossings test clean
+.PHONY: all netlists layout plot typical crossings test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -20,8 +22,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic goes on reading stdin after a script error, so it reads /dev/null and the GDS is checked.
+layout: build/layout/jb_ota.gds
+
+build/layout/jb_ota.gds: layout/jb_ota.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/jb_ota.log 2>&1
+	@test -s $@ || { tail -20 build/layout/jb_ota.log; echo "no layout in $@"; exit 1; }
+
+plot: build/layout/jb_ota.gds
+	$(PYTHON_EXE) layout/plot.py
+
 # TYPICAL BENCHES AND RESULT TABLE
-typical: netlists
+typical: netlists layout
 	@for bench in $(TYPICAL); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/signoff/typical.$$bench || exit 1; \
 	done
@@ -29,15 +44,16 @@ typical: netlists
 
 # CROSSINGS, OUTSIDE CI
 # Every run goes on after a miss, so that the whole set is recorded, and the target fails at the end.
-crossings: netlists
+crossings: netlists layout
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 \
 			--out build/signoff/crossings.$$bench.$$corner || status=1; \
 	done; done; exit $$status
 
 # CI
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
 clean:
