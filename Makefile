@@ -8,7 +8,7 @@ LEAVES := jb_ota jb_bias jb_testsw jb_limiter jb_comparator jb_control
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TYPICAL := ac stab noise power osc thd startup
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
-CROSSING_BENCHES := ac stab startup
+CROSSING_BENCHES := ac stab startup osc power
 
 .PHONY: all netlists layout plot typical crossings test clean
 
@@ -43,12 +43,18 @@ typical: netlists layout
 	@cat build/signoff/typical.*/spec/table.md
 
 # CROSSINGS, OUTSIDE CI
-# Every run goes on after a miss, so that the whole set is recorded, and the target fails at the end.
-crossings: netlists layout
-	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 \
-			--out build/signoff/crossings.$$bench.$$corner || status=1; \
-	done; done; exit $$status
+# One run per bench and crossing; `make -k -j4 crossings` goes on after a miss, so that the whole
+# set is recorded, and fails at the end. A run's folder holds its table and log.
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/signoff/crossings.$(bench).$(corner)/done))
+
+crossings: $(CROSSING_RUNS)
+	@cat $(CROSSING_RUNS:done=spec/table.md)
+
+build/signoff/crossings.%/done: $(NETLISTS) build/layout/jb_ota.gds
+	@rm -f $@
+	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--samples 0 --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
+	@touch $@
 
 # CI
 test: netlists layout

@@ -28,12 +28,20 @@ xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(x1.vg1p) v(x1.out1p) v(x1.xnetwork.rqp) v(x1.xnetwork.r1p)
+save v(vdd) i(vdd) v(x1.out1n) v(inp) v(inn) v(outp) v(outn) v(x1.vg1p) v(x1.out1p) v(x1.xnetwork.rqp) v(x1.xnetwork.r1p)
 
 * -3 DB CORNER AND SWITCH RON AT THE INPUT COMMON MODE VDD/2, 0.1 V ABOVE AND 0.1 V BELOW
 * The switches sit at the virtual grounds, which follow the input common mode.
 foreach shift 0 0.1 -0.1
   alter vshift dc = $shift
+  op
+  let half = v(vdd) / 2
+  let cm1 = (v(x1.out1p) + v(x1.out1n)) / 2
+  let cm2 = (v(outp) + v(outn)) / 2
+  let op_cm_error_mv = 1e3 * max(abs(cm1 - half), abs(cm2 - half))
+  let op_supply_ma = -1e3 * i(vdd)
+  echo "op_cm_error_mv = $&op_cm_error_mv"
+  echo "op_supply_ma = $&op_supply_ma"
   ac dec 100 1k 100meg
   let gain = vdb(outp,outn) - vdb(inp,inn)
   meas ac gain_low find gain at=1k

@@ -48,7 +48,18 @@ iinject2s 0 sense2_in dc 0 ac 0
 
 .control
 set num_threads=1
-save v(drive1p) v(drive1n) v(out1p) v(out1n) v(drive2p) v(drive2n) v(outp) v(outn) v(sense1) v(sense1_in) v(sense2) v(sense2_in) i(vbreak1p) i(vbreak1n) i(vbreak2p) i(vbreak2n) i(vbreak1s) i(vbreak2s)
+
+* OPERATING POINT, OUTPUT COMMON MODES AND SUPPLY CURRENT
+op
+let half = v(vdd) / 2
+let cm1 = (v(out1p) + v(out1n)) / 2
+let cm2 = (v(outp) + v(outn)) / 2
+let op_cm_error_mv = 1e3 * max(abs(cm1 - half), abs(cm2 - half))
+let op_supply_ma = -1e3 * i(vdd)
+echo "op_cm_error_mv = $&op_cm_error_mv"
+echo "op_supply_ma = $&op_supply_ma"
+
+save v(vdd) i(vdd) v(drive1p) v(drive1n) v(out1p) v(out1n) v(drive2p) v(drive2n) v(outp) v(outn) v(sense1) v(sense1_in) v(sense2) v(sense2_in) i(vbreak1p) i(vbreak1n) i(vbreak2p) i(vbreak2n) i(vbreak1s) i(vbreak2s)
 
 * OTA1, DIFFERENTIAL
 alter @vbreak1p[acmag] = 0.5

@@ -27,7 +27,19 @@ xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd) i(vdd) v(x1.out1p) v(x1.out1n)
+
+* OPERATING POINT, OUTPUT COMMON MODES AND SUPPLY CURRENT
+op
+let half = v(vdd) / 2
+let cm1 = (v(x1.out1p) + v(x1.out1n)) / 2
+let cm2 = (v(outp) + v(outn)) / 2
+let op_cm_error_mv = 1e3 * max(abs(cm1 - half), abs(cm2 - half))
+let op_supply_ma = -1e3 * i(vdd)
+echo "op_cm_error_mv = $&op_cm_error_mv"
+echo "op_supply_ma = $&op_supply_ma"
+
+* DISTORTION
 tran 10n 70u 50u 10n
 linearize v(outp) v(outn)
 

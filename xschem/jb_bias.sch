@@ -212,9 +212,9 @@ C {devices/lab_pin.sym} 1120 -170 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l43 lab=VSS}
 T {injector off in PD} 1140 -165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=MINJ
-W=1
-L=1
-nf=1
+W=8
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1120 -380 0 1 {name=l44 lab=VBP}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l45 lab=SU}
 C {devices/lab_pin.sym} 1120 -320 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l47 lab=VSS}
-T {pulls VBP low to start} 1140 -315 0 0 0.2 0.2 {}
+T {strong, no half-on state} 1140 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -250 0 0 {name=MNO1
 W=32
 L=2
