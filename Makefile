@@ -10,9 +10,9 @@ TYPICAL := ac stab noise power osc thd startup
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup osc power
 
-.PHONY: all netlists layout plot typical crossings test clean
+.PHONY: all netlists layout extracted plot typical crossings test clean
 
-all: netlists layout
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -32,11 +32,22 @@ build/layout/jb_ota.gds: layout/jb_ota.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/jb_ota.log 2>&1
 	@test -s $@ || { tail -20 build/layout/jb_ota.log; echo "no layout in $@"; exit 1; }
 
+# Magic's extraction has one transistor per finger; the benches simulate it with the fingers merged.
+EXTRACTED := build/extracted/jb_ota.merged.spice
+
+extracted: $(EXTRACTED)
+
+build/extracted/jb_ota.spice: build/layout/jb_ota.gds build/xschem/jb_ota.spice
+	signoff extract signoff/ota.toml jb_ota
+
+$(EXTRACTED): build/extracted/jb_ota.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
 plot: build/layout/jb_ota.gds
 	$(PYTHON_EXE) layout/plot.py
 
 # TYPICAL BENCHES AND RESULT TABLE
-typical: netlists layout
+typical: netlists layout extracted
 	@for bench in $(TYPICAL); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/signoff/typical.$$bench || exit 1; \
 	done
@@ -50,14 +61,14 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHE
 crossings: $(CROSSING_RUNS)
 	@cat $(CROSSING_RUNS:done=spec/table.md)
 
-build/signoff/crossings.%/done: $(NETLISTS) build/layout/jb_ota.gds
+build/signoff/crossings.%/done: $(NETLISTS) $(EXTRACTED)
 	@rm -f $@
 	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--samples 0 --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
 	@touch $@
 
 # CI
-test: netlists layout
+test: netlists layout extracted
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ota.toml
 	signoff run $(CONFIG)

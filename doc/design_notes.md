@@ -77,3 +77,56 @@ every PD release.
 The kit selects a model bin from the device's width, so mirror devices of different widths fell
 into different bins and the 1:4 ratios of the bias outputs were off. Every mirror NMOS in jb_bias is
 now built from the same 4 um fingers and is wider than 7 um, so all of them share one bin.
+
+## Operating point at -40 C
+
+At ss_cold the ac, stab and thd benches found their operating point only through ngspice's
+transient fallback, and the result depended on the path: the supply current of the same circuit
+read 0.94 to 1.08 mA after a transient operating point, against 1.020 mA after source stepping and
+after a 200 us power-up transient. The fallback runs only 10 us from a supply step, and the circuit
+has not settled by then. We traced the two homotopies that failed before it:
+
+- Source stepping stalled at 42.8% of the supply (0.69 V). Below that the beta multiplier sat in a
+  half-on state, held by a weak start-up injector (MINJ, 1/1 um), and that state ends in a fold
+  where the multiplier snaps on.
+- gmin stepping stalled near 1.4e-7 S, where the added conductance outweighs the OTA's 0.6 uA
+  latch-release detector and the latched state of the OTA returns.
+
+Nodes set only by leakage (the limiter's internal node with the limiter off, the stack nodes of
+the comparator's NAND3 and of the clock gate, the StrongARM's tail) sat at different voltages after
+each method but did not move the analog operating point.
+
+We made the injector 16 times stronger (8/0.5 um in two fingers), so the multiplier has no half-on
+state and source stepping runs through. Every small-signal bench now converges by gmin stepping
+(tt, ff_hot) or source stepping (ss_cold), never by the transient fallback, and each prints its
+operating point's output common mode and supply current as own rows. These were checked by
+`signoff sim` of ac, stab, noise and thd at tt, ss_cold and ff_hot with the extracted OTA.
+
+## Start-up row read zero
+
+The startup row read 0 us at every corner, because the bias started during the 20 us supply ramp
+and the current was settled by the ramp's end. The startup bench now powers a second macro with a
+1 us ramp, and the row reads its settling time too (0.10 us at tt, 0.32 us at ss_cold, 0.06 us at
+ff_hot, schematic leaves with the extracted OTA, `signoff sim` of the startup bench).
+
+## Period counting at the output
+
+A 0.5 mV kickback bump from the comparator sat on a falling slope exactly at the +50 mV level at
+which the oscillation bench timed the output, and was counted as a rising crossing. The bench now
+writes the waveform and a post script counts rising edges with hysteresis: an edge counts only
+after the output has been below -25 mV, and it is timed at its last upward pass through zero. The
+same script counts OSC's edges as a counter would and compares them with the output's periods over
+the same window (row osc_edge_error).
+
+## Layout of the OTA
+
+- The INP and INN labels first sat at heights that their metal3 columns did not reach. LVS then
+  reported a gate missing on port INP and an unmatched net, which reads like a wiring fault. Each
+  label now sits on the column it names.
+- Magic's rules flagged a 0.26 um via1 on a 0.23 um source/drain stripe (metal1 widened there),
+  rail tracks ending short of the via at the guard ring, li overlap of the ring's corner contacts,
+  the resistor array's ring 0.435 um from the heads (0.48 um needed) and a first ground tab for
+  CS that missed its plate.
+- The averaging resistors are drawn as ten 40 um segments each. Every segment adds a head
+  resistance, so the drawn strings simulate about 3% above one 400 um device. LVS does not compare
+  resistor bodies. The 3% moves only the CMFB's sense divider, whose two halves stay equal.
