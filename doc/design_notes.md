@@ -130,3 +130,13 @@ the same window (row osc_edge_error).
 - The averaging resistors are drawn as ten 40 um segments each. Every segment adds a head
   resistance, so the drawn strings simulate about 3% above one 400 um device. LVS does not compare
   resistor bodies. The 3% moves only the CMFB's sense divider, whose two halves stay equal.
+
+## Transient benches with the extracted OTA
+
+Magic's extraction has one transistor per finger, 301 in the OTA against 49 in the schematic. With
+it, 4 us of the power bench took 250 s against 31 s with the schematic OTA, which would have put the
+power bench near 30 minutes a corner. layout/merge_fingers.py merges fingers that share model,
+length, finger width and nets into one device with nf fingers and the summed width and junction
+areas, as the schematic draws them, and keeps every extracted capacitor. The same 4 us then take
+48 s, and the ac bench at tt gives the same -3 dB corner to 1 Hz with either netlist. signoff
+simulates the merged netlist as the project's own extraction.
