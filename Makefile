@@ -4,7 +4,7 @@ CONFIG := signoff/biquad.toml
 
 LEAVES := jb_ota jb_bias jb_testsw jb_limiter jb_comparator jb_control
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-TYPICAL := ac stab noise power osc thd startup
+TYPICAL := ac stab noise power osc thd startup comparator
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup
 

@@ -536,8 +536,9 @@ C {lab_pin.sym} 1480 770 0 1 {name=l114 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1440 740 0 0 {name=l115 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1480 740 0 1 {name=l116 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up, clear} 1400 790 0 0 0.2 0.2 {}
-T {OUTPUT BUFFER} 140 840 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=MO1N
+T {RETIMING FLIP-FLOP, FALLING EDGE, CLEARED BY EN} 140 840 0 0 0.4 0.4 {}
+T {q is taken when CLK falls, so the StrongARM and the SR latch have the whole high phase to settle and a half-made\\ndecision never reaches OUT. At ss_cold a decision 0.1 uV from the offset settles in 1.4 ns. OUT changes just after CLK falls.\\nThe flip-flop takes q through two inverters and CLK through three. Its switching at each rising edge depends on the last\\ndecision, and hung on q or CLK directly it moved the next threshold by 1 to 15 uV, enough to make OUT chatter near the offset.} 140 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=MCKN
 W=0.42
 L=0.15
 nf=1
@@ -550,12 +551,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 220 930 0 1 {name=l117 sig_type=std_logic lab=ob1}
-C {lab_pin.sym} 220 990 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 960 0 0 {name=l119 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 220 960 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {light load on qb} 140 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 960 0 0 {name=MO1P
+C {lab_pin.sym} 220 1030 0 1 {name=l141 sig_type=std_logic lab=clk_a}
+C {lab_pin.sym} 220 1090 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1060 0 0 {name=l143 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 220 1060 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {clock buffer, minimum, one fixed load on CLK} 140 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1060 0 0 {name=MCKP
 W=0.84
 L=0.15
 nf=1
@@ -568,12 +569,553 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X}
-C {lab_pin.sym} 640 930 0 1 {name=l121 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 990 0 1 {name=l122 sig_type=std_logic lab=ob1}
-C {lab_pin.sym} 600 960 0 0 {name=l123 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 640 960 0 1 {name=l124 sig_type=std_logic lab=VDD}
-T {light load on qb} 560 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 960 0 0 {name=MO2N
+C {lab_pin.sym} 640 1030 0 1 {name=l145 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 1090 0 1 {name=l146 sig_type=std_logic lab=clk_a}
+C {lab_pin.sym} 600 1060 0 0 {name=l147 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 640 1060 0 1 {name=l148 sig_type=std_logic lab=VDD}
+T {clock buffer, twice the NMOS} 560 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1060 0 0 {name=MCK2N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 1 {name=l149 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 1060 1090 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1060 0 0 {name=l151 sig_type=std_logic lab=clk_a}
+C {lab_pin.sym} 1060 1060 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {clock buffer, minimum, six gates} 980 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1460 1060 0 0 {name=MCK2P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 1480 1030 0 1 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1090 0 1 {name=l154 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 1440 1060 0 0 {name=l155 sig_type=std_logic lab=clk_a}
+C {lab_pin.sym} 1480 1060 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {clock buffer, twice the NMOS} 1400 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1060 0 0 {name=MCK3N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1900 1030 0 1 {name=l157 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1900 1090 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 1060 0 0 {name=l159 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 1900 1060 0 1 {name=l160 sig_type=std_logic lab=VSS}
+T {clock buffer, minimum, four gates} 1820 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 1060 0 0 {name=MCK3P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 2320 1030 0 1 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1090 0 1 {name=l162 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 2280 1060 0 0 {name=l163 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 2320 1060 0 1 {name=l164 sig_type=std_logic lab=VDD}
+T {clock buffer, twice the NMOS} 2240 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1280 0 0 {name=MDAN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 1250 0 1 {name=l165 sig_type=std_logic lab=data_b}
+C {lab_pin.sym} 220 1310 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1280 0 0 {name=l167 sig_type=std_logic lab=q}
+C {lab_pin.sym} 220 1280 0 1 {name=l168 sig_type=std_logic lab=VSS}
+T {data buffer, minimum, light load on q} 140 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1280 0 0 {name=MDAP
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 640 1250 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 1310 0 1 {name=l170 sig_type=std_logic lab=data_b}
+C {lab_pin.sym} 600 1280 0 0 {name=l171 sig_type=std_logic lab=q}
+C {lab_pin.sym} 640 1280 0 1 {name=l172 sig_type=std_logic lab=VDD}
+T {data buffer, twice the NMOS} 560 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1280 0 0 {name=MDBN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 1250 0 1 {name=l173 sig_type=std_logic lab=data}
+C {lab_pin.sym} 1060 1310 0 1 {name=l174 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1280 0 0 {name=l175 sig_type=std_logic lab=data_b}
+C {lab_pin.sym} 1060 1280 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {data buffer, minimum} 980 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1460 1280 0 0 {name=MDBP
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 1480 1250 0 1 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1310 0 1 {name=l178 sig_type=std_logic lab=data}
+C {lab_pin.sym} 1440 1280 0 0 {name=l179 sig_type=std_logic lab=data_b}
+C {lab_pin.sym} 1480 1280 0 1 {name=l180 sig_type=std_logic lab=VDD}
+T {data buffer, twice the NMOS} 1400 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1280 0 0 {name=MT1N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1900 1250 0 1 {name=l181 sig_type=std_logic lab=master}
+C {lab_pin.sym} 1900 1310 0 1 {name=l182 sig_type=std_logic lab=data}
+C {lab_pin.sym} 1860 1280 0 0 {name=l183 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 1900 1280 0 1 {name=l184 sig_type=std_logic lab=VSS}
+T {master gate, minimum} 1820 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 1280 0 0 {name=MT1P
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 2320 1250 0 1 {name=l185 sig_type=std_logic lab=data}
+C {lab_pin.sym} 2320 1310 0 1 {name=l186 sig_type=std_logic lab=master}
+C {lab_pin.sym} 2280 1280 0 0 {name=l187 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 2320 1280 0 1 {name=l188 sig_type=std_logic lab=VDD}
+T {master gate, minimum} 2240 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MMN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=l189 sig_type=std_logic lab=master_b}
+C {lab_pin.sym} 220 1530 0 1 {name=l190 sig_type=std_logic lab=master_stack}
+C {lab_pin.sym} 180 1500 0 0 {name=l191 sig_type=std_logic lab=master}
+C {lab_pin.sym} 220 1500 0 1 {name=l192 sig_type=std_logic lab=VSS}
+T {master NAND, minimum, 10 ns phase} 140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1500 0 0 {name=MMN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 640 1470 0 1 {name=l193 sig_type=std_logic lab=master_stack}
+C {lab_pin.sym} 640 1530 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1500 0 0 {name=l195 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 640 1500 0 1 {name=l196 sig_type=std_logic lab=VSS}
+T {master NAND, EN clears, minimum} 560 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1040 1500 0 0 {name=MMP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 1060 1470 0 1 {name=l197 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 1530 0 1 {name=l198 sig_type=std_logic lab=master_b}
+C {lab_pin.sym} 1020 1500 0 0 {name=l199 sig_type=std_logic lab=master}
+C {lab_pin.sym} 1060 1500 0 1 {name=l200 sig_type=std_logic lab=VDD}
+T {master NAND, hvt for leakage} 980 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1460 1500 0 0 {name=MMP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 1480 1470 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1530 0 1 {name=l202 sig_type=std_logic lab=master_b}
+C {lab_pin.sym} 1440 1500 0 0 {name=l203 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1480 1500 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {master NAND, EN clears, hvt} 1400 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1880 1500 0 0 {name=MMKP1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 1900 1470 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1900 1530 0 1 {name=l206 sig_type=std_logic lab=master_keep_p}
+C {lab_pin.sym} 1860 1500 0 0 {name=l207 sig_type=std_logic lab=master_b}
+C {lab_pin.sym} 1900 1500 0 1 {name=l208 sig_type=std_logic lab=VDD}
+T {master keeper, minimum, holds only} 1820 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 1500 0 0 {name=MMKP2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 2320 1470 0 1 {name=l209 sig_type=std_logic lab=master_keep_p}
+C {lab_pin.sym} 2320 1530 0 1 {name=l210 sig_type=std_logic lab=master}
+C {lab_pin.sym} 2280 1500 0 0 {name=l211 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 2320 1500 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {master keeper, on while CLK low} 2240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1720 0 0 {name=MMKN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 1690 0 1 {name=l213 sig_type=std_logic lab=master}
+C {lab_pin.sym} 220 1750 0 1 {name=l214 sig_type=std_logic lab=master_keep_n}
+C {lab_pin.sym} 180 1720 0 0 {name=l215 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 220 1720 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {master keeper, on while CLK low} 140 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1720 0 0 {name=MMKN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 640 1690 0 1 {name=l217 sig_type=std_logic lab=master_keep_n}
+C {lab_pin.sym} 640 1750 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1720 0 0 {name=l219 sig_type=std_logic lab=master_b}
+C {lab_pin.sym} 640 1720 0 1 {name=l220 sig_type=std_logic lab=VSS}
+T {master keeper, minimum, holds only} 560 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1720 0 0 {name=MT2N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 1690 0 1 {name=l221 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 1060 1750 0 1 {name=l222 sig_type=std_logic lab=master_b}
+C {lab_pin.sym} 1020 1720 0 0 {name=l223 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1060 1720 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {slave gate, minimum} 980 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1460 1720 0 0 {name=MT2P
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 1480 1690 0 1 {name=l225 sig_type=std_logic lab=master_b}
+C {lab_pin.sym} 1480 1750 0 1 {name=l226 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 1440 1720 0 0 {name=l227 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 1480 1720 0 1 {name=l228 sig_type=std_logic lab=VDD}
+T {slave gate, minimum} 1400 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1720 0 0 {name=MSN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1900 1690 0 1 {name=l229 sig_type=std_logic lab=slave_b}
+C {lab_pin.sym} 1900 1750 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 1720 0 0 {name=l231 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 1900 1720 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {slave inverter, minimum} 1820 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 1720 0 0 {name=MSP
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 2320 1690 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1750 0 1 {name=l234 sig_type=std_logic lab=slave_b}
+C {lab_pin.sym} 2280 1720 0 0 {name=l235 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 2320 1720 0 1 {name=l236 sig_type=std_logic lab=VDD}
+T {slave inverter, hvt for leakage} 2240 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 1940 0 0 {name=MSKP1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 220 1910 0 1 {name=l237 sig_type=std_logic lab=slave_keep_p}
+C {lab_pin.sym} 220 1970 0 1 {name=l238 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 180 1940 0 0 {name=l239 sig_type=std_logic lab=slave_b}
+C {lab_pin.sym} 220 1940 0 1 {name=l240 sig_type=std_logic lab=VDD}
+T {slave keeper NAND, holds only} 140 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 1940 0 0 {name=MSKP2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 640 1910 0 1 {name=l241 sig_type=std_logic lab=slave_keep_p}
+C {lab_pin.sym} 640 1970 0 1 {name=l242 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 600 1940 0 0 {name=l243 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 640 1940 0 1 {name=l244 sig_type=std_logic lab=VDD}
+T {slave keeper NAND, EN clears} 560 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1040 1940 0 0 {name=MSKP3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 1060 1910 0 1 {name=l245 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 1970 0 1 {name=l246 sig_type=std_logic lab=slave_keep_p}
+C {lab_pin.sym} 1020 1940 0 0 {name=l247 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1060 1940 0 1 {name=l248 sig_type=std_logic lab=VDD}
+T {slave keeper, on while CLK high} 980 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1940 0 0 {name=MSKN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1480 1910 0 1 {name=l249 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 1480 1970 0 1 {name=l250 sig_type=std_logic lab=slave_stack1}
+C {lab_pin.sym} 1440 1940 0 0 {name=l251 sig_type=std_logic lab=clk_d}
+C {lab_pin.sym} 1480 1940 0 1 {name=l252 sig_type=std_logic lab=VSS}
+T {slave keeper, on while CLK high} 1400 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1940 0 0 {name=MSKN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1900 1910 0 1 {name=l253 sig_type=std_logic lab=slave_stack1}
+C {lab_pin.sym} 1900 1970 0 1 {name=l254 sig_type=std_logic lab=slave_stack2}
+C {lab_pin.sym} 1860 1940 0 0 {name=l255 sig_type=std_logic lab=slave_b}
+C {lab_pin.sym} 1900 1940 0 1 {name=l256 sig_type=std_logic lab=VSS}
+T {slave keeper, minimum, holds only} 1820 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1940 0 0 {name=MSKN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2320 1910 0 1 {name=l257 sig_type=std_logic lab=slave_stack2}
+C {lab_pin.sym} 2320 1970 0 1 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 1940 0 0 {name=l259 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2320 1940 0 1 {name=l260 sig_type=std_logic lab=VSS}
+T {slave keeper, EN clears, minimum} 2240 1990 0 0 0.2 0.2 {}
+T {OUTPUT BUFFER} 140 2040 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2160 0 0 {name=MO1N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 2130 0 1 {name=l117 sig_type=std_logic lab=ob1}
+C {lab_pin.sym} 220 2190 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 2160 0 0 {name=l119 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 220 2160 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {light load on the slave node} 140 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 620 2160 0 0 {name=MO1P
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 640 2130 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 2190 0 1 {name=l122 sig_type=std_logic lab=ob1}
+C {lab_pin.sym} 600 2160 0 0 {name=l123 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 640 2160 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {light load on the slave node} 560 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2160 0 0 {name=MO2N
 W=0.65
 L=0.15
 nf=1
@@ -586,12 +1128,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1060 930 0 1 {name=l125 sig_type=std_logic lab=ob2}
-C {lab_pin.sym} 1060 990 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 960 0 0 {name=l127 sig_type=std_logic lab=ob1}
-C {lab_pin.sym} 1060 960 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {taper} 980 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1460 960 0 0 {name=MO2P
+C {lab_pin.sym} 1060 2130 0 1 {name=l125 sig_type=std_logic lab=ob2}
+C {lab_pin.sym} 1060 2190 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 2160 0 0 {name=l127 sig_type=std_logic lab=ob1}
+C {lab_pin.sym} 1060 2160 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {taper} 980 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1460 2160 0 0 {name=MO2P
 W=1.3
 L=0.15
 nf=1
@@ -604,12 +1146,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X}
-C {lab_pin.sym} 1480 930 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 990 0 1 {name=l130 sig_type=std_logic lab=ob2}
-C {lab_pin.sym} 1440 960 0 0 {name=l131 sig_type=std_logic lab=ob1}
-C {lab_pin.sym} 1480 960 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {taper} 1400 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 960 0 0 {name=MO3N
+C {lab_pin.sym} 1480 2130 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 2190 0 1 {name=l130 sig_type=std_logic lab=ob2}
+C {lab_pin.sym} 1440 2160 0 0 {name=l131 sig_type=std_logic lab=ob1}
+C {lab_pin.sym} 1480 2160 0 1 {name=l132 sig_type=std_logic lab=VDD}
+T {taper} 1400 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2160 0 0 {name=MO3N
 W=1
 L=0.15
 nf=1
@@ -622,12 +1164,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1900 930 0 1 {name=l133 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1900 990 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1860 960 0 0 {name=l135 sig_type=std_logic lab=ob2}
-C {lab_pin.sym} 1900 960 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {drives inv_1 plus wire} 1820 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 960 0 0 {name=MO3P
+C {lab_pin.sym} 1900 2130 0 1 {name=l133 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1900 2190 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 2160 0 0 {name=l135 sig_type=std_logic lab=ob2}
+C {lab_pin.sym} 1900 2160 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {drives inv_1 plus wire} 1820 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 2160 0 0 {name=MO3P
 W=2
 L=0.15
 nf=1
@@ -640,8 +1182,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X}
-C {lab_pin.sym} 2320 930 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 990 0 1 {name=l138 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2280 960 0 0 {name=l139 sig_type=std_logic lab=ob2}
-C {lab_pin.sym} 2320 960 0 1 {name=l140 sig_type=std_logic lab=VDD}
-T {drives inv_1 plus wire} 2240 1010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 2130 0 1 {name=l137 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 2190 0 1 {name=l138 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2280 2160 0 0 {name=l139 sig_type=std_logic lab=ob2}
+C {lab_pin.sym} 2320 2160 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {drives inv_1 plus wire} 2240 2210 0 0 0.2 0.2 {}
