@@ -1,7 +1,7 @@
-.subckt jb_network VDD VSS INP INN OUT1P OUT1N OUT2P OUT2N VG1P VG1N VG2P VG2N TEST TEST_B EN EN_B
+.subckt jb_network VDD VSS INP INN OUT1P OUT1N OUT2P OUT2N VG1P VG1N VG2P VG2N TEST TEST_B EN EN_B IREF
 
 * INTEGRATING CAPACITORS AND LIMITER
-xlimiter VDD VSS OUT1P OUT1N VG1P VG1N EN EN_B jb_limiter
+xlimiter VDD VSS OUT1P OUT1N VG1P VG1N EN EN_B IREF jb_limiter
 xc1p_1 VG1P OUT1P sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 xc1p_2 VG1P OUT1P sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 xc1p_3 VG1P OUT1P sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

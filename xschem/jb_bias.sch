@@ -11,6 +11,7 @@ C {devices/ipin.sym} -300 -410 0 0 {name=p4 lab=PD_B}
 C {devices/opin.sym} -300 -380 0 0 {name=p5 lab=IB1}
 C {devices/opin.sym} -300 -350 0 0 {name=p6 lab=IB2}
 C {devices/opin.sym} -300 -320 0 0 {name=p7 lab=VCM}
+C {devices/opin.sym} -300 -290 0 0 {name=p8 lab=IREF}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP3
 W=8
 L=2
@@ -312,4 +313,23 @@ T {POWER-DOWN} 580 -500 0 0 0.4 0.4 {}
 T {START-UP} 880 -550 0 0 0.4 0.4 {}
 T {OUTPUTS} 1380 -350 0 0 0.4 0.4 {}
 T {COMMON-MODE DIVIDER} 1860 -500 0 0 0.4 0.4 {}
-T {Every mirror NMOS is wider than 7 um in 4 um fingers, so MN1, MN2, MNO1 and MNO2 share one model bin and the 1:4 ratios hold.} -20 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MNO3
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -130 0 1 {name=l66 lab=IREF}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l67 lab=VBN}
+C {devices/lab_pin.sym} 1420 -70 0 1 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 1420 -100 0 1 {name=l69 lab=VSS}
+T {one finger of MN1, 2.5 uA to the limiter} 1440 -65 0 0 0.2 0.2 {}
+T {Every mirror NMOS is built from 4 um fingers. The kit picks a bin by finger width, so MN1, MN2 and MNO1 to MNO3 share one bin and their ratios hold.} -20 -20 0 0 0.25 0.25 {}
