@@ -76,8 +76,12 @@ echo "headroom_v = $&headroom_v"
 echo "limiter_pd_na = $&limiter_pd_na"
 echo "threshold_mv = $&threshold_mv"
 set half = $&half
+let swing_low = half - 0.35
+let swing_high = half + 0.35
+set swing_low = $&swing_low
+set swing_high = $&swing_high
 
-* KNEES AND REST CONDUCTANCE, VIRTUAL GROUND AT VDD/2
+* KNEES, REST CONDUCTANCE, AND OFF CONDUCTANCE OVER THE FILTER-MODE SWING OF VDD/2 +- 0.35 V
 * The reference is the 1 uA copy, 2/5 of the current drawn at IREF. Each limiter device is one replica (k = 1).
 dc vout 0.4 1.5 2m
 let copy = 0.4 * i(viref_test)
@@ -87,7 +91,7 @@ meas dc knee_low find i(vsense_test) when v(outp_test_in)=v(xlimiter_test.vl)
 let conductance = deriv(i(vsense_test))
 meas dc rest find conductance at=$half
 let off_conductance = abs(deriv(i(vsense_filter)))
-meas dc off_worst max off_conductance
+meas dc off_worst max off_conductance from=$swing_low to=$swing_high
 let knee_high_ratio = knee_high / reference
 let knee_low_ratio = -knee_low / reference
 let g_rest_us = 1e6 * rest

@@ -50,30 +50,37 @@ C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=RD1 W=2 L=122 model=res_hig
 C {lab_pin.sym} 1200 -330 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1200 -270 0 1 {name=l22 lab=TOP1}
 C {lab_pin.sym} 1180 -300 0 0 {name=l23 lab=VSS}
+T {20 kOhm unit as in RX, 7.5 uA in all} 1210 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RD2 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -330 0 1 {name=l24 lab=TOP1}
 C {lab_pin.sym} 1300 -270 0 1 {name=l25 lab=TOP2}
 C {lab_pin.sym} 1280 -300 0 0 {name=l26 lab=VSS}
+T {as RD1} 1310 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RD3 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -330 0 1 {name=l27 lab=TOP2}
 C {lab_pin.sym} 1400 -270 0 1 {name=l28 lab=TOP3}
 C {lab_pin.sym} 1380 -300 0 0 {name=l29 lab=VSS}
+T {as RD1} 1410 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RD4 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -330 0 1 {name=l30 lab=TOP3}
 C {lab_pin.sym} 1500 -270 0 1 {name=l31 lab=TOP4}
 C {lab_pin.sym} 1480 -300 0 0 {name=l32 lab=VSS}
+T {as RD1} 1510 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RD5 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -330 0 1 {name=l33 lab=TOP4}
 C {lab_pin.sym} 1600 -270 0 1 {name=l34 lab=VH}
 C {lab_pin.sym} 1580 -300 0 0 {name=l35 lab=VSS}
+T {as RD1} 1610 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RD6 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -330 0 1 {name=l36 lab=VH}
 C {lab_pin.sym} 1700 -270 0 1 {name=l37 lab=VMID}
 C {lab_pin.sym} 1680 -300 0 0 {name=l38 lab=VSS}
+T {as RD1} 1710 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=RD7 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -330 0 1 {name=l39 lab=VMID}
 C {lab_pin.sym} 1800 -270 0 1 {name=l40 lab=DIVM}
 C {lab_pin.sym} 1780 -300 0 0 {name=l41 lab=VSS}
+T {as RD1} 1810 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=MNDIV L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 1 {name=l42 lab=DIVM}
 C {lab_pin.sym} 1880 -300 0 0 {name=l43 lab=EN}
@@ -84,22 +91,27 @@ C {sky130_fd_pr/res_high_po.sym} 2200 -300 0 0 {name=RD8 W=2 L=122 model=res_hig
 C {lab_pin.sym} 2200 -330 0 1 {name=l46 lab=VL}
 C {lab_pin.sym} 2200 -270 0 1 {name=l47 lab=BOTTOM1}
 C {lab_pin.sym} 2180 -300 0 0 {name=l48 lab=VSS}
+T {as RD1} 2210 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 -300 0 0 {name=RD9 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -330 0 1 {name=l49 lab=BOTTOM1}
 C {lab_pin.sym} 2300 -270 0 1 {name=l50 lab=BOTTOM2}
 C {lab_pin.sym} 2280 -300 0 0 {name=l51 lab=VSS}
+T {as RD1} 2310 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=RD10 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -330 0 1 {name=l52 lab=BOTTOM2}
 C {lab_pin.sym} 2400 -270 0 1 {name=l53 lab=BOTTOM3}
 C {lab_pin.sym} 2380 -300 0 0 {name=l54 lab=VSS}
+T {as RD1} 2410 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2500 -300 0 0 {name=RD11 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -330 0 1 {name=l55 lab=BOTTOM3}
 C {lab_pin.sym} 2500 -270 0 1 {name=l56 lab=BOTTOM4}
 C {lab_pin.sym} 2480 -300 0 0 {name=l57 lab=VSS}
+T {as RD1} 2510 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -300 0 0 {name=RD12 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -330 0 1 {name=l58 lab=BOTTOM4}
 C {lab_pin.sym} 2600 -270 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2580 -300 0 0 {name=l60 lab=VSS}
+T {as RD1} 2610 -260 0 0 0.2 0.2 {}
 T {VH = 7/12 VDD, VMID = VDD/2, VL = 5/12 VDD. With EN low VH and VMID rest at VDD and VL at VSS, so no replica\\nor cascode sees a voltage, and the only path across the supply is MNDIV, which is off and standard Vt.} 1200 -200 0 0 0.2 0.2 {}
 T {PMOS REPLICA} 0 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPH L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -137,7 +149,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l81 lab=VMID}
 C {lab_pin.sym} 780 300 0 0 {name=l82 lab=VCP}
 C {lab_pin.sym} 820 330 0 1 {name=l83 lab=VCP}
 C {lab_pin.sym} 820 300 0 1 {name=l84 lab=VDD}
-T {matches MCP} 860 315 0 0 0.2 0.2 {}
+T {matches MCP, L 0.5 for VCP headroom} 860 315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNC L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l85 lab=VCP}
 C {lab_pin.sym} 1180 300 0 0 {name=l86 lab=VBNL}
@@ -207,13 +219,13 @@ C {lab_pin.sym} 20 1010 0 1 {name=l125 lab=OUTP}
 C {lab_pin.sym} -20 1040 0 0 {name=l126 lab=GP}
 C {lab_pin.sym} 20 1070 0 1 {name=l127 lab=VGP}
 C {lab_pin.sym} 20 1040 0 1 {name=l128 lab=VDD}
-T {weak inversion at the knee} 60 1055 0 0 0.2 0.2 {}
+T {W/L 40, weak inversion at the knee} 60 1055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1240 0 0 {name=MLNP L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1210 0 1 {name=l129 lab=VGP}
 C {lab_pin.sym} -20 1240 0 0 {name=l130 lab=GN}
 C {lab_pin.sym} 20 1270 0 1 {name=l131 lab=OUTP}
 C {lab_pin.sym} 20 1240 0 1 {name=l132 lab=VSS}
-T {weak inversion at the knee} 60 1220 0 0 0.2 0.2 {}
+T {W/L 40, weak inversion at the knee} 60 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1040 0 0 {name=MLPN L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1010 0 1 {name=l133 lab=OUTN}
 C {lab_pin.sym} 380 1040 0 0 {name=l134 lab=GP}
