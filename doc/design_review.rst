@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before circuit work by reading and hand calculation, and a second reading
-added three cases. Each row below gives the failing case, its severity, the fix or the reason for
-none, and the run that covers it. Figures come from schematic netlists in ngspice. "CI run" means
-``signoff run signoff/biquad.toml``; single runs were made with ``signoff sim`` on the same
-configuration, and the crossings with ``make crossings`` on ``sweeps/crossings.toml``.
+added three cases. The first circuit was then reviewed from its netlists and waveforms and from
+runs at seeds and points that CI does not use, and the change of the limiter was reviewed as a plan
+before it was built. Each row below gives the failing case, its severity, the fix or the reason for
+none, and the run that covers it. "CI run" means ``signoff run signoff/biquad.toml``; single runs
+were made with ``signoff sim`` on the same configuration, and the crossings with ``make crossings``
+on ``sweeps/crossings.toml``. Figures in the first two tables are from the first milestone's
+schematic runs unless a row says otherwise; later figures have jb_ota extracted from its layout and
+the other leaves as schematics.
 
 Cases from the first review
 ---------------------------
@@ -24,12 +28,12 @@ Cases from the first review
        until the OTAs clip and clipping sets the frequency.
      - high
      - The limiter takes current from each OTA1 output into its own virtual ground, in parallel
-       with C1, through anti-parallel lvt DTMOS diodes behind a TG at the virtual-ground end.
-     - osc bench at every corner in the CI run, which prints osc_vppd and the OTA outputs' margin
-       to the rails (osc_rail_margin_v). The amplitude is 1.64 Vppd at tt, 1.97 at ss_cold and
-       1.20 at ff_hot, with 0.48, 0.31 and 0.68 V of rail margin, so the waveform stays clear of
-       the OTAs' swing, but the amplitude is above the 1.2 Vppd stretch limit at every corner.
-       That row is open in signoff/pending.
+       with C1. Since the second milestone it is a common-gate PMOS and NMOS per side with
+       thresholds from replicas (case R13).
+     - osc bench at every corner, which prints osc_vppd and the OTA outputs' margin to the rails
+       (osc_rail_margin_v). With the second limiter the amplitude is 0.72, 0.68 and 0.73 Vppd at
+       tt, ss_cold and ff_hot with 0.71, 0.63 and 0.80 V of rail margin (``signoff sim``, extracted
+       OTA), so the amplitude is set by the limiter and not by the OTAs' swing.
    * - R2
      - The finite-GBW model was wrong and RQ was over-corrected, moving the -3 dB corner and the
        test's error.
@@ -74,8 +78,9 @@ Cases from the first review
      - medium
      - A 10 mV differential input step at TEST kicks the oscillation, and CLK runs only for the
        last periods. Faults aim at the ac bench.
-     - One osc run took about 2.5 min at tt on an idle machine. The CI run's wall time is in the
-       README.
+     - One osc run took about 2.5 min at tt on an idle machine with schematic leaves. With the
+       extracted OTA a transient bench ran eight times slower until the extraction's fingers were
+       merged (design notes). The CI run's wall time is in the README.
    * - R8
      - Resistor mismatch was understated for 1 um wide resistors.
      - medium
@@ -127,3 +132,228 @@ Cases from the second review
        be high and PD low by start.
      - Not built yet. The rule and a bench case with early chatter are in the counter's entry in
        signoff/pending.
+
+Cases from the review of the first circuit
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At tt, in one of 16 mismatch samples at another seed, OSC dipped for about 1 ns one CLK
+       cycle before a true falling transition, so the count gained a period (1.022 MHz at OSC
+       against 0.959 MHz at the output).
+     - high
+     - A master-slave flip-flop, cleared by EN, retimes the SR latch's output on the CLK falling
+       edge. The comparator bench showed that the old runt is most likely a time-step artifact of
+       ngspice (design notes); the retiming holds either way.
+     - Own rows osc_runts at every corner and osc_runts_mismatch over 16 samples: the comparator
+       bench ramps the input through the offset at 1 uV a sample, up and down, and counts OSC
+       transitions beyond the expected one. 0 at tt, ss_cold and ff_hot (``signoff sim``), and
+       0 in every sample of the CI run. The planted fault master_from_q fails osc_runts at ff_hot.
+   * - R11
+     - A 0.5 mV kickback bump at +50 mV on a falling slope was counted as a rising crossing, and
+       osc_error read +3.7% where the waveform gives -3.2%.
+     - high
+     - The osc bench writes its waveform and benches/oscillation.py counts rising edges with
+       hysteresis (armed below -25 mV, timed at the last upward pass through zero), with tests for
+       a bump at the level and at zero.
+     - Own rows osc_edge_error at every corner and osc_edge_error_mismatch over 16 samples: OSC
+       rising edges against output periods over the same 16 periods. 0 at every corner and in
+       every sample. With the smaller oscillation of the new limiter the old count read +4.7% at
+       ss_cold, where the hysteresis count reads -1.96%.
+   * - R12
+     - ac, stab and thd reached their operating point only through ngspice's transient fallback
+       at some corners, and the result depended on the path.
+     - medium
+     - The transient fallback runs 10 us from a supply step and returns an unsettled state
+       (supply current 0.94 to 1.08 mA against 1.020 mA at ss_cold). Source stepping stalled at a
+       fold where the beta multiplier snapped on from a half-on state held by a weak start-up
+       injector, and gmin stepping at a fold of the OTA's latch release. The injector is now 16
+       times stronger. The limiter's internal node, which floated with EN low, is gone with the new
+       limiter.
+     - Own rows op_common_mode and op_supply for ac, stab, noise and thd at every corner. In the
+       ``signoff sim`` runs at tt, ss_cold and ff_hot every one of these benches converged by gmin
+       or source stepping and none by the transient fallback. Stack nodes of the digital cells
+       that only leakage sets remain; they do not move the analog operating point.
+   * - R13
+     - The limiter's NMOS DTMOS tie their bodies to OUT1 and to the limiter node, which in SKY130
+       needs a deep n-well that the schematic did not show, so it could not be drawn as simulated.
+     - medium
+     - A common-gate PMOS and NMOS lvt per side with replica thresholds (design notes, attempt 3),
+       PMOS wells at VDD, NMOS bodies at VSS. Reviewed as a plan before it was built (next table).
+     - Limiter bench with own rows limiter_knee_high, limiter_knee_low, limiter_rest, limiter_off
+       and limiter_headroom at every corner, and osc_amplitude, now met at every corner (0.68 to
+       0.73 Vppd).
+   * - M5
+     - The startup row read 0 us at every corner, because the bias started during the 20 us
+       supply ramp.
+     - low
+     - The startup bench powers a second macro with a 1 us ramp.
+     - startup row at every corner: 0.10, 0.29 and 0.06 us after the 1 us ramp (``signoff sim``).
+   * - M7
+     - The THD figure was reported without saying that the kit's resistor has no voltage
+       coefficient and the MIM model is linear.
+     - low
+     - The README says so beside the figures.
+     - Runs of the thd bench's deck at tt outside CI at 0.5, 1 and 2 Vppd: HD3 -136.7, -124.2 and
+       -111.0 dBc, rising 12.5 and 13.2 dB for each 6 dB of output, so the figure is circuit
+       distortion and not a simulator floor.
+
+Review of the limiter change
+----------------------------
+
+The plan of the new limiter was given to a reviewer with the specification alone. The reviewer
+worked from single devices and replica pairs of the kit's models in ngspice and by hand, and did
+not simulate the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - PMOS lvt DTMOS in their own wells (attempt 2) have no workable size: a 40 um pair has
+       126 uS at rest at ff_hot against 8.5 uS of negative damping, so the oscillator never starts,
+       and the sizes that start give no limit below 2.4 Vppd at ss_cold.
+     - high
+     - Attempt 2 was not built; attempt 3 was.
+     - Recorded in the design notes with the reviewer's figures.
+   * - L2
+     - With the replica PMOS's well on its source tap, pulling GP to VDD in power-down forward
+       biases its drain junction (3.7 uA at ff_hot, a vertical PNP into the substrate in silicon),
+       and an unswitched divider draws 9.6 uA, so ipd reaches 15.6 uA.
+     - high
+     - PMOS wells at VDD, and the divider cut by a standard-Vt switch between VDD/2 and VL, so no
+       replica or cascode sees a voltage in power-down.
+     - ipd at every corner (2.28 uA at ff_hot, ``signoff sim``); limiter bench: 4.7 nA for the
+       whole limiter in power-down at ff_hot.
+   * - L3
+     - The conductance at rest was not budgeted, and a PMOS body on OUT1 softens the knee: 4.4 to
+       6.5 uS at rest at the ff, 1.62 V, 125 C crossing, with the growth time up to 8 us.
+     - medium
+     - Body at VDD, weak inversion (W/L = 40 at 1 uA), a budget of 2 uS at rest.
+     - Own row limiter_rest at every corner (at most 1.97 uS, ff_hot). At two crossings it is
+       above the budget (below), and the oscillation still settles by 14 us after TEST rises.
+   * - L4
+     - The osc bench runs only at input common mode VDD/2, and the new thresholds do not follow
+       the virtual grounds.
+     - low
+     - None needed after the runs: the amplitude and the error barely move.
+     - Runs of a copy of the osc bench outside CI with the input common mode 0.1 V above and below
+       (schematic OTA): 0.727 to 0.734 Vppd and -1.47 to -1.42% at ff_hot, 0.672 to 0.675 Vppd and
+       -1.97 to -1.84% at ss_cold. limiter_rest holds the virtual ground 50 mV off in CI.
+   * - L5
+     - Setting the width ratio by width puts replica and limiter in different model bins, a 12 to
+       34 mV threshold difference.
+     - low
+     - Replica and limiter are built from the same 2 um fingers.
+     - Own rows limiter_knee_high and limiter_knee_low, 0.94 to 1.05 at the corners.
+
+Crossings outside CI
+--------------------
+
+The shortest benches of every block were run at the five crossings that the specification's
+ranges allow, with ``make -k -j6 crossings`` (``sweeps/crossings.toml``, jb_ota extracted, the other
+leaves schematic). Every small-signal run converged by gmin or source stepping, none by the
+transient fallback. Figures are the worst over the runs of each bench; misses are in bold and are
+listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 14
+
+   * - Row
+     - ss, 1.62 V, 125 C, passives high
+     - ff, 1.62 V, 125 C, passives low
+     - ff, 1.98 V, -40 C, passives low
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 125 C, passives high
+   * - f3db (MHz)
+     - **0.737**
+     - 1.232
+     - **1.338**
+     - **1.350**
+     - **0.729**
+   * - function, at OSC (MHz)
+     - **0.725**
+     - 1.212
+     - **1.311**
+     - **1.322**
+     - **0.718**
+   * - osc_error (%)
+     - -1.55
+     - -1.75
+     - -1.89
+     - -1.94
+     - -1.50
+   * - osc_amplitude (Vppd)
+     - 0.572
+     - 0.537
+     - 0.820
+     - 0.666
+     - 0.745
+   * - osc_edge_error, osc_runts
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ota_pm, cmfb_pm (deg)
+     - 81.7, 61.9
+     - 73.6, 58.4
+     - 79.5, 59.8
+     - 74.0, 54.3
+     - 83.5, 66.0
+   * - ipd (uA), wake (us)
+     - 0.61, 0.53
+     - 1.36, 0.38
+     - 0.67, 0.20
+     - 0.54, 0.36
+     - 2.28, 0.39
+   * - startup after 1 us ramp (us)
+     - 0.12
+     - 0.07
+     - 0.08
+     - 0.26
+     - 0.09
+   * - op_common_mode_ac, startup_common_mode, wake_common_mode (mV)
+     - 10.8, 10.0, 10.1
+     - **20.1**, 19.0, 19.0
+     - 10.4, 10.1, 10.1
+     - 15.0, 14.3, 14.3
+     - 8.5, 8.1, 8.1
+   * - limiter_rest (uS)
+     - **2.39**
+     - **3.69**
+     - 0.36
+     - 0.67
+     - 1.36
+   * - limiter_knee_high, _low; limiter_headroom (V)
+     - 1.03, 1.05; 0.33
+     - 1.06, 1.07; 0.36
+     - 1.00, 1.01; 0.40
+     - 0.95, 0.99; 0.15
+     - 1.06, 1.04; 0.54
+
+- The -3 dB corner leaves the window at four crossings, as case R9 expected, and the frequency
+  counted at OSC follows it. The test itself stays accurate there (osc_error within -1.5 to -1.9%).
+- At ff, 1.62 V, 125 C the OTAs' output common mode is 20.1 mV from VDD/2 in the ac bench with the
+  input common mode 0.1 V off, against the project's own 20 mV row. It is the CMFB's systematic
+  offset, which is largest at that crossing (19.0 mV after start-up and wake-up there).
+- The limiter's conductance at rest exceeds its 2 uS budget at the two hot crossings at 1.62 V,
+  because IREF grows to about 1.6 uA hot. The oscillation still starts there and has settled by
+  14 us after TEST rises (amplitude ratio 1.0001 between the first and last periods of the window,
+  a run of a copy of the osc bench outside CI with the schematic OTA).
+- iactive is held at tt alone by the specification, so its figures at the crossings (up to 2.19 mA
+  at ff, 1.62 V, 125 C) are printed and judged by no row.

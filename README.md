@@ -7,9 +7,10 @@ the biquad into an oscillator near its pole frequency, and a StrongARM comparato
 squares the oscillation, so a tester reads a period count at OSC instead of sweeping the response.
 The supply range is 1.62 to 1.98 V and the junction range -40 to 125 C.
 
-The macro is at its first milestone: every analog block and the control logic are transistors of
-the kit, filtering in filter mode and oscillating in test mode. Nothing is drawn yet, so every
-figure below comes from schematic netlists.
+The macro is at its second milestone. Every analog block and the control logic are transistors of
+the kit, and the filter and its test mode meet the specification's rows at tt, ss_cold and ff_hot
+and over 16 mismatch samples. One OTA with its CMFB (jb_ota) is drawn in Magic, passes DRC and LVS,
+and every bench of the macro simulates its extraction. The other leaves are still schematics.
 
 ## Block diagram
 
@@ -23,56 +24,84 @@ figure below comes from schematic netlists.
                       +-- RQ (filter) or RX, crossed (test), switched at VG1 |
                       +-------------------- R2, crossed ---------------------+
                                                                              |
-   bias: beta multiplier, start-up, PD -> IB1, IB2, VCM         comparator <-+
-   control: PD, TEST, CLK buffers, EN, latch clock gate -> CLK_CMP -> StrongARM -> OSC
+   bias: beta multiplier, start-up, PD -> IB1, IB2, IREF, VCM   comparator <-+
+   control: PD, TEST, CLK buffers, EN, latch clock gate -> CLK_CMP -> StrongARM -> retiming -> OSC
 ```
+
+The limiter is a common-gate PMOS and NMOS per side, from OUT1 into the virtual ground on the same
+side. Their gates come from replicas biased from IREF at divider taps VDD/2 +- VDD/12, so the
+oscillation is limited at a threshold set by the supply and not by the transistors' threshold.
 
 ## Results
 
-Each figure is from the whole macro at transistor level, simulated from schematic netlists, in the
-run `signoff run signoff/biquad.toml` (CI's run) unless the table says otherwise. No layout has been
-extracted, so the rows that the specification holds on the extracted layout (ota_pm, cmfb_pm) are
-met on the schematic only.
+The figures below come from `signoff sim signoff/biquad.toml ac stab noise power osc thd startup
+comparator limiter --corner tt,ss_cold,ff_hot --samples 0`, and the mismatch figures from CI's run
+`signoff run signoff/biquad.toml`. In both, jb_ota is its extracted layout (capacitance only, fingers
+merged, see below) and the other leaves are schematics. signoff prints such rows as met "on the
+schematic", because the macro as a whole is not drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.958 | | | met |
-| function | 0.75 to 1.30 MHz | 0.958 | 0.771 | 1.201 | met |
-| f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.989 | 0.799 | 1.231 | met |
-| ota_pm, worse OTA | at least 55 deg | 82.2 | 84.3 | 79.0 | met on the schematic |
-| cmfb_pm, worse OTA | at least 50 deg | 63.2 | 65.0 | 60.1 | met on the schematic |
-| noise, 10 kHz to 1 MHz | at most 150 uVrms | 83.4 | | | met |
-| wake | at most 5 us | 0.26 | 0.46 | 0.24 | met |
+| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.971 | | | met |
+| function | 0.75 to 1.30 MHz | 0.971 | 0.784 | 1.212 | met |
+| f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.989 | 0.799 | 1.232 | met |
+| ota_pm, worse OTA | at least 55 deg | 78.6 | 81.5 | 75.0 | met, extracted OTA |
+| cmfb_pm, worse OTA | at least 50 deg | 61.4 | 63.4 | 58.1 | met, extracted OTA |
+| noise, 10 kHz to 1 MHz | at most 150 uVrms | 83.5 | | | met |
+| wake | at most 5 us | 0.30 | 0.50 | 0.33 | met |
 | ipd, CLK running | at most 10 uA | 0.62 | 0.54 | 2.28 | met |
 | iactive | at most 2.0 mA | 1.52 | | | met |
-| osc_error | -5 to +5 % | -3.0 | -3.5 | -2.5 | met |
-| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -3.41 to -2.62 | | | met |
-| thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.8 | -131.6 | -116.6 | met |
-| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 1.64 | 1.97 | 1.203 | unmet, pending |
-| startup | at most 5 us | 0 | 0 | 0 | met |
+| osc_error | -5 to +5 % | -1.75 | -1.96 | -1.57 | met |
+| osc_error_mismatch, 16 samples at tt | -5 to +5 % | MISMATCH_OSC | | | met |
+| thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.2 | -130.1 | -116.1 | met |
+| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.724 | 0.676 | 0.734 | met |
+| startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.10 | 0.29 | 0.06 | met |
 | model_fosc, logic and flow rows | | | | | not built, pending |
 
-The project's own rows in signoff/biquad.toml hold what the design review asked for:
+The kit's res_high_po model has its voltage coefficient commented out and its MIM model is linear,
+so the THD figures hold the transistors' distortion alone. They are circuit distortion and not a
+simulator floor: in runs of the thd bench's deck at tt outside CI with 0.5, 1 and 2 Vppd, HD3 rose
+from -136.7 to -124.2 to -111.0 dBc, 12.5 and 13.2 dB for each 6 dB of output.
+
+The project's own rows in signoff/biquad.toml hold what the design reviews asked for:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_common_mode, both OTAs reach VDD/2 after the ramp | at most 20 mV | 9.5 | 11.9 | 9.6 |
-| wake_common_mode, input common mode 0.1 V above and below | at most 20 mV | 9.5 | 11.9 | 9.6 |
+| startup_common_mode, both OTAs at VDD/2 after each ramp | at most 20 mV | 9.4 | 11.9 | 9.5 |
+| wake_common_mode, input common mode 0.1 V above and below | at most 20 mV | 9.4 | 11.9 | 9.5 |
 | wake_current, input common mode 0.1 V above and below | at least 0.5 mA | 1.52 | 1.02 | 2.34 |
 | osc_idle, OSC before TEST rises with CLK running | at most 0.2 V | 0.0 | 0.0 | 0.0 |
+| osc_edge_error, OSC edges against output periods | at most 0 | 0 | 0 | 0 |
+| osc_edge_error_mismatch, 16 samples at tt | at most 0 | MISMATCH_EDGE | | |
+| osc_runts, OSC with the comparator input ramped through its offset | at most 0 | 0 | 0 | 0 |
+| osc_runts_mismatch, 16 samples at tt | at most 0 | MISMATCH_RUNTS | | |
+| op_common_mode_ac, _stab, _noise, _thd, operating point | at most 20 mV | 9.8 | 12.4 | 9.9 |
+| op_supply_ac, _stab, _noise, _thd, operating point | 0.8 to 2.6 mA | 1.52 | 1.02 | 2.34 |
+| limiter_knee_high and _low, limiter current at the tap against the replica | 0.9 to 1.1 | 1.00, 1.01 | 0.94, 0.99 | 1.05, 1.04 |
+| limiter_rest, conductance at rest, virtual ground 50 mV off | at most 2 uS | 0.86 | 0.45 | 1.97 |
+| limiter_off, conductance in filter mode | at most 1 nS | 0.002 | 0.002 | 0.003 |
+| limiter_headroom | at least 0.1 V | 0.35 | 0.16 | 0.52 |
 
-The THD figures are far below what the OTAs' loop gain alone would suggest. We have not checked how
-much of that comes from the simulator's tolerances, so they say only that the distortion is well
-under the limit. The operating points of the ac, stab, noise and thd benches need gmin or source
-stepping, and at some corners ngspice's transient fallback, which signoff reports as a note. This is
-not resolved yet.
+The drawn OTA has its own configuration, signoff/ota.toml, of kind analog. In CI's run it is DRC
+clean in KLayout and in Magic's full rules, matches its schematic in LVS, and its open-loop DC gain
+with the CMFB closed, loaded by 2 pF and two 20 kOhm branches a side, is OTA_GAIN dB against
+its own row of at least 70 dB. Its area is 12,970 um2 (123.9 x 104.6 um), from signoff's area figure.
 
-The crossings outside CI (`make crossings`, schematic) are recorded in the design review. At four of
-them the -3 dB corner leaves the window, as the plan expected from the spread of the passives, and
-signoff/pending lists them.
+![Drawn OTA](doc/jb_ota_layout.png)
 
-A whole `.ci/run` on a clean clone, with the planted fault and the 16 mismatch samples, took 16 minutes
-of wall time on 8 cores (108 CPU minutes).
+Magic extracts one transistor per finger, which made the transient benches about eight times
+slower, so the Makefile merges parallel fingers into one device with nf fingers, keeping every
+extracted capacitor (layout/merge_fingers.py, with its tests), and signoff simulates that netlist
+as the project's own extraction. Every small-signal bench now reaches its operating point by gmin
+or source stepping at every corner, and never by ngspice's transient fallback; doc/design_notes.md
+gives the cause and the fix.
+
+The crossings outside CI (`make -k -j6 crossings`: ac, stab, startup, osc, power, comparator and
+limiter at the five crossings) are recorded in the design review, misses too, and signoff/pending
+lists the misses.
+
+A whole `.ci/run` on a clean clone, with the planted faults and the mismatch samples, took CI_WALL
+of wall time on 8 cores.
 
 ## Pins
 
@@ -84,7 +113,7 @@ of wall time on 8 cores (108 CPU minutes).
 | PD | digital in | power-down, active high |
 | TEST | digital in | oscillation test mode, active high |
 | CLK | digital in | 50 MHz comparator clock |
-| OSC | digital out | squared oscillation, changes after a CLK rising edge, low outside test mode |
+| OSC | digital out | squared oscillation, retimed on the CLK falling edge (10.5 ns after the deciding rising edge at tt, comparator bench), low outside test mode |
 
 ## Modes
 
@@ -97,16 +126,17 @@ of wall time on 8 cores (108 CPU minutes).
 
 RQ and RX follow TEST alone, so the network keeps a DC path to the input in power-down and rests
 at the input common mode. The comparator's clock is gated by a latch, so TEST and PD never cut a
-clock pulse short.
+clock pulse short. The comparator's decision is retimed by a flip-flop on the falling edge, so a
+decision that resolves late within the high phase never reaches OSC as a runt.
 
 ## Cells
 
 | Cell | Source | Ports |
 |---|---|---|
-| jb_ota | xschem/jb_ota.sch | VDD VSS INP INN OUTP OUTN VCM IB PD PD_B SENSE SENSE_IN |
-| jb_bias | xschem/jb_bias.sch | VDD VSS PD PD_B IB1 IB2 VCM |
+| jb_ota | xschem/jb_ota.sch, layout/jb_ota.tcl | VDD VSS INP INN OUTP OUTN VCM IB PD PD_B SENSE SENSE_IN |
+| jb_bias | xschem/jb_bias.sch | VDD VSS PD PD_B IB1 IB2 VCM IREF |
 | jb_testsw | xschem/jb_testsw.sch | VDD VSS TEST TEST_B VG1P VG1N VG2P VG2N and the branch ends |
-| jb_limiter | xschem/jb_limiter.sch | VDD VSS OUTP OUTN VGP VGN EN EN_B |
+| jb_limiter | xschem/jb_limiter.sch | VDD VSS OUTP OUTN VGP VGN EN EN_B IREF |
 | jb_comparator | xschem/jb_comparator.sch | VDD VSS INP INN CLK EN OUT |
 | jb_control | xschem/jb_control.sch | VDD VSS PD TEST CLK PD_I PD_B TEST_I TEST_B EN EN_B CLK_CMP |
 | jb_network | spice/jb_network.spice | resistors, capacitors, switches, limiter and wire loads |
@@ -119,15 +149,18 @@ amplifier's input. The top level ties them together, and the stab bench opens th
 
 | Command | What it does |
 |---|---|
-| `make typical` | netlists the leaves, runs every bench at tt and prints the result table |
-| `make test` | as CI: pytest of the measurement scripts, then `signoff run signoff/biquad.toml` |
-| `make crossings` | ac, stab and startup at the crossings outside CI |
+| `make layout` | draws jb_ota with Magic into build/layout/jb_ota.gds |
+| `make extracted` | extracts the drawn OTA and merges its fingers for the benches |
+| `make plot` | writes doc/jb_ota_layout.png from the layout (committed, made by layout/plot.py) |
+| `make typical` | builds everything, runs every bench at tt and prints the result table |
+| `make test` | as CI: pytest of the scripts, then `signoff run` on signoff/ota.toml and signoff/biquad.toml |
+| `make -k -j6 crossings` | ac, stab, startup, osc, power, comparator and limiter at the crossings outside CI |
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
 ## Tools
 
-- ngspice 45, xschem and the SKY130 kit under PDK_ROOT (sky130A)
+- ngspice 45, xschem, Magic, Netgen, KLayout and the SKY130 kit under PDK_ROOT (sky130A)
 - Python 3 with numpy, scipy, pytest and matplotlib
 - signoff, the project's sign-off command. A run is signed off only when its last line is
   SIGNOFF PASS. While signoff/pending lists open items the best verdict is SIGNOFF OPEN.

@@ -52,11 +52,60 @@ period early. The bench now times the output at +50 mV, where the kickback canno
 
 ## Limiter amplitude
 
-The oscillation settles at 1.64 Vppd at tt, above the 1.2 Vppd stretch limit, although the OTA
-outputs stay 0.48 V from the rails. The limiter's DTMOS diodes conduct exponentially, so the
-amplitude falls by only about 60 mV per side for each tenfold increase in width, and the width
-needed for 1.2 Vppd would add several pF to the integrating capacitor. The row stays open. Biasing
-the diodes with an offset from a replica is the next step.
+The first limiter, anti-parallel NMOS lvt DTMOS diodes from OUT1 to the virtual ground, set the
+oscillation at 1.64, 1.97 and 1.20 Vppd at tt, ss_cold and ff_hot, above the 1.2 Vppd stretch
+limit, and its NMOS bodies could not be drawn as simulated (an NMOS body is the substrate unless it
+sits in a deep n-well that the schematic did not show). The diodes conduct exponentially, so the
+amplitude fell only about 60 mV per side for each tenfold increase in width, and it followed the
+lvt threshold over the corners. We recorded three attempts at the row:
+
+| Attempt | Change | tt | ss_cold | ff_hot | Result |
+|---|---|---|---|---|---|
+| 1 | anti-parallel NMOS lvt DTMOS, W = 40 um | 1.64 | 1.97 | 1.20 | missed |
+| 2 | PMOS lvt DTMOS, each in its own n-well | | | | not built, see below |
+| 3 | common-gate PMOS and NMOS with replica thresholds | 0.724 | 0.676 | 0.734 | met |
+
+Attempt 2 was stopped by the review of the plan: worked from single-device runs of the kit's models,
+a 40 um pair has 126 uS at rest at ff_hot, far above the 8.5 uS it must cancel, so the oscillator
+never starts, and the sizes that do start give no limit below 2.4 Vppd at ss_cold.
+
+Attempt 3 puts a common-gate PMOS and NMOS lvt per side from OUT1 to the virtual ground on the same
+side (W/L = 40/1 in 2 um fingers). Their gates come from replicas of the same fingers whose sources
+sit at divider taps VH = 7/12 VDD and VL = 5/12 VDD. Each limiter device then carries the replica's
+1 uA when OUT1 reaches its tap, whatever the threshold at the corner. The PMOS wells are at VDD, and
+the divider and the copies are cut when EN is low. Attempt 3 figures are from the osc bench with
+the extracted OTA (`signoff sim` at the three corners). Outside CI it stays between 0.53 and
+0.82 Vppd at the five crossings and between 0.67 and 0.73 Vppd with the input common mode 0.1 V
+off at ss_cold and ff_hot (schematic OTA).
+
+## Limiter replica drain voltage
+
+With diode-connected replicas the knee current at tt came out 34% (L = 0.5), 21% (L = 1) and 13%
+(L = 2) below the replica current. The replica saw about 0.5 V from drain to source, against 0.15 V
+for the limiter at the knee, and the lvt PMOS has a strong drain-induced threshold shift. A cascode
+biased from VDD/2 by a matched diode now holds the replica's drain at VDD/2, and the knee is within
+6% at every corner and crossing.
+
+## Limiter cascodes at the corners
+
+At L = 0.5 the lvt PMOS replica needed only 0.22 V from gate to source at ff_hot, so GP came within
+60 mV of VDD/2, the cascode went into triode and the knee read 11% high. At L = 1 GP sits 0.14 V
+below VDD/2. With the cascode pair at L = 1 their bias node sat at 0.09 V at ss_cold and its sink
+was leaving saturation, so the cascode bias devices are at L = 0.5 (0.165 V). The lowest copy
+margin at any corner or crossing is 0.150 V.
+
+## Limiter divider switch
+
+With the switch at the VSS end, VL would rest at VDD while off, and the lvt NMOS replica would sit
+across the supply at zero gate voltage. The standard-Vt switch sits between VDD/2 and VL instead,
+so VH and VDD/2 rest at VDD and VL at VSS and no replica or cascode sees a voltage. At ff_hot the
+whole limiter draws 4.7 nA in power-down (limiter bench).
+
+## Bias mirror bins, corrected
+
+The kit picks a model bin by finger width, not by total width: nfet_01v8 with W = 8, nf = 2 carries
+exactly twice W = 4, nf = 1, while W = 8, nf = 1 carries 10% more. The mirror note in jb_bias now
+says so, and IREF is one 4 um finger of the same device as MN1.
 
 ## Comparator leakage in power-down
 
@@ -140,3 +189,41 @@ length, finger width and nets into one device with nf fingers and the summed wid
 areas, as the schematic draws them, and keeps every extracted capacitor. The same 4 us then take
 48 s, and the ac bench at tt gives the same -3 dB corner to 1 Hz with either netlist. signoff
 simulates the merged netlist as the project's own extraction.
+
+## Runt on OSC
+
+A mismatch sample at tt put a 1 ns runt on OSC one CLK cycle before a true falling transition. The
+comparator now retimes the SR latch's output with a master-slave flip-flop on the CLK falling edge,
+cleared by EN, so the StrongARM and the latch have the whole 10 ns high phase to settle (a decision
+0.1 uV from the offset settles in 1.4 ns at ss_cold). The comparator bench ramps the input through
+the offset at 1 uV a sample and counts OSC transitions beyond the expected one.
+
+While building that bench we found that ngspice itself can make such runts. With a time step longer
+than the latch's regeneration time constant (about 20 ps at tt, 60 ps at ss_cold, 15 ps at ff_hot)
+the trapezoidal rule flips decisions within +-1 mV of the offset. The old comparator read
+osc_runts = 4 at tt with the default step and 0 at all three corners with 10 ps steps, so the runt
+of the review was most likely numerical. The bench holds the step near 10 ps for 2 ns after each
+rising edge. The oscillation bench keeps its 5 ns limit, because the output moves about 100 mV per
+clock cycle at a zero crossing, far beyond that +-1 mV.
+
+## Retiming stage feeding back into the decision
+
+Clocked straight from CLK_CMP, the flip-flop's data-dependent load moved the clock edge, and in one
+mismatch sample the threshold shifted 15 uV with OSC, giving hysteresis and chatter. With the master
+gate driven straight from q, decisions alternated at the threshold at ff_hot (about 1 uV). Three
+inverters on the clock and two on the data now isolate the flip-flop.
+
+## Planted comparator fault
+
+The obvious slip, the output buffer fed from the SR latch and not from the flip-flop, is not caught
+by the comparator bench: with the 10 ps steps the old path gives no runt either. The planted fault
+is the master gate taken straight from q, which the comparator bench catches at ff_hot (osc_runts
+= 2) and not at tt or ss_cold, so it fails by one pulse at one corner.
+
+## Period count with the smaller oscillation
+
+At 0.7 Vppd the slope at +50 mV, where the milestone 1 bench timed the output, is a third of what it
+was, and a kickback bump on a falling slope re-crossed the level. Before the counting moved to the
+hysteresis script the bench read osc_error +4.71% at ss_cold, +5.17% at the fast crossing with the
+passives high, and +4.91% and +4.67% in two of 16 mismatch samples, where the OSC count gave
+-1.8, -1.5, -1.6 and -1.8%.
