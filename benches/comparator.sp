@@ -1,6 +1,10 @@
 * jasper-biquad comparator: OSC edges while the input ramps slowly through the offset
 
 .param rsource=200
+
+* The ramp resolves microvolts, so the default reltol of 1e-3 on nodes near 1 V is too coarse:
+* with it one mismatch sample decided back and forth 10 uV from its offset.
+.options reltol=1e-5
 .param test_on=40n
 .param ramp_start=100n
 .param center=0

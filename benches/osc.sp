@@ -6,6 +6,11 @@
 .param test_on=2u
 .param clock_on=22u
 
+* The trapezoidal rule rings on the comparator's latch and output nodes at this bench's time steps,
+* and in one mismatch sample at another seed it turned a decision 5 mV past the threshold. Gear
+* integration does not ring.
+.options method=gear
+
 * SUPPLY
 vdd vdd 0 {vdd}
 
