@@ -54,7 +54,7 @@ typical: netlists layout extracted
 	@cat build/signoff/typical.*/spec/table.md
 
 # CROSSINGS, OUTSIDE CI
-# One run per bench and crossing; `make -k -j4 crossings` goes on after a miss, so that the whole
+# One run per bench and crossing; `make -k -j6 crossings` goes on after a miss, so that the whole
 # set is recorded, and fails at the end. A run's folder holds its table and log.
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/signoff/crossings.$(bench).$(corner)/done))
 

@@ -227,3 +227,18 @@ was, and a kickback bump on a falling slope re-crossed the level. Before the cou
 hysteresis script the bench read osc_error +4.71% at ss_cold, +5.17% at the fast crossing with the
 passives high, and +4.91% and +4.67% in two of 16 mismatch samples, where the OSC count gave
 -1.8, -1.5, -1.6 and -1.8%.
+
+## Decisions that the simulator made
+
+Runs of the mismatch benches at two seeds outside CI (7 and 11, 16 samples each at tt) found two
+failures that came from the simulator and not from the circuit:
+
+- In the comparator bench at seed 7, one sample decided back and forth about 10 uV from its offset
+  on the falling ramp (osc_runts = 2). The same deck at reltol = 1e-5 gives 0. The ramp resolves
+  microvolts, and the default reltol of 1e-3 allows errors of about a millivolt on nodes near 1 V,
+  so the comparator bench now runs at 1e-5.
+- In the oscillation bench at seed 11, one sample put an extra edge on OSC (osc_edge_error = 1):
+  a decision with the input 5 mV past the threshold went the wrong way, one cycle after a correct
+  one. OSC itself rang by +-0.1 V between time points, the trapezoidal rule's ringing. The same
+  deck with Gear integration gives no extra edge, the same frequency to 0.002% and the same
+  amplitude, so the oscillation bench now uses Gear.
