@@ -16,9 +16,13 @@ def read_record(folder):
     table = postrun.load_table(os.path.join(folder, "osc_wave.txt"))
     if table.shape[1] != 6 or table.shape[0] < 100:
         raise MeasurementError(f"osc_wave.txt: expected six columns and many rows, got {table.shape}")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    # wrdata prints seven digits, so two time points less than 10 ps apart near 30 us print as one
+    # time. The later of them is dropped; time that falls is refused.
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
         raise MeasurementError("osc_wave.txt: time does not rise")
+    table = table[np.concatenate(([True], step > 0))]
+    time = table[:, 0]
     corner = postrun.load_table(os.path.join(folder, "corner.txt"))
     if corner.shape != (1, 1) or not corner[0, 0] > 0:
         raise MeasurementError("corner.txt: expected one positive frequency in MHz")

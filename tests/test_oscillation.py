@@ -120,7 +120,26 @@ def test_rising_edges_are_timed_on_the_rising_pass():
     assert falling == pytest.approx([0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6], abs=2e-10)
 
 
+def test_repeated_time_points_are_dropped(tmp_path):
+    time, differential = record(1e6)
+    osc = clocked(time, differential)
+    keep = np.arange(len(time))
+    repeated = np.sort(np.concatenate((keep, keep[::500])))
+    write(tmp_path, time[repeated], differential[repeated], osc[repeated])
+    values = figures(tmp_path)
+    assert values["osc_mhz"] == pytest.approx(1.0, rel=1e-4)
+    assert values["osc_edge_error"] == 0
+
+
 # MISSING AND GARBLED INPUT
+
+
+def test_falling_time_fails(tmp_path):
+    time, differential = record(1e6)
+    time = time.copy()
+    time[1000] = time[998]
+    write(tmp_path, time, differential, clocked(time, differential))
+    assert oscillation.main(["oscillation", str(tmp_path)]) == 1
 
 def test_missing_record_fails(tmp_path):
     (tmp_path / "corner.txt").write_text("1.0\n")
