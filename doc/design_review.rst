@@ -357,3 +357,34 @@ listed in signoff/pending.
   a run of a copy of the osc bench outside CI with the schematic OTA).
 - iactive is held at tt alone by the specification, so its figures at the crossings (up to 2.19 mA
   at ff, 1.62 V, 125 C) are printed and judged by no row.
+
+Mismatch at two more seeds
+--------------------------
+
+The mismatch benches were run once more at seeds 7 and 11, 16 samples each at tt, outside CI
+(``signoff sim signoff/biquad.toml osc comparator --corner tt --samples 16 --seed N``, jb_ota
+extracted). Each first run found one failing sample, and both came from the simulator (design
+notes): at seed 7 the comparator bench decided back and forth about 10 uV from the offset at the
+default reltol, and at seed 11 the trapezoidal rule turned one decision 5 mV past the threshold in
+the oscillation bench. The comparator bench now runs at reltol 1e-5 and the oscillation bench with
+Gear integration, and the reruns read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - seed 7
+     - seed 11
+   * - osc_error_mismatch
+     - -2.12 to -1.59%
+     - -2.08 to -1.56%
+   * - osc_edge_error_mismatch
+     - 0 in every sample
+     - 0 in every sample
+   * - osc_runts_mismatch
+     - 0 in every sample
+     - 0 in every sample
+   * - osc_amplitude over the samples
+     - 0.686 to 0.761 Vppd
+     - 0.677 to 0.748 Vppd
