@@ -32,8 +32,8 @@ Cases from the first review
        thresholds from replicas (case R13).
      - osc bench at every corner, which prints osc_vppd and the OTA outputs' margin to the rails
        (osc_rail_margin_v). With the second limiter the amplitude is 0.72, 0.68 and 0.73 Vppd at
-       tt, ss_cold and ff_hot with 0.71, 0.63 and 0.80 V of rail margin (``signoff sim``, extracted
-       OTA), so the amplitude is set by the limiter and not by the OTAs' swing.
+       tt, ss_cold and ff_hot with 0.71, 0.63 and 0.80 V of rail margin (CI run, extracted OTA),
+       so the amplitude is set by the limiter and not by the OTAs' swing.
    * - R2
      - The finite-GBW model was wrong and RQ was over-corrected, moving the -3 dB corner and the
        test's error.
@@ -155,8 +155,8 @@ Cases from the review of the first circuit
        ngspice (design notes); the retiming holds either way.
      - Own rows osc_runts at every corner and osc_runts_mismatch over 16 samples: the comparator
        bench ramps the input through the offset at 1 uV a sample, up and down, and counts OSC
-       transitions beyond the expected one. 0 at tt, ss_cold and ff_hot (``signoff sim``), and
-       0 in every sample of the CI run. The planted fault master_from_q fails osc_runts at ff_hot.
+       transitions beyond the expected one. 0 at tt, ss_cold and ff_hot and in every sample of the
+       CI run. The planted fault master_from_q fails osc_runts at ff_hot in the CI run.
    * - R11
      - A 0.5 mV kickback bump at +50 mV on a falling slope was counted as a rising crossing, and
        osc_error read +3.7% where the waveform gives -3.2%.
@@ -179,8 +179,8 @@ Cases from the review of the first circuit
        times stronger. The limiter's internal node, which floated with EN low, is gone with the new
        limiter.
      - Own rows op_common_mode and op_supply for ac, stab, noise and thd at every corner. In the
-       ``signoff sim`` runs at tt, ss_cold and ff_hot every one of these benches converged by gmin
-       or source stepping and none by the transient fallback. Stack nodes of the digital cells
+       ``signoff sim`` runs and in the CI run at tt, ss_cold and ff_hot every one of these benches
+       converged by gmin or source stepping and none by the transient fallback. Stack nodes of the digital cells
        that only leakage sets remain; they do not move the analog operating point.
    * - R13
      - The limiter's NMOS DTMOS tie their bodies to OUT1 and to the limiter node, which in SKY130
@@ -196,7 +196,7 @@ Cases from the review of the first circuit
        supply ramp.
      - low
      - The startup bench powers a second macro with a 1 us ramp.
-     - startup row at every corner: 0.10, 0.29 and 0.06 us after the 1 us ramp (``signoff sim``).
+     - startup row at every corner: 0.10, 0.29 and 0.06 us after the 1 us ramp (CI run).
    * - M7
      - The THD figure was reported without saying that the kit's resistor has no voltage
        coefficient and the MIM model is linear.
@@ -236,8 +236,8 @@ not simulate the macro.
      - high
      - PMOS wells at VDD, and the divider cut by a standard-Vt switch between VDD/2 and VL, so no
        replica or cascode sees a voltage in power-down.
-     - ipd at every corner (2.28 uA at ff_hot, ``signoff sim``); limiter bench: 4.7 nA for the
-       whole limiter in power-down at ff_hot.
+     - ipd at every corner (2.28 uA at ff_hot, CI run); limiter bench: 4.7 nA for the whole
+       limiter in power-down at ff_hot.
    * - L3
      - The conductance at rest was not budgeted, and a PMOS body on OUT1 softens the knee: 4.4 to
        6.5 uS at rest at the ff, 1.62 V, 125 C crossing, with the growth time up to 8 us.

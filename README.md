@@ -34,16 +34,15 @@ oscillation is limited at a threshold set by the supply and not by the transisto
 
 ## Results
 
-The figures below come from `signoff sim signoff/biquad.toml ac stab noise power osc thd startup
-comparator limiter --corner tt,ss_cold,ff_hot --samples 0`, and the mismatch figures from CI's run
-`signoff run signoff/biquad.toml`. In both, jb_ota is its extracted layout (capacitance only, fingers
-merged, see below) and the other leaves are schematics. signoff prints such rows as met "on the
-schematic", because the macro as a whole is not drawn.
+Every figure below comes from CI's run, `.ci/run` on a clean clone of main, which runs `signoff run
+signoff/biquad.toml` (and signoff/ota.toml for the drawn OTA). In it jb_ota is its extracted layout
+(capacitance only, fingers merged, see below) and the other leaves are schematics. signoff prints
+such rows as met "on the schematic", because the macro as a whole is not drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.971 | | | met |
-| function | 0.75 to 1.30 MHz | 0.971 | 0.784 | 1.212 | met |
+| function | 0.75 to 1.30 MHz | 0.971 | 0.784 | 1.214 | met |
 | f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.989 | 0.799 | 1.232 | met |
 | ota_pm, worse OTA | at least 55 deg | 78.6 | 81.5 | 75.0 | met, extracted OTA |
 | cmfb_pm, worse OTA | at least 50 deg | 61.4 | 63.4 | 58.1 | met, extracted OTA |
@@ -52,7 +51,7 @@ schematic", because the macro as a whole is not drawn.
 | ipd, CLK running | at most 10 uA | 0.62 | 0.54 | 2.28 | met |
 | iactive | at most 2.0 mA | 1.52 | | | met |
 | osc_error | -5 to +5 % | -1.75 | -1.96 | -1.57 | met |
-| osc_error_mismatch, 16 samples at tt | -5 to +5 % | MISMATCH_OSC | | | met |
+| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -2.38 to -1.42 | | | met |
 | thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.2 | -130.1 | -116.1 | met |
 | osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.724 | 0.676 | 0.734 | met |
 | startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.10 | 0.29 | 0.06 | met |
@@ -72,9 +71,9 @@ The project's own rows in signoff/biquad.toml hold what the design reviews asked
 | wake_current, input common mode 0.1 V above and below | at least 0.5 mA | 1.52 | 1.02 | 2.34 |
 | osc_idle, OSC before TEST rises with CLK running | at most 0.2 V | 0.0 | 0.0 | 0.0 |
 | osc_edge_error, OSC edges against output periods | at most 0 | 0 | 0 | 0 |
-| osc_edge_error_mismatch, 16 samples at tt | at most 0 | MISMATCH_EDGE | | |
+| osc_edge_error_mismatch, 16 samples at tt | at most 0 | 0 in every sample | | |
 | osc_runts, OSC with the comparator input ramped through its offset | at most 0 | 0 | 0 | 0 |
-| osc_runts_mismatch, 16 samples at tt | at most 0 | MISMATCH_RUNTS | | |
+| osc_runts_mismatch, 16 samples at tt | at most 0 | 0 in every sample | | |
 | op_common_mode_ac, _stab, _noise, _thd, operating point | at most 20 mV | 9.8 | 12.4 | 9.9 |
 | op_supply_ac, _stab, _noise, _thd, operating point | 0.8 to 2.6 mA | 1.52 | 1.02 | 2.34 |
 | limiter_knee_high and _low, limiter current at the tap against the replica | 0.9 to 1.1 | 1.00, 1.01 | 0.94, 0.99 | 1.05, 1.04 |
@@ -84,7 +83,7 @@ The project's own rows in signoff/biquad.toml hold what the design reviews asked
 
 The drawn OTA has its own configuration, signoff/ota.toml, of kind analog. In CI's run it is DRC
 clean in KLayout and in Magic's full rules, matches its schematic in LVS, and its open-loop DC gain
-with the CMFB closed, loaded by 2 pF and two 20 kOhm branches a side, is OTA_GAIN dB against
+with the CMFB closed, loaded by 2 pF and two 20 kOhm branches a side, is 83.1, 83.2 and 77.2 dB at tt, ss_cold and ff_hot against
 its own row of at least 70 dB. Its area is 12,970 um2 (123.9 x 104.6 um), from signoff's area figure.
 
 ![Drawn OTA](doc/jb_ota_layout.png)
@@ -100,8 +99,10 @@ The crossings outside CI (`make -k -j6 crossings`: ac, stab, startup, osc, power
 limiter at the five crossings) are recorded in the design review, misses too, and signoff/pending
 lists the misses.
 
-A whole `.ci/run` on a clean clone, with the planted faults and the mismatch samples, took CI_WALL
-of wall time on 8 cores.
+A whole `.ci/run` on a clean clone, with the planted faults and the mismatch samples, took 20 minutes
+of wall time on 8 cores (1182 s), and ended in SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN
+for signoff/biquad.toml, whose only failing items are the six pending rows of the model, the
+counter and its flow.
 
 ## Pins
 

@@ -1,7 +1,8 @@
 # Design notes
 
 Each note records a failure met while building the macro, its cause and the fix. Figures are from
-schematic simulations in ngspice with `signoff sim` unless a note says otherwise.
+ngspice runs with `signoff sim` on schematic netlists unless a note names the extracted OTA or CI's
+run.
 
 ## Corner runs at 1.8 V
 
@@ -73,8 +74,8 @@ Attempt 3 puts a common-gate PMOS and NMOS lvt per side from OUT1 to the virtual
 side (W/L = 40/1 in 2 um fingers). Their gates come from replicas of the same fingers whose sources
 sit at divider taps VH = 7/12 VDD and VL = 5/12 VDD. Each limiter device then carries the replica's
 1 uA when OUT1 reaches its tap, whatever the threshold at the corner. The PMOS wells are at VDD, and
-the divider and the copies are cut when EN is low. Attempt 3 figures are from the osc bench with
-the extracted OTA (`signoff sim` at the three corners). Outside CI it stays between 0.53 and
+the divider and the copies are cut when EN is low. Attempt 3 figures are from the osc bench in
+CI's run, with the extracted OTA. Outside CI it stays between 0.53 and
 0.82 Vppd at the five crossings and between 0.67 and 0.73 Vppd with the input common mode 0.1 V
 off at ss_cold and ff_hot (schematic OTA).
 
@@ -148,15 +149,16 @@ each method but did not move the analog operating point.
 We made the injector 16 times stronger (8/0.5 um in two fingers), so the multiplier has no half-on
 state and source stepping runs through. Every small-signal bench now converges by gmin stepping
 (tt, ff_hot) or source stepping (ss_cold), never by the transient fallback, and each prints its
-operating point's output common mode and supply current as own rows. These were checked by
-`signoff sim` of ac, stab, noise and thd at tt, ss_cold and ff_hot with the extracted OTA.
+operating point's output common mode and supply current as own rows. This holds in `signoff sim`
+runs of ac, stab, noise and thd at tt, ss_cold and ff_hot, in CI's run and at the five crossings,
+all with the extracted OTA.
 
 ## Start-up row read zero
 
 The startup row read 0 us at every corner, because the bias started during the 20 us supply ramp
 and the current was settled by the ramp's end. The startup bench now powers a second macro with a
-1 us ramp, and the row reads its settling time too (0.10 us at tt, 0.32 us at ss_cold, 0.06 us at
-ff_hot, schematic leaves with the extracted OTA, `signoff sim` of the startup bench).
+1 us ramp, and the row reads its settling time too (0.10 us at tt, 0.29 us at ss_cold, 0.06 us at
+ff_hot in CI's run, schematic leaves with the extracted OTA).
 
 ## Period counting at the output
 
@@ -230,8 +232,8 @@ passives high, and +4.91% and +4.67% in two of 16 mismatch samples, where the OS
 
 ## Decisions that the simulator made
 
-Runs of the mismatch benches at two seeds outside CI (7 and 11, 16 samples each at tt) found two
-failures that came from the simulator and not from the circuit:
+Runs of the mismatch benches at two seeds outside CI (7 and 11, 16 samples each at tt, with the
+extracted OTA) found two failures that came from the simulator and not from the circuit:
 
 - In the comparator bench at seed 7, one sample decided back and forth about 10 uV from its offset
   on the falling ramp (osc_runts = 2). The same deck at reltol = 1e-5 gives 0. The ramp resolves
