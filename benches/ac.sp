@@ -7,10 +7,12 @@
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 vpd pd_drive 0 0
+vqt qt_drive 0 0
 vtest test_drive 0 0
 vclk clk_drive 0 0
 rpd pd_drive pd 100
 rtest test_drive test 100
+rqt qt_drive qt 100
 rclk clk_drive clk 100
 
 * INPUT, DRIVING STAGE AT VDD/2, SHIFTED BY VSHIFT
@@ -21,7 +23,7 @@ rinp inp_drive inp {rsource}
 rinn inn_drive inn {rsource}
 
 * MACRO AND LOADS
-x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
+x1 vdd 0 inp inn outp outn pd test qt clk osc jb_biquad
 cload_p outp 0 2p
 cload_n outn 0 2p
 xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1

@@ -57,7 +57,8 @@ cinp inp 0 2p
 cinn inn 0 2p
 
 * CLOCK GATE, COMPARATOR AND LOADS
-xcontrol vdd 0 pd test clk pd_i pd_b test_i test_b en en_b clk_cmp jb_control
+xcontrol vdd 0 pd test clk pd_i pd_b test_i test_b en en_b clk_cmp 0 set2 set2_b cross cross_b
++ en1 en1_b jb_control
 xcomparator vdd 0 inp inn clk_cmp en osc jb_comparator
 cwire_clk_cmp clk_cmp 0 20f
 cwire_osc osc 0 20f

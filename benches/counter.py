@@ -57,7 +57,7 @@ def deck(limits, root, header, netlist, supply):
         "rinn inn_drive inn 200",
         "",
         "* MACRO AND LOADS",
-        "x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad",
+        "x1 vdd 0 inp inn outp outn pd test 0 clk osc jb_biquad",
         "cload_p outp 0 2p",
         "cload_n outn 0 2p",
         "cosc osc 0 5f",

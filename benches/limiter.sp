@@ -34,32 +34,38 @@ vsense_filter outp_filter outp_filter_in 0
 
 * TEST MODE
 xcontrol_test vdd_test 0 pd_test test_test 0 pd_i_test pd_b_test test_i_test test_b_test en_test en_b_test clk_test
++ 0 set2_test set2_b_test cross_test cross_b_test en1_test en1_b_test
 + jb_control
-xbias_test vdd_test 0 pd_i_test pd_b_test ib1_test ib2_test vcm_test iref_test jb_bias
+xbias_test vdd_test 0 pd_i_test pd_b_test ib1_test ib2_test vcm_test iref_test iref2_test jb_bias
 viref_test iref_limiter_test iref_test 0
-xlimiter_test vdd_test 0 outp_test_in rest_test vgp_test rest_test en_test en_b_test iref_limiter_test jb_limiter
+xlimiter_test vdd_test 0 outp_test_in rest_test vgp_test rest_test en1_test en1_b_test iref_limiter_test
++ jb_limiter
 rrest_test rest_drive rest_test {rsource}
 rib1_test vdd_test ib1_test 10k
 rib2_test vdd_test ib2_test 10k
+riref2_test vdd_test iref2_test 10k
 
 * FILTER MODE
 xcontrol_filter vdd_filter 0 pd_filter test_filter 0 pd_i_filter pd_b_filter test_i_filter test_b_filter
-+ en_filter en_b_filter clk_filter jb_control
-xbias_filter vdd_filter 0 pd_i_filter pd_b_filter ib1_filter ib2_filter vcm_filter iref_filter jb_bias
-xlimiter_filter vdd_filter 0 outp_filter_in rest_filter vgp_filter rest_filter en_filter en_b_filter iref_filter
++ en_filter en_b_filter clk_filter 0 set2_filter set2_b_filter
++ cross_filter cross_b_filter en1_filter en1_b_filter jb_control
+xbias_filter vdd_filter 0 pd_i_filter pd_b_filter ib1_filter ib2_filter vcm_filter iref_filter iref2_filter jb_bias
+xlimiter_filter vdd_filter 0 outp_filter_in rest_filter vgp_filter rest_filter en1_filter en1_b_filter iref_filter
 + jb_limiter
 rrest_filter rest_drive rest_filter {rsource}
 rib1_filter vdd_filter ib1_filter 10k
 rib2_filter vdd_filter ib2_filter 10k
+riref2_filter vdd_filter iref2_filter 10k
 
 * POWER-DOWN, EVERY OUT AND VIRTUAL GROUND AT VDD/2
 xcontrol_down vdd_down 0 pd_down test_down 0 pd_i_down pd_b_down test_i_down test_b_down en_down en_b_down
-+ clk_down jb_control
-xbias_down vdd_down 0 pd_i_down pd_b_down ib1_down ib2_down vcm_down iref_down jb_bias
-xlimiter_down vdd_limiter_down 0 rest_down rest_down rest_down rest_down en_down en_b_down iref_down jb_limiter
++ clk_down 0 set2_down set2_b_down cross_down cross_b_down en1_down en1_b_down jb_control
+xbias_down vdd_down 0 pd_i_down pd_b_down ib1_down ib2_down vcm_down iref_down iref2_down jb_bias
+xlimiter_down vdd_limiter_down 0 rest_down rest_down rest_down rest_down en1_down en1_b_down iref_down jb_limiter
 rrest_down rest_drive rest_down {rsource}
 rib1_down vdd_down ib1_down 10k
 rib2_down vdd_down ib2_down 10k
+riref2_down vdd_down iref2_down 10k
 
 .control
 set num_threads=1

@@ -17,11 +17,13 @@ vdd vdd 0 {vdd}
 * CONTROLS, REAL EDGES BEHIND 100 OHM
 * CLK runs for 1 us in filter mode, to show that OSC stays low, and again for the last periods.
 vpd pd_drive 0 0
+vqt qt_drive 0 0
 vtest test_drive 0 pwl(0 0 {test_on} 0 {test_on+0.2n} {vdd})
 vclk_idle clk_drive clk_mid pulse(0 {vdd} 1u 0.15n 0.15n 9.85n 20n 50)
 vclk_count clk_mid 0 pulse(0 {vdd} {clock_on} 0.15n 0.15n 9.85n 20n)
 rpd pd_drive pd 100
 rtest test_drive test 100
+rqt qt_drive qt 100
 rclk clk_drive clk 100
 
 * INPUT, DRIVING STAGE AT VDD/2, WITH A 10 MV DIFFERENTIAL STEP AS TEST RISES
@@ -31,7 +33,7 @@ rinp inp_drive inp {rsource}
 rinn inn_drive inn {rsource}
 
 * MACRO AND LOADS
-x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
+x1 vdd 0 inp inn outp outn pd test qt clk osc jb_biquad
 cload_p outp 0 2p
 cload_n outn 0 2p
 xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1

@@ -9,24 +9,31 @@ from postrun import MeasurementError
 PERIODS = 16
 CLOCK_PERIOD = 20e-9
 HYSTERESIS_V = 0.025
+SETTLED = 0.01  # of the last period's peak to peak
 
 
-def read_record(folder):
-    """Time, differential output and OSC from osc_wave.txt, and the -3 dB corner from corner.txt."""
-    table = postrun.load_table(os.path.join(folder, "osc_wave.txt"))
-    if table.shape[1] != 6 or table.shape[0] < 100:
-        raise MeasurementError(f"osc_wave.txt: expected six columns and many rows, got {table.shape}")
+def read_wave(path, columns):
+    """Time and the value columns of a wrdata file, which prints the scale before each value."""
+    table = postrun.load_table(path)
+    name = os.path.basename(path)
+    if table.shape[1] != 2 * columns or table.shape[0] < 100:
+        raise MeasurementError(f"{name}: expected {2 * columns} columns and many rows, got {table.shape}")
     # wrdata prints seven digits, so two time points less than 10 ps apart near 30 us print as one
     # time. The later of them is dropped; time that falls is refused.
     step = np.diff(table[:, 0])
     if np.any(step < 0):
-        raise MeasurementError("osc_wave.txt: time does not rise")
+        raise MeasurementError(f"{name}: time does not rise")
     table = table[np.concatenate(([True], step > 0))]
-    time = table[:, 0]
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(columns)]
+
+
+def read_record(folder):
+    """Time, differential output, OSC and VDD from osc_wave.txt, and the -3 dB corner from corner.txt."""
+    time, (differential, osc, supply) = read_wave(os.path.join(folder, "osc_wave.txt"), 3)
     corner = postrun.load_table(os.path.join(folder, "corner.txt"))
     if corner.shape != (1, 1) or not corner[0, 0] > 0:
         raise MeasurementError("corner.txt: expected one positive frequency in MHz")
-    return time, table[:, 1], table[:, 3], table[:, 5], float(corner[0, 0])
+    return time, differential, osc, supply, float(corner[0, 0])
 
 
 def crossing_time(time, wave, index, level):
@@ -60,17 +67,42 @@ def threshold_edges(time, wave, level):
     return np.array([crossing_time(time, wave, k, level) for k in index])
 
 
-def measure(folder):
-    time, differential, osc, supply, corner_mhz = read_record(folder)
-    half = supply[-1] / 2
+def settled_periods(time, wave, start, end, periods, name="segment"):
+    """Settling time after start and the frequency of `periods` periods after it, within start to end.
 
-    # FREQUENCY COUNTED AT OSC
-    # As the counter does, the first edge after CLK starts arms the count and the next one starts it.
+    Each period runs from one rising edge to the next. The wave counts as settled from the first
+    period after which every peak to peak lies within SETTLED of the segment's last whole period.
+    """
+    edges = rising_edges(time, wave, 0.0, HYSTERESIS_V)
+    edges = edges[(edges > start) & (edges < end)]
+    if len(edges) < 3:
+        raise MeasurementError(f"{name}: only {len(edges)} rising edges between {start * 1e6:.1f} and "
+                               f"{end * 1e6:.1f} us")
+    index = np.searchsorted(time, edges)
+    swing = np.array([np.ptp(wave[index[k]:index[k + 1] + 1]) for k in range(len(edges) - 1)])
+    final = swing[-1]
+    outside = np.nonzero(np.abs(swing - final) > SETTLED * final)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    if first + periods >= len(edges):
+        raise MeasurementError(f"{name}: settled at {(edges[first] - start) * 1e6:.2f} us, leaving "
+                               f"{len(edges) - 1 - first} periods where {periods} are needed")
+    frequency = periods / (edges[first + periods] - edges[first])
+    return edges[first] - start, frequency, float(final)
+
+
+def counted_at_osc(time, differential, osc, half, after=0.0):
+    """Frequency counted at OSC as the counter does, and OSC's edges against the output's periods.
+
+    The first OSC edge after `after` arms the count and the next one starts it. Returns the CLK
+    cycles over PERIODS periods, OSC's frequency from them, the output's frequency over the same
+    window, the window's ends and the edge error.
+    """
     clocked = threshold_edges(time, osc, half)
+    clocked = clocked[clocked > after]
     if len(clocked) < PERIODS + 2:
         raise MeasurementError(f"only {len(clocked)} rising edges at OSC, {PERIODS + 2} needed")
     cycles = round((clocked[PERIODS + 1] - clocked[1]) / CLOCK_PERIOD)
-    osc_out_mhz = PERIODS / (cycles * CLOCK_PERIOD) / 1e6
+    osc_hz = PERIODS / (cycles * CLOCK_PERIOD)
 
     # FREQUENCY AT THE OUTPUT, SAME WINDOW
     output = rising_edges(time, differential, 0.0, HYSTERESIS_V)
@@ -78,15 +110,25 @@ def measure(folder):
     if len(output) < PERIODS + 1:
         raise MeasurementError(f"only {len(output)} rising edges at the output, {PERIODS + 1} needed")
     start, end = output[0], output[PERIODS]
-    osc_mhz = PERIODS / (end - start) / 1e6
+    output_hz = PERIODS / (end - start)
 
     # OSC's edges follow the output's by up to a clock cycle, so their window is shifted half a period.
     shift = (end - start) / PERIODS / 2
     in_window = clocked[(clocked > start + shift) & (clocked <= end + shift)]
     edge_error = abs(len(in_window) - PERIODS)
+    return cycles, osc_hz, output_hz, start, end, edge_error
+
+
+def measure(folder):
+    time, differential, osc, supply, corner_mhz = read_record(folder)
+    half = supply[-1] / 2
+    cycles, osc_hz, output_hz, start, end, edge_error = counted_at_osc(time, differential, osc, half)
+    osc_out_mhz = osc_hz / 1e6
+    osc_mhz = output_hz / 1e6
 
     inside = (time >= start) & (time <= end)
     vppd = differential[inside].max() - differential[inside].min()
+
     return [
         f"osc_mhz = {osc_mhz:.5f}",
         f"osc_error_pct = {100 * (osc_mhz - corner_mhz) / corner_mhz:.3f}",

@@ -6,10 +6,12 @@
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 vpd pd_drive 0 0
+vqt qt_drive 0 0
 vtest test_drive 0 0
 vclk clk_drive 0 0
 rpd pd_drive pd 100
 rtest test_drive test 100
+rqt qt_drive qt 100
 rclk clk_drive clk 100
 
 * INPUT, DRIVING STAGE AT VDD/2
@@ -19,11 +21,13 @@ rinp inp_drive inp {rsource}
 rinn inn_drive inn {rsource}
 
 * MACRO, AS IN JB_BIQUAD, WITH BREAKS AT THE OTA OUTPUTS AND AT THE CMFB SENSE NODES
-xcontrol vdd 0 pd test clk pd_i pd_b test_i test_b en en_b clk_cmp jb_control
-xbias vdd 0 pd_i pd_b ib1 ib2 vcm iref jb_bias
+xcontrol vdd 0 pd test clk pd_i pd_b test_i test_b en en_b clk_cmp qt set2 set2_b cross cross_b
++ en1 en1_b jb_control
+xbias vdd 0 pd_i pd_b ib1 ib2 vcm iref iref2 jb_bias
 xota1 vdd 0 vg1n vg1p drive1p drive1n vcm ib1 pd_i pd_b sense1 sense1_in jb_ota
 xota2 vdd 0 vg2n vg2p drive2p drive2n vcm ib2 pd_i pd_b sense2 sense2_in jb_ota
-xnetwork vdd 0 inp inn out1p out1n outp outn vg1p vg1n vg2p vg2n test_i test_b en en_b iref jb_network
+xnetwork vdd 0 inp inn out1p out1n outp outn vg1p vg1n vg2p vg2n cross cross_b set2 set2_b en1 en1_b
++ iref iref2 jb_network
 xcomparator vdd 0 outp outn clk_cmp en osc jb_comparator
 cwire_clk_cmp clk_cmp 0 20f
 

@@ -13,10 +13,12 @@ vdd_fast fast vdd_fast 0
 
 * CONTROLS HELD LOW
 vpd pd_drive 0 0
+vqt qt_drive 0 0
 vtest test_drive 0 0
 vclk clk_drive 0 0
 rpd pd_drive pd 100
 rtest test_drive test 100
+rqt qt_drive qt 100
 rclk clk_drive clk 100
 
 * INPUTS FROM DRIVING STAGES ON THE SAME SUPPLIES, COMMON MODE VDD/2
@@ -30,8 +32,8 @@ rfast_p fast_inp_drive fast_inp {rsource}
 rfast_n fast_inn_drive fast_inn {rsource}
 
 * MACROS AND LOADS
-xslow vdd_slow 0 slow_inp slow_inn outp_slow outn_slow pd test clk slow_osc jb_biquad
-xfast vdd_fast 0 fast_inp fast_inn outp_fast outn_fast pd test clk fast_osc jb_biquad
+xslow vdd_slow 0 slow_inp slow_inn outp_slow outn_slow pd test qt clk slow_osc jb_biquad
+xfast vdd_fast 0 fast_inp fast_inn outp_fast outn_fast pd test qt clk fast_osc jb_biquad
 cslow_p outp_slow 0 2p
 cslow_n outn_slow 0 2p
 cfast_p outp_fast 0 2p

@@ -236,8 +236,9 @@ vpd pd_drive 0 0
 vpd_b pd_b_drive 0 {vdd}
 rpd pd_drive pd 100
 rpd_b pd_b_drive pd_b 100
-xbias vdd 0 pd pd_b ib1 ib2 vcm iref jb_bias
+xbias vdd 0 pd pd_b ib1 ib2 vcm iref iref2 jb_bias
 riref vdd iref 10k
+riref2 vdd iref2 10k
 vground ground 0 {vdd/2}
 """]
     # Each OTA on its own bias output, loaded by 2 pF and two 20 kOhm branches a side, as the
@@ -298,20 +299,24 @@ vmid mid 0 {vdd/2}
 vforce force 0 {vdd/2+0.01}
 
 * ON-RESISTANCE, TEST MODE (a) AND FILTER MODE (b), VIRTUAL GROUNDS AT VDD/2
-xa vdd 0 test_high test_low mid mid mid mid """ + " ".join(f"a_{e}" for e in ends) + """ jb_testsw
-xb vdd 0 test_low test_high mid mid mid mid """ + " ".join(f"b_{e}" for e in ends) + """ jb_testsw
+xa vdd 0 test_high test_low mid mid mid mid """ + " ".join(f"a_{e}" for e in ends) + """
++ test_low test_high a_ryp a_ryn a_rx2p a_rx2n jb_testsw
+xb vdd 0 test_low test_high mid mid mid mid """ + " ".join(f"b_{e}" for e in ends) + """
++ test_low test_high b_ryp b_ryn b_rx2p b_rx2n jb_testsw
 """]
     for mode in "ab":
         lines += [f"vforce_{mode}_{e} {mode}_{e} force 0\n" for e in ends]
+        lines += [f"rrest_{mode}_{e} {mode}_{e} mid 1meg\n" for e in ("ryp", "ryn", "rx2p", "rx2n")]
     lines.append("""
 * CAPACITANCE AT THE VIRTUAL GROUNDS IN TEST MODE, BRANCH ENDS HELD AT DC ONLY
-xc vdd 0 test_high test_low c_vg1p c_vg1n c_vg2p c_vg2n """ + " ".join(f"c_{e}" for e in ends) + """ jb_testsw
+xc vdd 0 test_high test_low c_vg1p c_vg1n c_vg2p c_vg2n """ + " ".join(f"c_{e}" for e in ends) + """
++ test_low test_high c_ryp c_ryn c_rx2p c_rx2n jb_testsw
 vc_vg1p c_vg1p 0 dc {vdd/2} ac 1
 vc_vg1n c_vg1n 0 dc {vdd/2}
 vc_vg2p c_vg2p 0 dc {vdd/2} ac 1
 vc_vg2n c_vg2n 0 dc {vdd/2}
 """)
-    lines += [f"rc_{e} c_{e} mid 1meg\n" for e in ends]
+    lines += [f"rc_{e} c_{e} mid 1meg\n" for e in ends + ["ryp", "ryn", "rx2p", "rx2n"]]
     lines.append(f"""
 .control
 set num_threads=1
@@ -348,13 +353,15 @@ vpd pd_drive 0 0
 vtest test_drive 0 {{vdd}}
 rpd pd_drive pd 100
 rtest test_drive test 100
-xcontrol vdd 0 pd test 0 pd_i pd_b test_i test_b en en_b clk jb_control
-xbias vdd 0 pd_i pd_b ib1 ib2 vcm iref jb_bias
+xcontrol vdd 0 pd test 0 pd_i pd_b test_i test_b en en_b clk 0 set2 set2_b cross cross_b en1 en1_b
++ jb_control
+xbias vdd 0 pd_i pd_b ib1 ib2 vcm iref iref2 jb_bias
 rib1 vdd ib1 10k
 rib2 vdd ib2 10k
+riref2 vdd iref2 10k
 
 * OUTP SWEPT, VGP AT VDD/2, THE OTHER SIDE AT REST
-xlimiter vdd 0 out rest vg rest en en_b iref jb_limiter
+xlimiter vdd 0 out rest vg rest en1 en1_b iref jb_limiter
 vout out 0 {{vdd/2}}
 vvg vg 0 dc {{vdd/2}} ac 1
 vrest rest 0 {{vdd/2}}
@@ -411,7 +418,7 @@ vpd pd_drive 0 0
 vclk clk_drive 0 0
 rpd pd_drive pd 100
 rclk clk_drive clk 100
-x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
+x1 vdd 0 inp inn outp outn pd test 0 clk osc jb_biquad
 """ + oscillation_control("transistors.txt")
 
 

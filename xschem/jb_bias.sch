@@ -12,6 +12,7 @@ C {devices/opin.sym} -300 -380 0 0 {name=p5 lab=IB1}
 C {devices/opin.sym} -300 -350 0 0 {name=p6 lab=IB2}
 C {devices/opin.sym} -300 -320 0 0 {name=p7 lab=VCM}
 C {devices/opin.sym} -300 -290 0 0 {name=p8 lab=IREF}
+C {devices/opin.sym} -300 -260 0 0 {name=p9 lab=IREF2}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP3
 W=8
 L=2
@@ -89,8 +90,8 @@ C {devices/lab_pin.sym} 320 -220 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l16 lab=VSS}
 T {two 4 um fingers, 5 uA} 340 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 -130 0 0 {name=RS
-W=2
-L=69
+W=1.41
+L=48.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -270,8 +271,8 @@ C {devices/lab_pin.sym} 1620 -220 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l55 lab=VSS}
 T {4 x MN1, 20 uA} 1640 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -400 0 0 {name=RT
-W=1
-L=245
+W=1.41
+L=346
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -280,8 +281,8 @@ C {devices/lab_pin.sym} 1900 -370 0 1 {name=l57 lab=VCM}
 C {devices/lab_pin.sym} 1880 -400 0 0 {name=l58 lab=VSS}
 T {upper half, 80 k} 1940 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -300 0 0 {name=RB
-W=1
-L=243.6
+W=1.41
+L=344
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -331,5 +332,24 @@ C {devices/lab_pin.sym} 1420 -130 0 1 {name=l66 lab=IREF}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l67 lab=VBN}
 C {devices/lab_pin.sym} 1420 -70 0 1 {name=l68 lab=VSS}
 C {devices/lab_pin.sym} 1420 -100 0 1 {name=l69 lab=VSS}
-T {one finger of MN1, 2.5 uA to the limiter} 1440 -65 0 0 0.2 0.2 {}
-T {Every mirror NMOS is built from 4 um fingers. The kit picks a bin by finger width, so MN1, MN2 and MNO1 to MNO3 share one bin and their ratios hold.} -20 -20 0 0 0.25 0.25 {}
+T {one finger of MN1, 2.5 uA to the first limiter} 1440 -65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MNO4
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l70 lab=IREF2}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l71 lab=VBN}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l73 lab=VSS}
+T {one finger of MN1, 2.5 uA to the second limiter} 1640 -65 0 0 0.2 0.2 {}
+T {Every mirror NMOS is built from 4 um fingers. The kit picks a bin by finger width, so MN1, MN2 and MNO1 to MNO4 share one bin and their ratios hold.} -20 -20 0 0 0.25 0.25 {}

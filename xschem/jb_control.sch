@@ -17,6 +17,13 @@ C {opin.sym} -400 -60 0 0 {name=p9 lab=TEST_B}
 C {opin.sym} -400 -30 0 0 {name=p10 lab=EN}
 C {opin.sym} -400 0 0 0 {name=p11 lab=EN_B}
 C {opin.sym} -400 30 0 0 {name=p12 lab=CLK_CMP}
+C {ipin.sym} -400 60 0 0 {name=p13 lab=QT}
+C {opin.sym} -400 90 0 0 {name=p14 lab=SET2}
+C {opin.sym} -400 120 0 0 {name=p15 lab=SET2_B}
+C {opin.sym} -400 150 0 0 {name=p16 lab=CROSS}
+C {opin.sym} -400 180 0 0 {name=p17 lab=CROSS_B}
+C {opin.sym} -400 210 0 0 {name=p18 lab=EN1}
+C {opin.sym} -400 240 0 0 {name=p19 lab=EN1_B}
 T {Every device is standard Vt, so the block leaks little in power-down while CLK still runs.\\nThe gate's latch is transparent while CLK is low, so the gated clock can only start or stop\\nwith a whole pulse. EN is asynchronous to CLK, so an EN edge within about 0.1 ns of a CLK\\nrising edge can still shorten that one pulse.} -400 80 0 0 0.2 0.2 {}
 T {PD AND TEST BUFFERS} 0 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -215,3 +222,152 @@ C {lab_pin.sym} 2380 620 0 0 {name=l126 lab=GATE_B}
 C {lab_pin.sym} 2420 650 0 1 {name=l127 lab=CLK_CMP}
 C {lab_pin.sym} 2420 620 0 1 {name=l128 lab=VDD}
 T {twice the NMOS} 2460 600 0 0 0.2 0.2 {}
+T {QT BUFFER} 0 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l129 lab=QT_B}
+C {lab_pin.sym} -20 900 0 0 {name=l130 lab=QT}
+C {lab_pin.sym} 20 930 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 20 900 0 1 {name=l132 lab=VSS}
+T {minimum} 60 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 990 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} -20 1020 0 0 {name=l134 lab=QT}
+C {lab_pin.sym} 20 1050 0 1 {name=l135 lab=QT_B}
+C {lab_pin.sym} 20 1020 0 1 {name=l136 lab=VDD}
+T {twice the NMOS} 60 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 870 0 1 {name=l137 lab=QT_I}
+C {lab_pin.sym} 280 900 0 0 {name=l138 lab=QT_B}
+C {lab_pin.sym} 320 930 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 320 900 0 1 {name=l140 lab=VSS}
+T {minimum} 360 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1020 0 0 {name=M36 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 990 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 280 1020 0 0 {name=l142 lab=QT_B}
+C {lab_pin.sym} 320 1050 0 1 {name=l143 lab=QT_I}
+C {lab_pin.sym} 320 1020 0 1 {name=l144 lab=VDD}
+T {twice the NMOS} 360 1000 0 0 0.2 0.2 {}
+T {SETTING 2, TEST AND QT AND NOT PD} 600 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M37 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=l145 lab=SET2_B}
+C {lab_pin.sym} 580 900 0 0 {name=l146 lab=TEST_I}
+C {lab_pin.sym} 620 930 0 1 {name=l147 lab=SET2_STACK1}
+C {lab_pin.sym} 620 900 0 1 {name=l148 lab=VSS}
+T {series three, triple width} 660 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1020 0 0 {name=M38 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 990 0 1 {name=l149 lab=SET2_STACK1}
+C {lab_pin.sym} 580 1020 0 0 {name=l150 lab=QT_I}
+C {lab_pin.sym} 620 1050 0 1 {name=l151 lab=SET2_STACK2}
+C {lab_pin.sym} 620 1020 0 1 {name=l152 lab=VSS}
+T {series three, triple width} 660 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1140 0 0 {name=M39 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1110 0 1 {name=l153 lab=SET2_STACK2}
+C {lab_pin.sym} 580 1140 0 0 {name=l154 lab=PD_B}
+C {lab_pin.sym} 620 1170 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 620 1140 0 1 {name=l156 lab=VSS}
+T {series three, triple width} 660 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M40 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 870 0 1 {name=l157 lab=VDD}
+C {lab_pin.sym} 880 900 0 0 {name=l158 lab=TEST_I}
+C {lab_pin.sym} 920 930 0 1 {name=l159 lab=SET2_B}
+C {lab_pin.sym} 920 900 0 1 {name=l160 lab=VDD}
+T {as an inverter's PMOS} 960 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1020 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 990 0 1 {name=l161 lab=VDD}
+C {lab_pin.sym} 880 1020 0 0 {name=l162 lab=QT_I}
+C {lab_pin.sym} 920 1050 0 1 {name=l163 lab=SET2_B}
+C {lab_pin.sym} 920 1020 0 1 {name=l164 lab=VDD}
+T {as an inverter's PMOS} 960 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1140 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1110 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 880 1140 0 0 {name=l166 lab=PD_B}
+C {lab_pin.sym} 920 1170 0 1 {name=l167 lab=SET2_B}
+C {lab_pin.sym} 920 1140 0 1 {name=l168 lab=VDD}
+T {as an inverter's PMOS} 960 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l169 lab=SET2}
+C {lab_pin.sym} 1180 900 0 0 {name=l170 lab=SET2_B}
+C {lab_pin.sym} 1220 930 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 1220 900 0 1 {name=l172 lab=VSS}
+T {minimum} 1260 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1020 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 990 0 1 {name=l173 lab=VDD}
+C {lab_pin.sym} 1180 1020 0 0 {name=l174 lab=SET2_B}
+C {lab_pin.sym} 1220 1050 0 1 {name=l175 lab=SET2}
+C {lab_pin.sym} 1220 1020 0 1 {name=l176 lab=VDD}
+T {twice the NMOS} 1260 1000 0 0 0.2 0.2 {}
+T {CROSSED RESISTOR, TEST AND NOT SETTING 2} 1500 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 1 {name=l177 lab=CROSS_B}
+C {lab_pin.sym} 1480 900 0 0 {name=l178 lab=TEST_I}
+C {lab_pin.sym} 1520 930 0 1 {name=l179 lab=CROSS_STACK}
+C {lab_pin.sym} 1520 900 0 1 {name=l180 lab=VSS}
+T {series pair, double width} 1560 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1020 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 990 0 1 {name=l181 lab=CROSS_STACK}
+C {lab_pin.sym} 1480 1020 0 0 {name=l182 lab=SET2_B}
+C {lab_pin.sym} 1520 1050 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 1520 1020 0 1 {name=l184 lab=VSS}
+T {series pair, double width} 1560 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1140 0 0 {name=M47 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1110 0 1 {name=l185 lab=VDD}
+C {lab_pin.sym} 1480 1140 0 0 {name=l186 lab=TEST_I}
+C {lab_pin.sym} 1520 1170 0 1 {name=l187 lab=CROSS_B}
+C {lab_pin.sym} 1520 1140 0 1 {name=l188 lab=VDD}
+T {as an inverter's PMOS} 1560 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1260 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1230 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 1480 1260 0 0 {name=l190 lab=SET2_B}
+C {lab_pin.sym} 1520 1290 0 1 {name=l191 lab=CROSS_B}
+C {lab_pin.sym} 1520 1260 0 1 {name=l192 lab=VDD}
+T {as an inverter's PMOS} 1560 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 1 {name=l193 lab=CROSS}
+C {lab_pin.sym} 1780 900 0 0 {name=l194 lab=CROSS_B}
+C {lab_pin.sym} 1820 930 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 1820 900 0 1 {name=l196 lab=VSS}
+T {minimum} 1860 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1020 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 990 0 1 {name=l197 lab=VDD}
+C {lab_pin.sym} 1780 1020 0 0 {name=l198 lab=CROSS_B}
+C {lab_pin.sym} 1820 1050 0 1 {name=l199 lab=CROSS}
+C {lab_pin.sym} 1820 1020 0 1 {name=l200 lab=VDD}
+T {twice the NMOS} 1860 1000 0 0 0.2 0.2 {}
+T {FIRST LIMITER, ENABLE AND NOT SETTING 2} 2100 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 870 0 1 {name=l201 lab=EN1_B}
+C {lab_pin.sym} 2080 900 0 0 {name=l202 lab=EN}
+C {lab_pin.sym} 2120 930 0 1 {name=l203 lab=EN1_STACK}
+C {lab_pin.sym} 2120 900 0 1 {name=l204 lab=VSS}
+T {series pair, double width} 2160 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1020 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 990 0 1 {name=l205 lab=EN1_STACK}
+C {lab_pin.sym} 2080 1020 0 0 {name=l206 lab=SET2_B}
+C {lab_pin.sym} 2120 1050 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 2120 1020 0 1 {name=l208 lab=VSS}
+T {series pair, double width} 2160 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1140 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1110 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 2080 1140 0 0 {name=l210 lab=EN}
+C {lab_pin.sym} 2120 1170 0 1 {name=l211 lab=EN1_B}
+C {lab_pin.sym} 2120 1140 0 1 {name=l212 lab=VDD}
+T {as an inverter's PMOS} 2160 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1260 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1230 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 2080 1260 0 0 {name=l214 lab=SET2_B}
+C {lab_pin.sym} 2120 1290 0 1 {name=l215 lab=EN1_B}
+C {lab_pin.sym} 2120 1260 0 1 {name=l216 lab=VDD}
+T {as an inverter's PMOS} 2160 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l217 lab=EN1}
+C {lab_pin.sym} 2380 900 0 0 {name=l218 lab=EN1_B}
+C {lab_pin.sym} 2420 930 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 2420 900 0 1 {name=l220 lab=VSS}
+T {minimum} 2460 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1020 0 0 {name=M56 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 990 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 2380 1020 0 0 {name=l222 lab=EN1_B}
+C {lab_pin.sym} 2420 1050 0 1 {name=l223 lab=EN1}
+C {lab_pin.sym} 2420 1020 0 1 {name=l224 lab=VDD}
+T {twice the NMOS} 2460 1000 0 0 0.2 0.2 {}
+T {QT acts only with TEST high and PD low. The switches follow TEST and SET2 and not PD, so every node of the network keeps a DC path to the input in power-down.} 0 1300 0 0 0.2 0.2 {}

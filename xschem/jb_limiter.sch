@@ -46,37 +46,37 @@ C {lab_pin.sym} 420 -70 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -100 0 1 {name=l20 lab=VSS}
 T {sinks off while EN low} 460 -120 0 0 0.2 0.2 {}
 T {THRESHOLD DIVIDER} 1200 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=RD1 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=RD1 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -330 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1200 -270 0 1 {name=l22 lab=TOP1}
 C {lab_pin.sym} 1180 -300 0 0 {name=l23 lab=VSS}
 T {20 kOhm unit as in RX, 7.5 uA in all} 1210 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RD2 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RD2 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -330 0 1 {name=l24 lab=TOP1}
 C {lab_pin.sym} 1300 -270 0 1 {name=l25 lab=TOP2}
 C {lab_pin.sym} 1280 -300 0 0 {name=l26 lab=VSS}
 T {as RD1} 1310 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RD3 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=RD3 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -330 0 1 {name=l27 lab=TOP2}
 C {lab_pin.sym} 1400 -270 0 1 {name=l28 lab=TOP3}
 C {lab_pin.sym} 1380 -300 0 0 {name=l29 lab=VSS}
 T {as RD1} 1410 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RD4 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RD4 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -330 0 1 {name=l30 lab=TOP3}
 C {lab_pin.sym} 1500 -270 0 1 {name=l31 lab=TOP4}
 C {lab_pin.sym} 1480 -300 0 0 {name=l32 lab=VSS}
 T {as RD1} 1510 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RD5 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RD5 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -330 0 1 {name=l33 lab=TOP4}
 C {lab_pin.sym} 1600 -270 0 1 {name=l34 lab=VH}
 C {lab_pin.sym} 1580 -300 0 0 {name=l35 lab=VSS}
 T {as RD1} 1610 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RD6 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RD6 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -330 0 1 {name=l36 lab=VH}
 C {lab_pin.sym} 1700 -270 0 1 {name=l37 lab=VMID}
 C {lab_pin.sym} 1680 -300 0 0 {name=l38 lab=VSS}
 T {as RD1} 1710 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=RD7 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=RD7 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -330 0 1 {name=l39 lab=VMID}
 C {lab_pin.sym} 1800 -270 0 1 {name=l40 lab=DIVM}
 C {lab_pin.sym} 1780 -300 0 0 {name=l41 lab=VSS}
@@ -87,27 +87,27 @@ C {lab_pin.sym} 1880 -300 0 0 {name=l43 lab=EN}
 C {lab_pin.sym} 1920 -270 0 1 {name=l44 lab=VL}
 C {lab_pin.sym} 1920 -300 0 1 {name=l45 lab=VSS}
 T {standard Vt, Ron under 2% of one unit} 1960 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -300 0 0 {name=RD8 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 -300 0 0 {name=RD8 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -330 0 1 {name=l46 lab=VL}
 C {lab_pin.sym} 2200 -270 0 1 {name=l47 lab=BOTTOM1}
 C {lab_pin.sym} 2180 -300 0 0 {name=l48 lab=VSS}
 T {as RD1} 2210 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 -300 0 0 {name=RD9 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 -300 0 0 {name=RD9 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -330 0 1 {name=l49 lab=BOTTOM1}
 C {lab_pin.sym} 2300 -270 0 1 {name=l50 lab=BOTTOM2}
 C {lab_pin.sym} 2280 -300 0 0 {name=l51 lab=VSS}
 T {as RD1} 2310 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=RD10 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=RD10 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -330 0 1 {name=l52 lab=BOTTOM2}
 C {lab_pin.sym} 2400 -270 0 1 {name=l53 lab=BOTTOM3}
 C {lab_pin.sym} 2380 -300 0 0 {name=l54 lab=VSS}
 T {as RD1} 2410 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 -300 0 0 {name=RD11 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 -300 0 0 {name=RD11 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -330 0 1 {name=l55 lab=BOTTOM3}
 C {lab_pin.sym} 2500 -270 0 1 {name=l56 lab=BOTTOM4}
 C {lab_pin.sym} 2480 -300 0 0 {name=l57 lab=VSS}
 T {as RD1} 2510 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 -300 0 0 {name=RD12 W=2 L=122 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 -300 0 0 {name=RD12 W=1.41 L=85.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -330 0 1 {name=l58 lab=BOTTOM4}
 C {lab_pin.sym} 2600 -270 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2580 -300 0 0 {name=l60 lab=VSS}

@@ -7,8 +7,8 @@ E {}
 T {PORTS} -400 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -240 0 0 {name=p3 lab=TEST}
-C {ipin.sym} -400 -210 0 0 {name=p4 lab=TEST_B}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=CROSS}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=CROSS_B}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VG1P}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VG1N}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=VG2P}
@@ -23,54 +23,60 @@ C {iopin.sym} -400 120 0 0 {name=p15 lab=R2P}
 C {iopin.sym} -400 150 0 0 {name=p16 lab=R2N}
 C {iopin.sym} -400 180 0 0 {name=p17 lab=R3P}
 C {iopin.sym} -400 210 0 0 {name=p18 lab=R3N}
-T {Every switch sits at a virtual ground, which follows the input common mode, 0.71 to 0.91 V at ss_cold. The NMOS carries the low end and the PMOS the high end, so both were sized at ss_cold for Ron near 0.5% of the branch. The branch widths scale as 1/R, so Ron/R is equal in RQ, R1, R2 and R3 and Q does not move with Ron.} -400 260 0 0 0.2 0.2 {}
-T {DAMPING SWITCH, FILTER MODE} 0 -340 0 0 0.3 0.3 {}
+C {ipin.sym} -400 240 0 0 {name=p19 lab=SET2}
+C {ipin.sym} -400 270 0 0 {name=p20 lab=SET2_B}
+C {iopin.sym} -400 300 0 0 {name=p21 lab=RYP}
+C {iopin.sym} -400 330 0 0 {name=p22 lab=RYN}
+C {iopin.sym} -400 360 0 0 {name=p23 lab=RX2P}
+C {iopin.sym} -400 390 0 0 {name=p24 lab=RX2N}
+T {Every switch sits at a virtual ground, which follows the input common mode, 0.71 to 0.91 V at ss_cold. The NMOS carries the low end and the PMOS the high end, so both were sized at ss_cold for Ron near 0.5% of the branch. The branch widths scale as 1/R, so Ron/R is equal in RQ, RY, R1, R2 and R3 and Q does not move with Ron. The damping switch is on in filter mode and in setting 2, so the Q screen reads it.} -400 440 0 0 0.2 0.2 {}
+T {DAMPING SWITCH, FILTER MODE AND SETTING 2} 0 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=0.15 W=260 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=RQP}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=TEST_B}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=CROSS_B}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VG1P}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
 T {under 0.5% of RQ at ss_cold} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -80 0 0 {name=M2 L=0.35 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l5 lab=RQP}
-C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=TEST}
+C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=CROSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l7 lab=VG1P}
 C {lab_pin.sym} 20 -80 0 1 {name=l8 lab=VDD}
 T {carries the high input common mode} 60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=M3 L=0.15 W=260 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=RQN}
-C {lab_pin.sym} -20 60 0 0 {name=l10 lab=TEST_B}
+C {lab_pin.sym} -20 60 0 0 {name=l10 lab=CROSS_B}
 C {lab_pin.sym} 20 90 0 1 {name=l11 lab=VG1N}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=VSS}
 T {as M1} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=M4 L=0.35 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l13 lab=RQN}
-C {lab_pin.sym} -20 180 0 0 {name=l14 lab=TEST}
+C {lab_pin.sym} -20 180 0 0 {name=l14 lab=CROSS}
 C {lab_pin.sym} 20 210 0 1 {name=l15 lab=VG1N}
 C {lab_pin.sym} 20 180 0 1 {name=l16 lab=VDD}
 T {as M2} 60 160 0 0 0.2 0.2 {}
-T {CROSSED SWITCH, TEST MODE} 400 -340 0 0 0.3 0.3 {}
+T {CROSSED SWITCH, SETTING 1} 400 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M5 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l17 lab=RXP}
-C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=TEST}
+C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=CROSS}
 C {lab_pin.sym} 420 -170 0 1 {name=l19 lab=VG1P}
 C {lab_pin.sym} 420 -200 0 1 {name=l20 lab=VSS}
-T {0.3% of RX at ss_cold} 460 -220 0 0 0.2 0.2 {}
+T {0.6 to 0.7% of RX at ss_cold} 460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -80 0 0 {name=M6 L=0.35 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -110 0 1 {name=l21 lab=RXP}
-C {lab_pin.sym} 380 -80 0 0 {name=l22 lab=TEST_B}
+C {lab_pin.sym} 380 -80 0 0 {name=l22 lab=CROSS_B}
 C {lab_pin.sym} 420 -50 0 1 {name=l23 lab=VG1P}
 C {lab_pin.sym} 420 -80 0 1 {name=l24 lab=VDD}
 T {small, RX is not critical} 460 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 60 0 0 {name=M7 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l25 lab=RXN}
-C {lab_pin.sym} 380 60 0 0 {name=l26 lab=TEST}
+C {lab_pin.sym} 380 60 0 0 {name=l26 lab=CROSS}
 C {lab_pin.sym} 420 90 0 1 {name=l27 lab=VG1N}
 C {lab_pin.sym} 420 60 0 1 {name=l28 lab=VSS}
 T {as M5} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 180 0 0 {name=M8 L=0.35 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 150 0 1 {name=l29 lab=RXN}
-C {lab_pin.sym} 380 180 0 0 {name=l30 lab=TEST_B}
+C {lab_pin.sym} 380 180 0 0 {name=l30 lab=CROSS_B}
 C {lab_pin.sym} 420 210 0 1 {name=l31 lab=VG1N}
 C {lab_pin.sym} 420 180 0 1 {name=l32 lab=VDD}
 T {as M6} 460 160 0 0 0.2 0.2 {}
@@ -147,3 +153,53 @@ C {lab_pin.sym} 1580 180 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1620 210 0 1 {name=l79 lab=VG2N}
 C {lab_pin.sym} 1620 180 0 1 {name=l80 lab=VDD}
 T {as M10} 1660 160 0 0 0.2 0.2 {}
+T {CROSSED DAMPING SWITCH, SETTING 2} 2000 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=M21 L=0.15 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 1 {name=l81 lab=RYP}
+C {lab_pin.sym} 1980 -200 0 0 {name=l82 lab=SET2}
+C {lab_pin.sym} 2020 -170 0 1 {name=l83 lab=VG1P}
+C {lab_pin.sym} 2020 -200 0 1 {name=l84 lab=VSS}
+T {0.714 of M9, as R over RY} 2060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -80 0 0 {name=M22 L=0.35 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -110 0 1 {name=l85 lab=RYP}
+C {lab_pin.sym} 1980 -80 0 0 {name=l86 lab=SET2_B}
+C {lab_pin.sym} 2020 -50 0 1 {name=l87 lab=VG1P}
+C {lab_pin.sym} 2020 -80 0 1 {name=l88 lab=VDD}
+T {0.714 of M10} 2060 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 60 0 0 {name=M23 L=0.15 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 1 {name=l89 lab=RYN}
+C {lab_pin.sym} 1980 60 0 0 {name=l90 lab=SET2}
+C {lab_pin.sym} 2020 90 0 1 {name=l91 lab=VG1N}
+C {lab_pin.sym} 2020 60 0 1 {name=l92 lab=VSS}
+T {as M21} 2060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 180 0 0 {name=M24 L=0.35 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 150 0 1 {name=l93 lab=RYN}
+C {lab_pin.sym} 1980 180 0 0 {name=l94 lab=SET2_B}
+C {lab_pin.sym} 2020 210 0 1 {name=l95 lab=VG1N}
+C {lab_pin.sym} 2020 180 0 1 {name=l96 lab=VDD}
+T {as M22} 2060 160 0 0 0.2 0.2 {}
+T {CROSSED START SWITCH, SETTING 2} 2400 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -200 0 0 {name=M25 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -230 0 1 {name=l97 lab=RX2P}
+C {lab_pin.sym} 2380 -200 0 0 {name=l98 lab=SET2}
+C {lab_pin.sym} 2420 -170 0 1 {name=l99 lab=VG2P}
+C {lab_pin.sym} 2420 -200 0 1 {name=l100 lab=VSS}
+T {0.4% of RX2, not critical} 2460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -80 0 0 {name=M26 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -110 0 1 {name=l101 lab=RX2P}
+C {lab_pin.sym} 2380 -80 0 0 {name=l102 lab=SET2_B}
+C {lab_pin.sym} 2420 -50 0 1 {name=l103 lab=VG2P}
+C {lab_pin.sym} 2420 -80 0 1 {name=l104 lab=VDD}
+T {small, light off load at VG2} 2460 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 60 0 0 {name=M27 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 1 {name=l105 lab=RX2N}
+C {lab_pin.sym} 2380 60 0 0 {name=l106 lab=SET2}
+C {lab_pin.sym} 2420 90 0 1 {name=l107 lab=VG2N}
+C {lab_pin.sym} 2420 60 0 1 {name=l108 lab=VSS}
+T {as M25} 2460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 180 0 0 {name=M28 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 150 0 1 {name=l109 lab=RX2N}
+C {lab_pin.sym} 2380 180 0 0 {name=l110 lab=SET2_B}
+C {lab_pin.sym} 2420 210 0 1 {name=l111 lab=VG2N}
+C {lab_pin.sym} 2420 180 0 1 {name=l112 lab=VDD}
+T {as M26} 2460 160 0 0 0.2 0.2 {}

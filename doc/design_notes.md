@@ -301,3 +301,23 @@ source at the CLK source's edges, and 98 s with the trapezoidal rule, which the 
 left for Gear. None comes near the factor of 3.5 that 12 minutes needs, and even the macro alone
 over 64 periods at ss_cold (82 us) takes about 14 minutes. The run is therefore a make target
 outside CI (`make -j3 counter_runs`), and its results are recorded in the design review.
+
+## Second limiter on a shared reference
+
+The first hard-wired run of setting 2 at tt oscillated from rail to rail at 0.30 MHz. The second
+limiter took its IREF from the same bias output as the first, and a disabled jb_limiter pulls its
+IREF pin to VDD through its enable switch, so the first limiter, off in setting 2, shut the second
+one's replicas down. jb_bias now has a second 4 um finger of the beta multiplier's NMOS for IREF2,
+and each limiter has its own reference. A disabled limiter still sinks its 2.5 uA from VDD, so filter
+mode draws 2.5 uA more than before.
+
+## Harmonics of the second limiter
+
+In setting 2 the resonator is loaded by the damping at VG1 to a Q of only 1.4, and the frequency
+shift from the limiter's current harmonics goes as the inverse square of that Q. In behavioural
+runs of the model's equations with the fitted parameters, a limiter wired straight from OUT2 to VG2
+moved the count ratio 3.7% above the linear 1.429 at tt and spread it over 1.462 to 1.495 between
+ss_cold and ff_hot, as much as a 2.5% error of RQ. A series string RL of five units (R/2) at each
+output caps the limiter's slope at 100 uS, so it conducts over a wider part of the cycle with
+smaller harmonics. The shift is then +1.7% and the spread 1.446 to 1.459, for an amplitude of 0.9
+to 1.2 Vppd at OUT2, well inside both OTAs' swing. The transistors at tt read 1.4434 (qratio bench).
