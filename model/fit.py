@@ -23,6 +23,8 @@ STOP_TIME = 40e-6
 MINIMUM_PERIODS = 10
 LIMITER_SPAN_V = 0.35  # the OTA's swing about vcm, where the limiter works
 COMMON_MODE_LIMIT_V = 0.05
+SECOND_POLE_HZ = 1e12  # no second pole: see fit_ota
+LEVEL_3DB = -3.0
 
 # Branch strings of the network, each simulated between its two ends
 STRINGS = {
@@ -48,7 +50,7 @@ def limiter_current(vout, vground, vcm, ip, vh, np_, in_, vl, nn, vt):
     return pmos - nmos
 
 
-def ota_gain(freq, a0, gbw, fp2):
+def ota_gain(freq, a0, gbw, fp2=SECOND_POLE_HZ):
     s = 1j * np.asarray(freq, dtype=float)
     return a0 / ((1 + s * a0 / gbw) * (1 + s / fp2))
 
@@ -59,7 +61,14 @@ def thermal_voltage(temp_c):
 
 # FITS
 def fit_ota(freq, gain, top=None):
-    """A0, GBW and second pole of a two-pole gain fitted to an .ac sweep, in log magnitude and phase."""
+    """A0 and GBW of a one-pole gain fitted to an .ac sweep, in log magnitude and phase.
+
+    The OTAs show no second pole below a tenth of unity gain: their phase stays within a few tenths
+    of a degree of one pole there, ahead of it at tt and ss_cold and behind it at ff_hot, so a
+    fitted second pole ran to its bound. The model's fp2 is therefore held at SECOND_POLE_HZ,
+    which adds 1e-6 rad at f0, and the phase that one pole leaves out at F0 is returned with the
+    fit.
+    """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 20:
@@ -74,11 +83,13 @@ def fit_ota(freq, gain, top=None):
         raise MeasurementError("OTA sweep never falls below unity gain")
     unity = freq[below[0]]
     # Up to a tenth of the unity-gain frequency, ten times the filter's corner. Above that, at ff and
-    # 125 C, the Miller zero leads the phase by a few degrees, which a two-pole gain can't follow.
+    # 125 C, the Miller zero leads the phase by a few degrees, which no pole can follow.
     top = unity / 10 if top is None else top
     chosen = freq <= top
     if np.count_nonzero(chosen) < 10:
         raise MeasurementError("OTA sweep has too few points below its unity-gain frequency")
+    if not freq[0] <= F0 <= top:
+        raise MeasurementError(f"OTA fit range ends at {top:g} Hz, below {F0:g} Hz")
     log_gain = np.log(gain[chosen])
     # Unwrap the phase from the measured gain so that a model near -180 deg compares right.
     phase = np.unwrap(np.angle(gain[chosen]))
@@ -87,17 +98,19 @@ def fit_ota(freq, gain, top=None):
         model = ota_gain(freq[chosen], *np.exp(p))
         return np.concatenate((np.log(np.abs(model)) - log_gain.real, np.unwrap(np.angle(model)) - phase))
 
-    start = np.log([a0_guess, unity, 3 * unity])
-    lower = np.log([1.0, unity / 10, unity / 10])
-    upper = np.log([1e9, unity * 10, unity * 1e4])
+    start = np.log([a0_guess, unity])
+    lower = np.log([1.0, unity / 10])
+    upper = np.log([1e9, unity * 10])
     result = least_squares(residual, start, bounds=(lower, upper), x_scale=1.0, xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise MeasurementError(f"OTA fit did not converge: {result.message}")
-    a0, gbw, fp2 = np.exp(result.x)
+    a0, gbw = np.exp(result.x)
     worst = np.max(np.abs(residual(result.x)))
     if worst > 0.05:
         raise MeasurementError(f"OTA fit misses the sweep by {worst:.3f} in log gain or phase")
-    return {"a0": float(a0), "gbw": float(gbw), "fp2": float(fp2)}
+    at_f0 = np.interp(np.log(F0), np.log(freq), np.unwrap(np.angle(gain)))
+    excess = np.degrees(at_f0 - np.angle(ota_gain(F0, a0, gbw)))
+    return {"a0": float(a0), "gbw": float(gbw), "fp2": SECOND_POLE_HZ, "excess_phase_deg": float(excess)}
 
 
 def fit_limiter(vout, current, vground, vcm, vt):
@@ -156,6 +169,32 @@ def value_at(freq, values, target):
     if not freq[0] <= target <= freq[-1]:
         raise MeasurementError(f"{target:g} Hz lies outside the sweep")
     return float(np.interp(np.log(target), np.log(freq), np.asarray(values, dtype=float)))
+
+
+def corner_frequency(freq, gain):
+    """First frequency at which the gain falls 3 dB below its value at the sweep's start.
+
+    The drop is interpolated linearly in dB against log frequency, as the ac bench's measure does.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 20:
+        raise MeasurementError("response: expected matching frequency and gain vectors")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))) or np.any(gain == 0):
+        raise MeasurementError("response: gain not finite or zero")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasurementError("response: frequency not rising")
+    drop = 20 * np.log10(np.abs(gain) / np.abs(gain[0]))
+    below = np.nonzero(drop <= LEVEL_3DB)[0]
+    if len(below) == 0:
+        raise MeasurementError("response never falls by 3 dB")
+    k = below[0]
+    share = (LEVEL_3DB - drop[k - 1]) / (drop[k] - drop[k - 1])
+    corner = float(np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))))
+    # The start must lie on the flat passband, so it is referred to the gain there.
+    if corner < 10 * freq[0]:
+        raise MeasurementError(f"response falls by 3 dB at {corner:g} Hz, less than a decade above its start")
+    return corner
 
 
 # NETLIST OF THE PASSIVES
@@ -415,16 +454,72 @@ x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
 """ + oscillation_control("transistors.txt")
 
 
-def model_deck(parameters, temp, vdd, osdi):
+def model_card(parameters, temp):
     card = "\n".join(f"+ {name}={value:.6e}" for name, value in parameters.items())
-    return f"""* jasper-biquad model fit: test-mode oscillation of the fitted model
-.temp {temp:g}
-.model fitted jb_biquad_model
-{card}
-""" + stimulus(vdd) + """
+    return f".temp {temp:g}\n.model fitted jb_biquad_model\n{card}\n"
+
+
+def model_deck(parameters, temp, vdd, osdi):
+    return "* jasper-biquad model fit: test-mode oscillation of the fitted model\n" + model_card(parameters, temp) \
+        + stimulus(vdd) + """
 nmodel inp inn outp outn test osc vdd 0 fitted
 rosc osc 0 1meg
 """ + oscillation_control("model.txt").replace("set num_threads=1", f"set num_threads=1\npre_osdi {osdi}")
+
+
+# FILTER MODE, AS THE AC BENCH RUNS IT AT VDD/2
+def response_sources(vdd):
+    return f"""
+.param rsource=200
+vdd vdd 0 {vdd:.4f}
+vtest test_drive 0 0
+rtest test_drive test 100
+vinp inp_drive 0 dc {vdd / 2:.4f} ac 0.5
+vinn inn_drive 0 dc {vdd / 2:.4f} ac 0.5 180
+rinp inp_drive inp {{rsource}}
+rinn inn_drive inn {{rsource}}
+cload_p outp 0 2p
+cload_n outn 0 2p
+"""
+
+
+def response_control(name, preamble=""):
+    return f"""
+.control
+set num_threads=1
+{preamble}op
+ac dec 200 1k 100meg
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata {name} gain_re gain_im
+.endc
+.end
+"""
+
+
+def transistor_response_deck(environment, vdd):
+    return deck_head("filter-mode response of the transistors", environment, network=True) \
+        + response_sources(vdd) + """
+vpd pd_drive 0 0
+vclk clk_drive 0 0
+rpd pd_drive pd 100
+rclk clk_drive clk 100
+x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
+""" + response_control("transistors_ac.txt")
+
+
+def model_response_deck(parameters, temp, vdd, osdi):
+    return "* jasper-biquad model fit: filter-mode response of the fitted model\n" \
+        + model_card(parameters, temp) + response_sources(vdd) + """
+nmodel inp inn outp outn test osc vdd 0 fitted
+rosc osc 0 1meg
+""" + response_control("model_ac.txt", f"pre_osdi {osdi}\n")
+
+
+def read_response(folder, name):
+    freq, values = load(folder, name, 2)
+    return freq, values[:, 0] + 1j * values[:, 1]
 
 
 # RUNS
@@ -472,7 +567,7 @@ def read_waveform(folder, name):
 def fit_blocks(folder, environment, vdd, temp):
     with open(os.path.join(ROOT, "spice", "jb_network.spice")) as handle:
         network = handle.read()
-    parameters = {}
+    parameters, figures = {}, {}
 
     simulate(folder, "passives", passives_deck(environment, network))
     _, resistors = load(folder, "resistors.txt", 2 * len(STRINGS), rows=1)
@@ -498,6 +593,7 @@ def fit_blocks(folder, environment, vdd, temp):
         parameters[f"a0_{k}"] = ota["a0"]
         parameters[f"gbw_{k}"] = ota["gbw"]
         parameters[f"fp2_{k}"] = ota["fp2"]
+        figures[f"excess_phase_{k}_deg"] = ota["excess_phase_deg"]
     input_caps = [value_at(freq, sweep[:, 4 + k] / (2 * np.pi * freq), F0) for k in (0, 1)]
     if np.max(np.abs(operating[0] - vdd / 2)) > COMMON_MODE_LIMIT_V:
         raise MeasurementError(f"OTA output common modes {operating[0]} V are far from VDD/2")
@@ -514,7 +610,7 @@ def fit_blocks(folder, environment, vdd, temp):
     for name, value in parameters.items():
         if not math.isfinite(value) or (value <= 0 and name not in ("lim_vl",)):
             raise MeasurementError(f"fitted {name} = {value:g} is not a positive number")
-    return parameters
+    return parameters, figures
 
 
 def main():
@@ -539,9 +635,13 @@ def main():
         # The transistor run is the longest, so it goes alongside the block runs.
         transistors = start(folder, "transistors", transistor_deck(environment, vdd))
         try:
-            parameters = fit_blocks(folder, environment, vdd, temp)
+            parameters, figures = fit_blocks(folder, environment, vdd, temp)
             simulate(folder, "model", model_deck(parameters, temp, vdd, osdi))
             model_hz, model_vppd = oscillation_frequency(*read_waveform(folder, "model.txt"), WINDOW_START)
+            simulate(folder, "model_ac", model_response_deck(parameters, temp, vdd, osdi))
+            model_corner = corner_frequency(*read_response(folder, "model_ac.txt"))
+            simulate(folder, "transistors_ac", transistor_response_deck(environment, vdd))
+            transistor_corner = corner_frequency(*read_response(folder, "transistors_ac.txt"))
         except Exception:
             transistors[0].kill()
             raise
@@ -556,7 +656,11 @@ def main():
              f"fosc_model_mhz = {model_hz / 1e6:.5f}",
              f"fosc_transistor_mhz = {transistor_hz / 1e6:.5f}",
              f"vppd_model = {model_vppd:.4f}",
-             f"vppd_transistor = {transistor_vppd:.4f}"]
+             f"vppd_transistor = {transistor_vppd:.4f}",
+             f"f3db_error_pct = {100 * (model_corner - transistor_corner) / transistor_corner:.3f}",
+             f"f3db_model_mhz = {model_corner / 1e6:.5f}",
+             f"f3db_transistor_mhz = {transistor_corner / 1e6:.5f}"]
+    lines += [f"{name} = {value:.4f}" for name, value in figures.items()]
     lines += [f"{name} = {value:.6g}" for name, value in parameters.items()]
     print("\n".join(lines))
     return 0

@@ -15,16 +15,29 @@ VT = fit.thermal_voltage(27)
 
 # OTA
 def test_single_pole_gain_and_gbw_recovered():
-    result = fit.fit_ota(FREQ, fit.ota_gain(FREQ, 1e4, 90e6, 1e12))
+    result = fit.fit_ota(FREQ, fit.ota_gain(FREQ, 1e4, 90e6))
     assert result["a0"] == pytest.approx(1e4, rel=0.01)
+    assert result["gbw"] == pytest.approx(90e6, rel=0.01)
+    assert result["fp2"] == fit.SECOND_POLE_HZ
+    assert abs(result["excess_phase_deg"]) < 1e-3
+
+
+def test_excess_phase_of_a_second_pole_is_a_lag():
+    # A pole at 1 GHz lags 1 MHz by atan(1e-3) = 0.0573 deg, which one pole leaves out.
+    result = fit.fit_ota(FREQ, fit.ota_gain(FREQ, 1e4, 90e6, 1e9))
+    assert result["excess_phase_deg"] == pytest.approx(-0.0573, rel=0.1)
     assert result["gbw"] == pytest.approx(90e6, rel=0.01)
 
 
-def test_second_pole_recovered():
-    result = fit.fit_ota(FREQ, fit.ota_gain(FREQ, 5e3, 60e6, 150e6))
-    assert result["a0"] == pytest.approx(5e3, rel=0.01)
-    assert result["gbw"] == pytest.approx(60e6, rel=0.01)
-    assert result["fp2"] == pytest.approx(150e6, rel=0.01)
+def test_excess_phase_of_a_zero_is_a_lead():
+    gain = fit.ota_gain(FREQ, 1e4, 90e6) * (1 + 1j * FREQ / 2e9)
+    assert fit.fit_ota(FREQ, gain)["excess_phase_deg"] == pytest.approx(0.0286, rel=0.1)
+
+
+def test_second_pole_inside_the_fit_range_fails():
+    # 15 MHz under a 60 MHz GBW lags the one-pole gain by 22 deg at 6 MHz.
+    with pytest.raises(MeasurementError):
+        fit.fit_ota(FREQ, fit.ota_gain(FREQ, 5e3, 60e6, 15e6))
 
 
 def test_gbw_in_hertz_not_radians():
@@ -37,11 +50,11 @@ def test_gbw_in_hertz_not_radians():
 def test_ota_sweep_starting_too_high_fails():
     high = FREQ[FREQ > 1e4]
     with pytest.raises(MeasurementError):
-        fit.fit_ota(high, fit.ota_gain(high, 1e4, 90e6, 1e12))
+        fit.fit_ota(high, fit.ota_gain(high, 1e4, 90e6))
 
 
 def test_ota_sweep_with_nan_fails():
-    gain = fit.ota_gain(FREQ, 1e4, 90e6, 1e12)
+    gain = fit.ota_gain(FREQ, 1e4, 90e6)
     gain[100] = np.nan
     with pytest.raises(MeasurementError):
         fit.fit_ota(FREQ, gain)
@@ -49,7 +62,7 @@ def test_ota_sweep_with_nan_fails():
 
 def test_ota_that_never_reaches_unity_fails():
     with pytest.raises(MeasurementError):
-        fit.fit_ota(FREQ, fit.ota_gain(FREQ, 1e4, 90e12, 1e15))
+        fit.fit_ota(FREQ, fit.ota_gain(FREQ, 1e4, 90e12))
 
 
 # LIMITER
@@ -117,6 +130,53 @@ def test_dead_oscillator_fails():
     time = np.arange(0, 40e-6, 2e-9)
     with pytest.raises(MeasurementError):
         fit.oscillation_frequency(time, 1e-3 * np.sin(2 * np.pi * 1e6 * time), 22e-6)
+
+
+# -3 DB CORNER
+SWEEP = np.logspace(3, 8, 1001)
+
+
+def lowpass(freq, f0, q):
+    x = 1j * np.asarray(freq) / f0
+    return 1 / (1 + x / q + x * x)
+
+
+def test_butterworth_corner():
+    # |H|^2 = 1 / (1 + x^4), 3 dB down at x = (10^0.3 - 1)^(1/4)
+    corner = fit.corner_frequency(SWEEP, lowpass(SWEEP, 1e6, 1 / np.sqrt(2)))
+    assert corner == pytest.approx(1e6 * (10 ** 0.3 - 1) ** 0.25, rel=1e-4)
+
+
+def test_corner_of_a_peaking_response():
+    # Q = 1 peaks by 1.25 dB and falls 3 dB below DC at x^2 = (1 + sqrt(1 + 4 (10^0.3 - 1))) / 2
+    corner = fit.corner_frequency(SWEEP, 0.5 * lowpass(SWEEP, 2e6, 1.0))
+    assert corner == pytest.approx(2e6 * np.sqrt((1 + np.sqrt(1 + 4 * (10 ** 0.3 - 1))) / 2), rel=1e-4)
+
+
+def test_corner_of_one_pole():
+    corner = fit.corner_frequency(SWEEP, 1 / (1 + 1j * SWEEP / 0.5e6))
+    assert corner == pytest.approx(0.5e6 * np.sqrt(10 ** 0.3 - 1), rel=1e-4)
+
+
+def test_response_that_never_falls_fails():
+    with pytest.raises(MeasurementError):
+        fit.corner_frequency(SWEEP, 1j * SWEEP / 1e6 / (1 + 1j * SWEEP / 1e6))
+
+
+def test_response_already_down_fails():
+    with pytest.raises(MeasurementError):
+        fit.corner_frequency(SWEEP, lowpass(SWEEP, 1e3, 0.707))
+
+
+def test_garbled_response_fails():
+    gain = lowpass(SWEEP, 1e6, 0.707)
+    gain[500] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.corner_frequency(SWEEP, gain)
+    with pytest.raises(MeasurementError):
+        fit.corner_frequency(SWEEP[:-1], lowpass(SWEEP, 1e6, 0.707))
+    with pytest.raises(MeasurementError):
+        fit.corner_frequency(SWEEP[::-1], lowpass(SWEEP[::-1], 1e6, 0.707))
 
 
 # NETLIST AND FILES
