@@ -10,7 +10,7 @@ TYPICAL := ac stab noise power osc thd startup comparator limiter
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup osc power comparator limiter
 
-.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs study curves test clean
+.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs study study_inputs curves test clean
 
 all: netlists layout extracted model logic
 
@@ -98,6 +98,43 @@ build/signoff/counter.%/done: $(NETLISTS) $(EXTRACTED) build/model/jb_biquad.osd
 # The study writes study/report.md, study/limits.txt and study/count_histogram.png, all committed.
 study:
 	$(PYTHON) study/study.py
+
+# Inputs of the study, outside CI: the model bench at the process, temperature and supply runs of
+# sweeps/study.toml, the resistor unit over temperature, and the osc bench's mismatch run. Each run
+# keeps its command beside it, and study/collect.py copies the printed figures into study/inputs.
+# The model bench runs its transistors alongside its block runs and the mismatch run takes two
+# cores, so `make study_inputs` runs one target at a time.
+STUDY_MODEL_RUNS := tt ss_nominal ff_nominal tt_cold_low_supply tt_cold tt_cold_high_supply tt_low_supply \
+	tt_high_supply tt_hot_low_supply tt_hot tt_hot_high_supply ss_cold ff_hot
+STUDY_RUNS := $(STUDY_MODEL_RUNS:%=build/signoff/study.model.%/done) build/signoff/study.resistor_unit/done \
+	build/signoff/study.osc_mismatch/done
+UNIT_COMMAND := signoff sim sweeps/study.toml resistor_unit --corner tt,res_high_nominal,res_low_nominal \
+	--samples 0 -j 1 --at temp=-40,27,125
+STUDY_MODEL_COMMAND = signoff sim sweeps/study.toml model --corner $* --samples 0 -j 1
+MISMATCH_COMMAND := signoff sim $(CONFIG) osc --corner tt --samples 16 -j 2
+
+study_inputs: $(STUDY_RUNS)
+	$(PYTHON) study/collect.py build/signoff study/inputs
+
+STUDY_DECKS := spice/jb_network.spice spice/jb_biquad.spice $(NETLISTS) $(EXTRACTED)
+
+build/signoff/study.model.%/done: $(STUDY_DECKS) build/model/jb_biquad.osdi model/fit.py sweeps/study.toml
+	@rm -f $@
+	$(STUDY_MODEL_COMMAND) --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
+	@echo "$(STUDY_MODEL_COMMAND)" > $(@D)/command.txt
+	@touch $@
+
+build/signoff/study.resistor_unit/done: benches/resistor_unit.sp sweeps/study.toml
+	@rm -f $@
+	$(UNIT_COMMAND) --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
+	@echo "$(UNIT_COMMAND)" > $(@D)/command.txt
+	@touch $@
+
+build/signoff/study.osc_mismatch/done: $(STUDY_DECKS) benches/osc.sp benches/oscillation.py
+	@rm -f $@
+	$(MISMATCH_COMMAND) --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
+	@echo "$(MISMATCH_COMMAND)" > $(@D)/command.txt
+	@touch $@
 
 CURVE_RUNS := ac.tt ac.ss_cold ac.ff_hot osc.tt
 

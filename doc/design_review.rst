@@ -462,3 +462,65 @@ two CI runs and took 56 to 76 minutes of wall time each, so they stay outside CI
      - 116.6
      - 132.2
      - 103.2
+
+Count limits and the model's corner
+-----------------------------------
+
+Cases from the review of milestones 2 and 3 that concern the count-limit study and the model.
+Figures come from ``make study_inputs`` (sweeps/study.toml: the model bench at ss and ff at 27 C and
+1.8 V with typical passives, at tt over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, and at tt,
+ss_cold and ff_hot; the resistor_unit bench; the osc bench's 16-sample run) and ``make study``, with
+jb_ota extracted and the other leaves as schematics. Those runs simulated the network as it stands,
+with units of W = 2 um, L = 11.1 um, while the study takes the units of W = 2.85 um, L = 16.32 um
+that the network will use. The inputs must be made again when the network changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The count limits held at 27 C only. In the study's own population (seed 1) 10 of 100,000
+       parts passed 2533..4291 with their -3 dB corner outside 0.75 to 1.30 MHz at another
+       temperature or supply (escape 100 ppm, at most 170 ppm).
+     - high
+     - The study judges every part at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V. Resistors
+       follow R(T) of a simulated unit, the OTAs and switches follow the model bench's fits at tt
+       at each condition, and the transistors' process comes from ss and ff runs at 27 C and
+       1.8 V. count_lo and count_hi map the window's ends through fosc at 27 C over the highest and
+       over the lowest corner of each part. The study's figures are scaled to the transistors'
+       by each run's transistors-to-model ratio. The OTA's second pole, which sat at its bound,
+       is dropped (design notes).
+     - study/report.md: limits 2607..4053, test escape 0 (at most 30 ppm), yield loss 16 parts,
+       160 ppm (at most 243 ppm), every loss listed. With the window at 27 C alone the same
+       population gives 2536..4291 and 14 escapes (140 ppm). The ss_cold and ff_hot corners
+       rebuilt from the process and drift runs read 0.8003 and 1.2311 MHz against the transistors'
+       0.7991 and 1.2322 MHz. Known-answer tests of the good-part rule (tests/cases/good_parts.csv:
+       good at 27 C and bad at 125 C, bad only at -40 C, bad only at 1.62 V, conditions in both
+       orders) and of the limits from unequal ratios in both orders.
+   * - R15
+     - The study's good or bad call rests on the model's -3 dB corner, which no row compared with
+       the transistors.
+     - medium
+     - The model bench runs the fitted model's and the transistors' filter-mode ac with the input
+       common mode at VDD/2, as the ac bench does, and prints f3db_error_pct. Own row model_f3db
+       within -1 to +1 % at every corner.
+     - model bench (``signoff sim signoff/biquad.toml model``): model_f3db -0.239, -0.311 and
+       -0.223 % at tt, ss_cold and ff_hot, and -0.287 to -0.212 % at the ten runs of
+       sweeps/study.toml. model_fosc -0.172, -0.309 and -0.138 %. Tests of the corner's measure
+       with Butterworth, Q = 1 and one-pole responses.
+   * - Q5
+     - tc1 alone maps temperature wrongly, so the window at 27 C was set from the wrong drift.
+     - medium
+     - The map comes from the resistor_unit bench (one unit and one RX segment at tt and both
+       sheet corners, ``--at temp=-40,27,125``). In the kit's continuous models, which signoff
+       simulates, the heads have no temperature coefficient, so the unit of W = 2.85 um,
+       L = 16.32 um reads R(-40)/R(27) = 0.9731 and R(125)/R(27) = 1.0579, against 0.966 and
+       1.050 from tc1 alone and 0.981 and 1.062 from the coefficients of the other model set.
+     - study/inputs/resistor_unit.csv; the map agrees within 1.3e-4 at the sheet corners. The
+       typical part's window at 27 C and 1.8 V is 0.7942 to 1.2644 MHz. Known-answer tests of
+       the map (tests/cases/resistor_unit.csv) and of a part moved to 125 C.

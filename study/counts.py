@@ -21,26 +21,43 @@ def count(fosc, phase):
     return np.floor(true_count(fosc) + phase).astype(int)
 
 
-def set_limits(ratio, margin=0.0, window=WINDOW_HZ):
-    """Count limits of the window's ends mapped through fosc/f3db, each moved in by a share margin.
+def window_ratios(fosc, f3db):
+    """fosc at the tester's condition over the highest and over the lowest -3 dB corner of each
+    part, with the conditions along the last axis of f3db."""
+    fosc = np.asarray(fosc, dtype=float)
+    f3db = np.asarray(f3db, dtype=float)
+    if f3db.ndim != 2 or fosc.shape != f3db.shape[:1] or f3db.shape[1] == 0:
+        raise ValueError("one row of corners is needed for each part")
+    return fosc / f3db.max(axis=-1), fosc / f3db.min(axis=-1)
 
-    A high corner frequency gives a low count, so count_lo belongs to the window's upper end.
-    Every count from count_lo to count_hi lies inside the mapped window.
+
+def set_limits(ratio_high, ratio_low, margin_high=0.0, margin_low=0.0, window=WINDOW_HZ):
+    """Count limits of the window's ends mapped through fosc over the highest and the lowest -3 dB
+    corner, each moved in by a share margin.
+
+    A high corner frequency gives a low count, so count_lo belongs to the window's upper end and
+    the highest corner over temperature and supply. Every count from count_lo to count_hi lies
+    inside the mapped window.
     """
-    if not ratio > 0:
-        raise ValueError("the ratio fosc/f3db must be positive")
-    if not 0 <= margin < 0.2:
+    if not (ratio_high > 0 and ratio_low > 0):
+        raise ValueError("the ratios of fosc to f3db must be positive")
+    if not (0 <= margin_high < 0.2 and 0 <= margin_low < 0.2):
         raise ValueError("the guard band must lie in [0, 0.2)")
-    count_lo = math.ceil(true_count(window[1] * ratio) * (1 + margin))
-    count_hi = math.floor(true_count(window[0] * ratio) * (1 - margin))
+    count_lo = math.ceil(true_count(window[1] * ratio_high) * (1 + margin_high))
+    count_hi = math.floor(true_count(window[0] * ratio_low) * (1 - margin_low))
     if count_lo > count_hi:
         raise ValueError("the guard band closes the count window")
     return count_lo, count_hi
 
 
 def is_good(f3db, window=WINDOW_HZ):
+    """A part is good when its -3 dB corner lies in the window at every condition, along the last
+    axis."""
     f3db = np.asarray(f3db, dtype=float)
-    return (f3db >= window[0]) & (f3db <= window[1])
+    if f3db.size == 0 or not np.all(np.isfinite(f3db)):
+        raise ValueError("every corner frequency must be a finite number")
+    inside = (f3db >= window[0]) & (f3db <= window[1])
+    return inside.all(axis=-1)
 
 
 def passes(counts, count_lo, count_hi):

@@ -1,16 +1,28 @@
+import csv
+import importlib.util
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "study"))
+import collect  # noqa: E402
 import counts  # noqa: E402
 import population  # noqa: E402
 import study  # noqa: E402
 import twin  # noqa: E402
 from population import StudyError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+# The flow has a module of the same name, so the study's report is loaded from its path.
+_spec = importlib.util.spec_from_file_location(
+    "study_report", os.path.join(os.path.dirname(CASES), "..", "study", "report.py"))
+report = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(report)
 
 R = 20e3
 C = 8e-12
@@ -111,12 +123,22 @@ def test_phase_outside_a_cycle_is_refused():
 
 
 def test_limits_by_the_rule():
-    assert counts.set_limits(1.0) == (2462, 4266)
-    assert counts.set_limits(0.98) == (2512, 4353)
+    assert counts.set_limits(1.0, 1.0) == (2462, 4266)
+    assert counts.set_limits(0.98, 0.98) == (2512, 4353)
     # a 1 % guard band: 2511.77 x 1.01 and 4353.74 x 0.99
-    assert counts.set_limits(0.98, margin=0.01) == (2537, 4310)
+    assert counts.set_limits(0.98, 0.98, 0.01, 0.01) == (2537, 4310)
     with pytest.raises(ValueError):
-        counts.set_limits(0.0)
+        counts.set_limits(0.0, 1.0)
+
+
+def test_limits_take_each_end_from_its_own_ratio():
+    # 3.2e9 / (1.30e6 x 0.95) = 2591.09 and 3.2e9 / (0.75e6 x 1.04) = 4102.56
+    assert counts.set_limits(0.95, 1.04) == (2592, 4102)
+    # swapped: 3.2e9 / (1.30e6 x 1.04) = 2366.86 and 3.2e9 / (0.75e6 x 0.95) = 4491.23
+    assert counts.set_limits(1.04, 0.95) == (2367, 4491)
+    # each guard band moves its own limit: 2591.09 x 1.02 and 4102.56 x 0.995
+    assert counts.set_limits(0.95, 1.04, 0.02, 0.005) == (2643, 4082)
+    assert counts.set_limits(0.95, 1.04, 0.005, 0.02) == (2605, 4020)
 
 
 def test_pass_includes_both_limits():
@@ -124,7 +146,66 @@ def test_pass_includes_both_limits():
 
 
 def test_good_window_includes_both_ends():
-    assert list(counts.is_good([0.7499e6, 0.75e6, 1.30e6, 1.3001e6])) == [False, True, True, False]
+    corners = np.array([[0.7499e6], [0.75e6], [1.30e6], [1.3001e6]])
+    assert list(counts.is_good(corners)) == [False, True, True, False]
+
+
+# GOOD PART OVER TEMPERATURE AND SUPPLY
+
+def good_part_cases():
+    with open(os.path.join(CASES, "good_parts.csv")) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    corners = np.array([[float(row[name]) * 1e6 for name in population.CONDITIONS] for row in rows])
+    expected = np.array([row["expected"] == "good" for row in rows])
+    return [row["part"] for row in rows], corners, expected
+
+
+def test_good_part_at_every_temperature_and_supply():
+    parts, corners, expected = good_part_cases()
+    assert list(counts.is_good(corners)) == list(expected)
+    assert "good_at_27_bad_at_125" in parts and "bad_only_at_minus_40" in parts and "bad_only_at_1v62" in parts
+    tester = list(population.CONDITIONS).index(population.TESTER)
+    # Each bad case is good at the tester's condition alone.
+    assert counts.is_good(corners[:, tester:tester + 1])[parts.index("good_at_27_bad_at_125")]
+    assert counts.is_good(corners[:, tester:tester + 1])[parts.index("bad_only_at_minus_40")]
+
+
+def test_good_part_rule_in_any_order_of_conditions():
+    _, corners, expected = good_part_cases()
+    assert list(counts.is_good(corners[:, ::-1])) == list(expected)
+    assert list(counts.is_good(corners[::-1])) == list(expected[::-1])
+
+
+def test_each_bad_part_has_one_bad_condition():
+    parts, corners, _ = good_part_cases()
+    names = list(population.CONDITIONS)
+    outside = ~counts.is_good(corners[..., None])
+    assert [names[k] for k in np.nonzero(outside[parts.index("bad_only_at_minus_40")])[0]] == ["tt_cold"]
+    assert [names[k] for k in np.nonzero(outside[parts.index("bad_only_at_1v62")])[0]] == ["tt_low_supply"]
+    assert [names[k] for k in np.nonzero(outside[parts.index("good_at_27_bad_at_125")])[0]] == \
+        ["tt_hot_low_supply", "tt_hot", "tt_hot_high_supply"]
+
+
+def test_window_ratios_pick_the_highest_and_lowest_corner():
+    parts, corners, _ = good_part_cases()
+    fosc = np.full(len(parts), 0.77e6)
+    to_highest, to_lowest = counts.window_ratios(fosc, corners)
+    hot = parts.index("good_at_27_bad_at_125")
+    assert to_highest[hot] == pytest.approx(0.77 / 0.803)
+    assert to_lowest[hot] == pytest.approx(0.77 / 0.7372)
+    cold = parts.index("low_at_cold_high_at_hot")
+    assert to_highest[cold] == pytest.approx(0.77 / 0.842)
+    assert to_lowest[cold] == pytest.approx(0.77 / 0.760)
+    reversed_highest, reversed_lowest = counts.window_ratios(fosc, corners[:, ::-1])
+    assert np.array_equal(reversed_highest, to_highest) and np.array_equal(reversed_lowest, to_lowest)
+
+
+def test_corners_that_do_not_fit_the_parts_fail():
+    _, corners, _ = good_part_cases()
+    with pytest.raises(ValueError):
+        counts.window_ratios(np.ones(2), corners)
+    with pytest.raises(ValueError):
+        counts.is_good(np.array([[0.9e6, np.nan]]))
 
 
 # ESCAPE AND LOSS
@@ -160,49 +241,162 @@ def test_outcome_refuses_unequal_lengths():
 
 # POPULATION
 
-def corners():
-    typical = ideal(0.70)
-    typical.update(a0_1=3000.0, a0_2=3000.0, gbw_1=90e6, gbw_2=90e6, fp2_1=150e6, fp2_2=150e6)
-    slow = dict(typical, a0_1=2000.0, gbw_1=50e6, gbw_2=50e6, r3=1.2 * R, c2=1.1 * C, vcm=0.81)
-    fast = dict(typical, a0_1=4000.0, gbw_1=150e6, gbw_2=150e6, r3=0.9 * R, c2=0.9 * C, vcm=0.99)
-    return {"tt": typical, "ss_cold": slow, "ff_hot": fast}
+FIGURES = {"f3db_model_mhz": 1.0, "f3db_transistor_mhz": 1.0, "fosc_model_mhz": 1.0, "fosc_transistor_mhz": 1.0}
+
+
+def runs():
+    """Model bench runs of a made-up biquad: ss and ff at 27 C, and tt over temperature and supply."""
+    typical = dict(ideal(0.70), a0_1=3000.0, a0_2=3000.0, gbw_1=90e6, gbw_2=90e6, fp2_1=150e6, fp2_2=150e6,
+                   **FIGURES)
+    slow = dict(typical, a0_1=2000.0, gbw_1=50e6, gbw_2=50e6, r3=1.01 * R, c2=0.99 * C, rsw=40.0)
+    fast = dict(typical, a0_1=4000.0, gbw_1=150e6, gbw_2=150e6, r3=0.99 * R, c2=1.01 * C, rsw=10.0)
+    values = {"tt": typical, "ss_nominal": slow, "ff_nominal": fast}
+    for name, (temp, vdd) in population.CONDITIONS.items():
+        if name != "tt":
+            values[name] = dict(typical, vcm=vdd / 2, gbw_1=90e6 * (1 - 1e-3 * (temp - 27)), rsw=20.0)
+    for name in population.CHECKS:
+        values[name] = dict(typical)
+    return values
 
 
 def test_kit_unit_and_corners():
-    assert 10 * population.unit_resistance() == pytest.approx(20.05e3, rel=1e-3)
+    # W = 2.85 um, L = 16.32 um: body 325 x 16.567 / 2.849, head 345.83 / 3.0048
+    assert population.unit_resistance() == pytest.approx(2005.0, rel=1e-3)
     assert 4 * population.unit_capacitance() == pytest.approx(8.01e-12, rel=1e-3)
-    assert population.RES_HIGH == pytest.approx(0.1374, abs=5e-4)
-    assert population.RES_LOW == pytest.approx(0.1459, abs=5e-4)
+    # The resistor_unit bench read 2277.74 and 1709.00 at the sheet corners against 2002.08.
+    assert population.RES_HIGH == pytest.approx(2277.74 / 2002.08 - 1, abs=5e-4)
+    assert population.RES_LOW == pytest.approx(1 - 1709.00 / 2002.08, abs=5e-4)
     assert population.CAP_HIGH == pytest.approx(0.1217, abs=5e-4)
     assert population.CAP_LOW == pytest.approx(0.1153, abs=5e-4)
 
 
 def test_mismatch_of_ten_units():
-    # body 0.437 % and head 4.45 % of a 2 um x 11.1 um unit, over ten units and two sides
-    assert population.mismatch_sigmas()["r1"] == pytest.approx(0.0012, rel=0.02)
+    # body 0.302 % and head 3.73 % of a 2.85 um x 16.32 um unit, over ten units and two sides
+    assert population.mismatch_sigmas()["r1"] == pytest.approx(0.000797, rel=0.01)
+    # seven 1.41 um x 85.65 um segments
+    assert population.mismatch_sigmas()["rx"] == pytest.approx(0.000520, rel=0.01)
 
 
 def test_corners_sit_at_three_sigma():
     draws = {"x_res": np.array([3.0, -3.0]), "x_cap": np.array([-3.0, 3.0]), "x_fet": np.array([3.0, -3.0])}
-    params, _ = population.draw(corners(), 2, 0, fixed=draws, mismatch=False)
+    params, _ = population.draw(runs(), 2, 0, twin.PARAMETERS, fixed=draws, mismatch=False)
     assert params["r1"] == pytest.approx([R * (1 + population.RES_HIGH), R * (1 - population.RES_LOW)])
-    assert params["c1"] == pytest.approx([C * (1 - population.CAP_LOW), C * (1 + population.CAP_HIGH)])
+    # R3 and C2 also move with the process runs, as the kit's poly width does
+    r3 = np.array([0.99 * R * (1 + population.RES_HIGH), 1.01 * R * (1 - population.RES_LOW)])
+    c2 = np.array([1.01 * C * (1 - population.CAP_LOW), 0.99 * C * (1 + population.CAP_HIGH)])
+    assert params["r3"] == pytest.approx(r3)
+    assert params["c2"] == pytest.approx(c2)
     assert params["a0_1"] == pytest.approx([4000.0, 2000.0])
-    # GBW: the corner's value at typical RC, then over this part's RC
-    fast_gbw = 150e6 * 0.9 * 0.9
-    slow_gbw = 50e6 * 1.2 * 1.1
-    rc = np.array([(1 + population.RES_HIGH) * (1 - population.CAP_LOW),
-                   (1 - population.RES_LOW) * (1 + population.CAP_HIGH)])
-    assert params["gbw_1"] == pytest.approx(np.array([fast_gbw, slow_gbw]) / rc)
+    assert params["rsw"] == pytest.approx([10.0, 40.0])
+    # GBW: the process run's GBW times its R3 C2, over this part's R3 C2
+    fast_gbw = 150e6 * 0.99 * 1.01
+    slow_gbw = 50e6 * 1.01 * 0.99
+    assert params["gbw_1"] == pytest.approx(np.array([fast_gbw, slow_gbw]) * R * C / (r3 * c2))
     assert params["vcm"] == pytest.approx([0.9, 0.9])
 
 
 def test_population_repeats_with_its_seed():
-    first, _ = population.draw(corners(), 50, 7)
-    second, _ = population.draw(corners(), 50, 7)
-    other, _ = population.draw(corners(), 50, 8)
+    first, _ = population.draw(runs(), 50, 7, twin.PARAMETERS)
+    second, _ = population.draw(runs(), 50, 7, twin.PARAMETERS)
+    other, _ = population.draw(runs(), 50, 8, twin.PARAMETERS)
     assert np.array_equal(first["rq"], second["rq"])
     assert not np.array_equal(first["rq"], other["rq"])
+
+
+# TEMPERATURE AND SUPPLY
+
+def test_unit_map_from_the_record():
+    rows = population.read_unit_record(os.path.join(CASES, "resistor_unit.csv"))
+    assert population.resistor_map(rows) == pytest.approx({-40.0: 0.973, 27.0: 1.0, 125.0: 1.058})
+    assert population.resistor_map(rows, "res_high_nominal") == pytest.approx({-40.0: 0.9725, 27.0: 1.0, 125.0: 1.058})
+    assert population.map_spread(rows) == pytest.approx(0.0005)
+
+
+def test_unit_map_is_not_the_tc1_map():
+    # The body's tc1 alone would give 0.966 and 1.050; the record's unit does not.
+    rows = population.read_unit_record(os.path.join(CASES, "resistor_unit.csv"))
+    unit_map = population.resistor_map(rows)
+    assert abs(unit_map[-40.0] - (1 - 0.514e-3 * 67)) > 0.005
+    assert abs(unit_map[125.0] - (1 + 0.514e-3 * 98)) > 0.005
+
+
+def record(tmp_path, text):
+    path = tmp_path / "resistor_unit.csv"
+    path.write_text(text)
+    return str(path)
+
+
+HEADER = "corner,temp,unit_ohm,segment_ohm,unit_width_um,unit_length_um,segment_width_um,segment_length_um\n"
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("tt,-40,1946,19440,2.85,16.32,1.41,85.65\ntt,27,2000,20000,2.85,16.32,1.41,85.65\n", "125 C"),
+    ("tt,-40,1946,19440,2.85,16.32,1.41,85.65\ntt,27,2000,20000,2,11.1,1.41,85.65\n"
+     "tt,125,2116,21200,2.85,16.32,1.41,85.65\n", "unit_width_um"),
+    ("tt,-40,1946,19440,2.85,16.32,1.41,85.65\ntt,-40,1946,19440,2.85,16.32,1.41,85.65\n"
+     "tt,27,2000,20000,2.85,16.32,1.41,85.65\ntt,125,2116,21200,2.85,16.32,1.41,85.65\n", "twice"),
+])
+def test_incomplete_unit_record_fails(tmp_path, body, reason):
+    with pytest.raises(StudyError, match=reason):
+        population.resistor_map(population.read_unit_record(record(tmp_path, HEADER + body)))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "corner,temp,unit_ohm\ntt,27,2000\n",
+    HEADER + "tt,27,2k,20000,2.85,16.32,1.41,85.65\n",
+    HEADER + "tt,27,2000,20000,2.85,16.32,1.41\n",
+    HEADER + "tt,27,-2000,20000,2.85,16.32,1.41,85.65\n",
+])
+def test_garbled_unit_record_fails(tmp_path, text):
+    with pytest.raises(StudyError):
+        population.read_unit_record(record(tmp_path, text))
+
+
+def test_missing_unit_record_fails(tmp_path):
+    with pytest.raises(StudyError):
+        population.read_unit_record(str(tmp_path / "none.csv"))
+
+
+def test_part_moved_to_another_condition():
+    values = runs()
+    typical = values["tt"]
+    hot = dict(typical, c1=1.01 * C, gbw_1=80e6, r3=1.05 * R, rsw=25.0, lim_vl=-0.10, vcm=0.99)
+    part = {name: np.array([value]) for name, value in typical.items() if name in twin.PARAMETERS}
+    moved = population.at_condition(part, typical, hot, 1.058)
+    assert moved["r1"] == pytest.approx([1.058 * R])
+    assert moved["rx"] == pytest.approx([1.058 * 7 * R])
+    assert moved["c1"] == pytest.approx([1.01 * C])
+    assert moved["rsw"] == pytest.approx([25.0])
+    assert moved["lim_vl"] == pytest.approx([-0.10])
+    assert moved["vcm"] == pytest.approx([0.99])
+    # GBW times RC of the hot run (80 MHz x 1.05 R C) over the part's own RC at 125 C (1.058 R C)
+    assert moved["gbw_1"] == pytest.approx([80e6 * 1.05 / 1.058])
+    assert moved["gbw_2"] == pytest.approx([90e6 * 1.05 / 1.058])
+
+
+def test_corner_of_ideal_parts_follows_the_unit():
+    values = runs()
+    unit_map = {-40.0: 0.973, 27.0: 1.0, 125.0: 1.058}
+    part = {name: np.array([value, value]) for name, value in ideal().items()}
+    for name in population.CONDITIONS:
+        values[name] = dict(ideal(), **FIGURES)
+    for name in population.PROCESS:
+        values[name] = dict(ideal(), **FIGURES)
+    corners = study.corners_over_conditions(values, unit_map, part, np.zeros(2))
+    tester = list(population.CONDITIONS).index("tt")
+    for k, (temp, _) in enumerate(population.CONDITIONS.values()):
+        assert corners[0, k] == pytest.approx(corners[0, tester] / unit_map[temp], rel=1e-5)
+
+
+def test_model_figures_scaled_to_the_transistors():
+    values = runs()
+    values["ss_nominal"] = dict(values["ss_nominal"], f3db_transistor_mhz=1.004)
+    values["ff_nominal"] = dict(values["ff_nominal"], f3db_transistor_mhz=1.001)
+    values["tt_hot"] = dict(values["tt_hot"], f3db_transistor_mhz=1.003)
+    assert study.to_transistors(values, "f3db", np.array([0.0, -3.0, 3.0])) == pytest.approx([1.0, 1.004, 1.001])
+    assert study.to_transistors(values, "f3db", np.array([-3.0]), "tt_hot") == pytest.approx([1.004 * 1.003])
+    assert study.to_transistors(values, "fosc", np.array([-3.0]), "tt_hot") == pytest.approx([1.0])
 
 
 # INPUTS THAT MUST FAIL
@@ -227,16 +421,16 @@ def test_garbled_parameter_file_fails(tmp_path, text):
 
 
 def test_missing_parameter_fails():
-    values = corners()
-    del values["ss_cold"]["gbw_2"]
+    values = runs()
+    del values["ss_nominal"]["gbw_2"]
     with pytest.raises(StudyError, match="gbw_2"):
         population.check_parameters(values, twin.PARAMETERS)
 
 
-def test_missing_corner_fails():
-    values = corners()
-    del values["ff_hot"]
-    with pytest.raises(StudyError, match="ff_hot"):
+def test_missing_run_fails():
+    values = runs()
+    del values["tt_hot_low_supply"]
+    with pytest.raises(StudyError, match="tt_hot_low_supply"):
         population.check_parameters(values, twin.PARAMETERS)
 
 
@@ -250,8 +444,107 @@ def test_mismatch_record_needs_its_columns(tmp_path):
 
 
 def test_study_stops_on_a_garbled_input(tmp_path, capsys):
-    for corner in population.CORNERS:
-        (tmp_path / f"{corner}.txt").write_text("r1 = 20e3\nrq 14e3\n")
+    for run in population.RUNS:
+        (tmp_path / f"{run}.txt").write_text("r1 = 20e3\nrq 14e3\n")
     assert study.main(["--inputs", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "expected `name = value`" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# COLLECTION OF THE INPUTS FROM RUN FOLDERS
+
+def run_tree(root, samples=4):
+    """Run folders as signoff and the make target leave them, from the logs in tests/cases."""
+    for corner in population.RUNS:
+        folder = root / f"study.model.{corner}"
+        (folder / "spec" / "model" / corner).mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, "model_run.log"), folder / "spec" / "model" / corner / "command.log")
+        (folder / "command.txt").write_text(f"signoff sim sweeps/study.toml model --corner {corner} --samples 0 -j 1\n")
+    unit = root / "study.resistor_unit"
+    for corner in ("tt", "res_high_nominal"):
+        for temp in ("-40.0", "27.0", "125.0"):
+            (unit / "spec" / "resistor_unit" / f"{corner}_temp_{temp}").mkdir(parents=True)
+            shutil.copy(os.path.join(CASES, "unit_run.log"),
+                        unit / "spec" / "resistor_unit" / f"{corner}_temp_{temp}" / "run.log")
+    (unit / "command.txt").write_text("signoff sim sweeps/study.toml resistor_unit --corner tt --at temp=-40,27,125\n")
+    osc = root / "study.osc_mismatch"
+    for sample in range(1, samples + 1):
+        (osc / "spec" / "osc" / f"tt_sample_{sample}").mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, "osc_run.log"), osc / "spec" / "osc" / f"tt_sample_{sample}" / "run.log")
+        shutil.copy(os.path.join(CASES, "osc_post.log"), osc / "spec" / "osc" / f"tt_sample_{sample}" / "post.log")
+    (osc / "spec" / "osc" / "tt").mkdir(parents=True)
+    (osc / "command.txt").write_text("signoff sim signoff/biquad.toml osc --corner tt --samples 4 -j 2\n")
+    return root
+
+
+def test_collected_inputs(tmp_path):
+    runs_folder = run_tree(tmp_path / "runs")
+    written = collect.collect(str(runs_folder), str(tmp_path / "inputs"), os.path.join(CASES, "network.spice"))
+    assert "tt_hot_low_supply.txt" in written and "resistor_unit.csv" in written
+    network = population.read_parameters(tmp_path / "inputs" / "network.txt")
+    assert network == {"unit_width_um": 2.85, "unit_length_um": 16.32,
+                       "segment_width_um": 1.41, "segment_length_um": 85.65}
+    values = population.read_parameters(tmp_path / "inputs" / "tt_cold.txt")
+    assert values["f3db_transistor_mhz"] == 0.98922 and values["gbw_1"] == 8.59546e+07
+    assert "--corner tt_cold " in (tmp_path / "inputs" / "tt_cold.txt").read_text().splitlines()[0]
+    rows = population.read_unit_record(tmp_path / "inputs" / "resistor_unit.csv")
+    assert [(row["corner"], row["temp"]) for row in rows] == [
+        ("res_high_nominal", -40.0), ("res_high_nominal", 27.0), ("res_high_nominal", 125.0),
+        ("tt", -40.0), ("tt", 27.0), ("tt", 125.0)]
+    assert rows[0]["unit_ohm"] == 2002.08 and rows[0]["unit_length_um"] == 16.32
+    f3db, fosc = study.read_mismatch(tmp_path / "inputs" / "osc_mismatch.csv")
+    assert list(f3db) == [0.989159] * 4 and list(fosc) == [0.97183] * 4
+
+
+def test_study_stops_without_its_resistor_record(tmp_path, capsys):
+    collect.collect(str(run_tree(tmp_path / "runs")), str(tmp_path / "inputs"), os.path.join(CASES, "network.spice"))
+    (tmp_path / "inputs" / "resistor_unit.csv").unlink()
+    assert study.main(["--inputs", str(tmp_path / "inputs"), "--out", str(tmp_path / "out")]) == 1
+    assert "resistor_unit.csv" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_collection_without_a_run_fails_and_writes_nothing(tmp_path):
+    runs_folder = run_tree(tmp_path / "runs")
+    shutil.rmtree(runs_folder / "study.model.ss_nominal")
+    with pytest.raises(StudyError, match="ss_nominal"):
+        collect.collect(str(runs_folder), str(tmp_path / "inputs"))
+    assert not (tmp_path / "inputs").exists()
+
+
+def test_collection_of_a_garbled_log_fails(tmp_path):
+    runs_folder = run_tree(tmp_path / "runs")
+    log = runs_folder / "study.resistor_unit" / "spec" / "resistor_unit" / "tt_temp_27.0" / "run.log"
+    log.write_text(log.read_text().replace("unit_ohm = 2002.08", "unit_ohm = nan ohm"))
+    with pytest.raises(StudyError, match="unit_ohm"):
+        collect.collect(str(runs_folder), str(tmp_path / "inputs"))
+
+
+def test_collection_needs_every_sample(tmp_path):
+    runs_folder = run_tree(tmp_path / "runs")
+    shutil.rmtree(runs_folder / "study.osc_mismatch" / "spec" / "osc" / "tt_sample_2")
+    with pytest.raises(StudyError, match="samples"):
+        collect.collect(str(runs_folder), str(tmp_path / "inputs"))
+
+
+def test_collection_needs_the_network_sizes(tmp_path):
+    network = tmp_path / "network.spice"
+    network.write_text((open(os.path.join(CASES, "network.spice")).read()).replace("xrxp_1", "xry_1"))
+    with pytest.raises(StudyError, match="xrxp_"):
+        collect.collect(str(run_tree(tmp_path / "runs")), str(tmp_path / "inputs"), str(network))
+    assert not (tmp_path / "inputs").exists()
+
+
+def test_report_names_a_network_of_other_units():
+    same = {"unit_width_um": 2.85, "unit_length_um": 16.32, "segment_width_um": 1.41, "segment_length_um": 85.65}
+    assert "must be made again" not in report._network_text(same)
+    other = dict(same, unit_width_um=2.0, unit_length_um=11.1)
+    assert "must be made again" in report._network_text(other)
+    assert "W = 2 um, L = 11.1 um" in report._network_text(other)
+
+
+def test_collection_needs_the_command(tmp_path):
+    runs_folder = run_tree(tmp_path / "runs")
+    (runs_folder / "study.model.tt" / "command.txt").unlink()
+    with pytest.raises(StudyError, match="command"):
+        collect.collect(str(runs_folder), str(tmp_path / "inputs"))

@@ -69,7 +69,7 @@ def run_model(params, folder, periods=40):
     return corner, (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-@pytest.mark.parametrize("corner", population.CORNERS)
+@pytest.mark.parametrize("corner", population.PROCESS + tuple(population.CHECKS))
 def test_model_agrees_with_the_study(corner, tmp_path):
     params = population.read_parameters(os.path.join(INPUTS, corner + ".txt"))
     f3db, fosc = run_model(params, str(tmp_path))

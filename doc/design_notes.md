@@ -301,3 +301,33 @@ source at the CLK source's edges, and 98 s with the trapezoidal rule, which the 
 left for Gear. None comes near the factor of 3.5 that 12 minutes needs, and even the macro alone
 over 64 periods at ss_cold (82 us) takes about 14 minutes. The run is therefore a make target
 outside CI (`make -j3 counter_runs`), and its results are recorded in the design review.
+
+## Resistor unit over temperature
+
+The count-limit study first took the unit's R(T) from the kit's coefficients (R(-40)/R(27) = 0.981
+and R(125)/R(27) = 1.062 for a unit of W = 2 um, L = 11.1 um, with the heads' tc1 = -4.3e-4 and
+tc2 = 12e-6). Those coefficients belong to the model files under libs.tech/ngspice. signoff
+simulates the kit's continuous models under libs.tech/combined, in which the body has tc1 =
+0.514e-3 and tc2 = 1.22e-6 (tnom 30 C) and the heads have no temperature coefficient at all. The
+resistor_unit bench (`signoff sim sweeps/study.toml resistor_unit --at temp=-40,27,125`) reads
+0.9738 and 1.0565 for the old unit and 0.9731 and 1.0579 for the unit of W = 2.85 um, L = 16.32 um,
+and the same to 1.3e-4 at the sheet resistance corners. The study now takes its map from that
+bench.
+
+## Poly width follows the transistor corner
+
+The first rebuild of the ss_cold corner from the process runs at 27 C and the drift at tt read the
+network's resistors 0.51% above the model bench's fit at ss_cold, and ff_hot 0.46% below. In the
+kit's continuous models the poly width moves with the transistors' corner (sw_polycd +5.5 nm at ss
+and -5.5 nm at ff), so at 27 C the 2 um strings read -0.54% at ss and +0.55% at ff against tt.
+The study now moves each resistor with x_fet by its change between the process runs, and the
+rebuilt -3 dB corners of ss_cold and ff_hot agree with the transistors' within 0.15%.
+
+## OTA's second pole at its bound
+
+The two-pole fit of each OTA put the second pole at its upper bound of 10^4 times unity gain at tt
+and ss_cold, where the measured phase up to a tenth of unity gain runs ahead of one pole by up to
+0.16 deg (the Miller zero), which no pole can follow; at ff_hot it fitted 2.35 GHz. The fit is now
+one pole (A0 and GBW), fp2 is held at 1 THz, and the bench prints the phase that one pole leaves
+out at 1 MHz: +0.006, +0.018 and -0.024 deg at tt, ss_cold and ff_hot. model_fosc moved by at most
+0.001 points.

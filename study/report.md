@@ -2,86 +2,166 @@
 
 # Count limits of the oscillation test
 
-We draw 100,000 parts of the Verilog-A model (seed 1) and evaluate each from the model's own equations at 27 C and 1.8 V. The -3 dB corner comes from the filter-mode transfer function. The oscillation frequency is the one at which the limiter's conductance holds a pair of poles on the imaginary axis, multiplied by the shift that the limiter's harmonics cause, taken from time integrations of the test mode. Each part's count is CLK at 50 MHz over 64 periods, floored after a uniform random start phase.
+We draw 100,000 parts of the Verilog-A model (seed 1) and evaluate each from the model's own equations. The tester counts each part at 27 C and 1.8 V. Each part's count is CLK at 50 MHz over 64 periods of its oscillation at that condition, floored after a uniform random start phase. The oscillation frequency is the one at which the limiter's conductance holds a pair of poles on the imaginary axis, multiplied by the shift that the limiter's harmonics cause, taken from time integrations of the test mode.
 
-A part is good when its -3 dB corner lies within 0.75 to 1.30 MHz. Test escape is the share of passed parts that are bad, and yield loss is the share of good parts that fail. Bounds are one-sided 95 % Clopper-Pearson bounds.
+A part is good when its -3 dB corner lies within 0.75 to 1.30 MHz at every temperature and supply. We judge it at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V, from the filter-mode transfer function. Test escape is the share of passed parts that are bad, and yield loss is the share of good parts that fail. Bounds are one-sided 95 % Clopper-Pearson bounds.
 
 ## Limits
 
 | Figure | Value |
 |---|---|
-| median fosc / f3db | 0.98296 |
-| guard band | 1.135 % (3 sigma of fosc / f3db) |
-| count_lo, from 1.30 MHz | 2533 |
-| count_hi, from 0.75 MHz | 4291 |
+| median fosc at 27 C, 1.8 V over the highest f3db | 0.95552 |
+| median fosc at 27 C, 1.8 V over the lowest f3db | 1.04026 |
+| guard band at count_lo | 1.175 % (3 sigma of its ratio) |
+| guard band at count_hi | 1.178 % (3 sigma of its ratio) |
+| count_lo, from 1.30 MHz | 2607 |
+| count_hi, from 0.75 MHz | 4053 |
+| window at 27 C, 1.8 V of the typical part | 0.7942 to 1.2644 MHz |
 
-Both limits are the window's ends mapped through the median fosc / f3db of the population and moved inwards by a guard band of three times that ratio's relative sigma, then rounded inwards. The guard band keeps a part whose ratio lies 3 sigma off the median from passing with its corner outside the window, and costs only the good parts within it of the window's ends.
+A part whose highest corner over temperature and supply is 1.30 MHz counts 64 x 50 MHz over 1.30 MHz times its fosc / highest f3db, so count_lo maps the window's upper end through the median of that ratio and count_hi maps its lower end through the median of fosc / lowest f3db. Each is moved inwards by a guard band of three times its ratio's relative sigma, then rounded inwards. The temperature drift of the network's resistors is deterministic, so it narrows the window that one count at 27 C must hold, and costs yield, not escapes.
 
 ## Result
 
 | Figure | Value |
 |---|---|
 | parts | 100,000 |
-| good parts | 99,998 |
-| passed parts | 99,995 |
+| good parts | 99,981 |
+| passed parts | 99,965 |
 | test escapes | 0 |
-| yield losses | 3 |
+| yield losses | 16 |
 | test escape | 0.0 ppm (at most 30.0 ppm) |
-| yield loss | 30.0 ppm (at most 77.5 ppm) |
+| yield loss | 160.0 ppm (at most 243.0 ppm) |
+
+With the same rule applied to the window at 27 C and 1.8 V alone, the limits would be 2536 to 4291, and 14 passed parts would be bad at another temperature or supply (test escape 140.0 ppm (at most 218.9 ppm)).
 
 ![Counts of the population with the limits](count_histogram.png)
 
 ## Misclassified parts
 
-| part | kind | f3db (MHz) | fosc (MHz) | count | x_res | x_cap | x_fet | r1 (kOhm) | rq (kOhm) | c1 (pF) | gbw_1 (MHz) |
+| part | kind | f3db at 27 C, 1.8 V (MHz) | lowest f3db (MHz) | at | highest f3db (MHz) | at | fosc (MHz) | count | x_res | x_cap | x_fet |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 29650 | loss | 1.29048 | 1.26462 | 2531 | -2.657 | -3.062 | -0.033 | 17.438 | 12.215 | 7.0702 | 111.74 |
-| 30002 | loss | 1.28792 | 1.26640 | 2527 | -4.030 | -1.274 | -1.014 | 16.137 | 11.262 | 7.6218 | 108.15 |
-| 46608 | loss | 1.29688 | 1.27113 | 2517 | -3.664 | -1.851 | -0.237 | 16.452 | 11.538 | 7.4435 | 111.59 |
+| 2358 | loss | 1.26433 | 1.19403 | 125 C, 1.62 V | 1.29994 | -40 C, 1.8 V | 1.24375 | 2573 | -1.700 | -3.930 | +1.825 |
+| 2943 | loss | 1.25677 | 1.18687 | 125 C, 1.62 V | 1.29216 | -40 C, 1.8 V | 1.23058 | 2600 | -1.435 | -3.964 | +0.866 |
+| 5560 | loss | 0.79630 | 0.75208 | 125 C, 1.62 V | 0.81870 | -40 C, 1.8 V | 0.78392 | 4082 | +2.950 | +2.237 | +0.511 |
+| 17187 | loss | 0.80817 | 0.76325 | 125 C, 1.62 V | 0.83089 | -40 C, 1.8 V | 0.78939 | 4054 | +3.453 | +1.611 | -1.357 |
+| 22230 | loss | 0.80177 | 0.75721 | 125 C, 1.62 V | 0.82431 | -40 C, 1.8 V | 0.78636 | 4069 | +3.254 | +1.918 | -1.218 |
+| 31104 | loss | 0.80226 | 0.75765 | 125 C, 1.62 V | 0.82480 | -40 C, 1.8 V | 0.78420 | 4080 | +1.810 | +3.641 | -1.077 |
+| 39632 | loss | 1.24886 | 1.17933 | 125 C, 1.62 V | 1.28404 | -40 C, 1.8 V | 1.23613 | 2588 | -2.600 | -2.619 | +0.186 |
+| 49458 | loss | 0.79945 | 0.75506 | 125 C, 1.62 V | 0.82194 | -40 C, 1.8 V | 0.78486 | 4078 | +3.416 | +1.720 | +0.735 |
+| 50793 | loss | 1.25187 | 1.18218 | 125 C, 1.62 V | 1.28711 | -40 C, 1.8 V | 1.23124 | 2599 | -3.068 | -1.940 | +0.747 |
+| 52720 | loss | 1.26214 | 1.19170 | 125 C, 1.62 V | 1.29769 | -40 C, 1.8 V | 1.24292 | 2574 | -2.031 | -3.309 | -2.692 |
+| 67950 | loss | 0.79603 | 0.75179 | 125 C, 1.62 V | 0.81840 | -40 C, 1.8 V | 0.77946 | 4106 | +2.787 | +2.624 | -0.536 |
+| 70359 | loss | 0.80042 | 0.75597 | 125 C, 1.62 V | 0.82292 | -40 C, 1.8 V | 0.78397 | 4082 | +2.222 | +3.024 | +1.665 |
+| 76170 | loss | 1.24675 | 1.17733 | 125 C, 1.62 V | 1.28187 | -40 C, 1.8 V | 1.23286 | 2595 | -2.975 | -2.052 | +0.220 |
+| 77547 | loss | 0.79669 | 0.75244 | 125 C, 1.62 V | 0.81910 | -40 C, 1.8 V | 0.78517 | 4076 | +2.514 | +2.686 | +0.337 |
+| 78543 | loss | 0.80397 | 0.75935 | 125 C, 1.62 V | 0.82659 | -40 C, 1.8 V | 0.78886 | 4057 | +4.164 | +0.828 | +0.888 |
+| 97242 | loss | 1.25383 | 1.18397 | 125 C, 1.62 V | 1.28913 | -40 C, 1.8 V | 1.23514 | 2591 | -3.603 | -1.207 | +0.042 |
 
 Every part's draws reproduce it: `population.draw` with the same seed and part index.
 
+## Temperature and supply
+
+The network's resistors follow R(T) of one unit (res_high_po, W = 2.85 um, L = 16.32 um) from the resistor_unit bench, the capacitors and every transistor parameter of the model follow the model bench's fits at tt from 27 C and 1.8 V to each condition, and the OTAs' GBW follows the fits' GBW times RC over each part's own RC. The table gives the typical part.
+
+| Condition | R(T) / R(27 C) | f3db (MHz) | f3db / f3db at 27 C, 1.8 V | model_f3db of the run (%) |
+|---|---|---|---|---|
+| -40 C, 1.62 V | 0.97313 | 1.01673 | 1.02778 | -0.286 |
+| -40 C, 1.8 V | 0.97313 | 1.01708 | 1.02814 | -0.250 |
+| -40 C, 1.98 V | 0.97313 | 1.01687 | 1.02792 | -0.232 |
+| 27 C, 1.62 V | 1.00000 | 0.98910 | 0.99985 | -0.264 |
+| 27 C, 1.8 V | 1.00000 | 0.98924 | 1.00000 | -0.240 |
+| 27 C, 1.98 V | 1.00000 | 0.98909 | 0.99984 | -0.225 |
+| 125 C, 1.62 V | 1.05793 | 0.93423 | 0.94439 | -0.239 |
+| 125 C, 1.8 V | 1.05793 | 0.93445 | 0.94461 | -0.222 |
+| 125 C, 1.98 V | 1.05793 | 0.93439 | 0.94455 | -0.213 |
+
+The unit's R(T) / R(27 C) is 0.9731 at -40 C and 1.0579 at 125 C, against 0.9656 and 1.0504 from the body's tc1 alone. In the kit's continuous models, which signoff simulates, the body also has tc2 = 1.22e-6/K^2 (tnom 30 C) and the heads have no temperature coefficient, so the heads dilute the body's drift by their share of the unit. The map differs by at most 1.3e-04 between the runs at typical, high and low sheet resistance, so one map serves every part.
+
+The model bench's fits at the two signoff corners check that process, passives, temperature and supply can be combined this way. Each corner is rebuilt from the process runs at 27 C (x_fet = -3 for ss, +3 for ff), the passives at 3 sigma, and the drift at tt:
+
+| Corner | rebuilt, model (MHz) | fitted model at the corner (MHz) | rebuilt, transistors (MHz) | transistors at the corner (MHz) |
+|---|---|---|---|---|
+| ss_cold | 0.79804 | 0.79664 | 0.80030 | 0.79910 |
+| ff_hot | 1.22862 | 1.22942 | 1.23112 | 1.23215 |
+
 ## Population
 
-The global spread puts the kit's corners at 3 sigma. The kit's own Monte Carlo sheet resistance sigma is 3.5 %, which would put its corners near 4 sigma, so this population is wider than the kit's. Resistors and capacitors are drawn apart, and every transistor parameter of the model moves with one draw x_fet toward its ss_cold value (x_fet = -3) or its ff_hot value (x_fet = +3). Those corners also hold their temperature and supply, so the transistors' spread is wider than process alone. The OTAs' GBW follows 1/RC from the beta multiplier, so the corners' GBW is brought back to the typical RC before it is spread. The output common mode vcm is VDD/2 and stays at typical.
+The global spread puts the kit's corners at 3 sigma. The kit's own Monte Carlo sheet resistance sigma is 3.5 %, which would put its corners near 4 sigma, so this population is wider than the kit's. Resistors and capacitors are drawn apart, and every transistor parameter of the model moves with one draw x_fet toward its value in the ss run (x_fet = -3) or the ff run (x_fet = +3), both at 27 C and 1.8 V with typical passives. The OTAs' GBW follows 1/RC from the beta multiplier, so GBW times RC is spread and each part's GBW is that over its own RC. The output common mode vcm is VDD/2 and moves with the supply alone.
 
 | Spread | Sigma |
 |---|---|
-| res_high_po, global | +4.58 % / -4.86 % |
+| res_high_po, global | +4.59 % / -4.88 % |
 | cap_mim_m3_1, global | +4.06 % / -3.84 % |
-| transistor parameters, global | ss_cold and ff_hot at -3 and +3 sigma |
-| r1, mismatch | 0.1202 % |
-| r2, mismatch | 0.1202 % |
-| r3, mismatch | 0.1202 % |
-| rq, mismatch | 0.3691 % |
-| rx, mismatch | 0.0362 % |
+| transistor parameters, global | ss_nominal and ff_nominal at -3 and +3 sigma |
+| r1, mismatch | 0.0797 % |
+| r2, mismatch | 0.0797 % |
+| r3, mismatch | 0.0797 % |
+| rq, mismatch | 0.3897 % |
+| rx, mismatch | 0.0520 % |
 | c1, mismatch | 0.0053 % |
 | c2, mismatch | 0.0053 % |
 
-Mismatch of the network comes from the kit's coefficients for each unit (body, head and MIM area) and the number of units in each element. The differential half circuit sees the mean of the two sides.
+Mismatch of the network comes from the kit's coefficients for each unit (body, head and MIM area) and the number of units in each element: ten units of W = 2.85 um, L = 16.32 um in R1, R2 and R3, seven in RQ, seven segments of W = 1.41 um, L = 85.65 um in RX and four MIM units in C1 and C2. The differential half circuit sees the mean of the two sides.
 
-The transistors' mismatch is taken from the osc bench's fixed-seed run of 16 samples at tt, whose fosc / f3db has a relative sigma of 0.280 % (0.402 % at the upper 95 % bound). The network's mismatch alone gives 0.166 % in the model. The rest is drawn as an extra sigma of 0.369 % on rq, which moves the corner 0.99 times as much and leaves the oscillation in place, as the OTAs' excess phase does. The same run's mean fosc / f3db is 0.98171, -0.128 % from the population's median.
+The transistors' mismatch is taken from the osc bench's fixed-seed run of 16 samples at tt, whose fosc / f3db has a relative sigma of 0.280 % (0.402 % at the upper 95 % bound). The network's mismatch alone gives 0.110 % in the model. The rest is drawn as an extra sigma of 0.390 % on rq, which moves the corner 0.99 times as much and leaves the oscillation in place, as the OTAs' excess phase does. The same run's mean fosc / f3db is 0.98171, -0.071 % from the population's median at 27 C and 1.8 V.
+
+## Model and transistors
+
+Each model bench run gives the fitted model's and the transistors' -3 dB corner and oscillation frequency. A part's corner and oscillation from the model's equations are multiplied by the transistors' figure over the model's, drawn over the process with x_fet like a transistor parameter and, for the corner, moved to each condition. The good or bad call and the count then rest on the transistors' figures, and the model carries the spread between the runs. The rows model_fosc (3 %) and model_f3db (1 %) hold the model itself.
+
+| Run | transistors / model, f3db | transistors / model, fosc |
+|---|---|---|
+| tt | 1.00240 | 1.00172 |
+| ss_nominal | 1.00236 | 1.00174 |
+| ff_nominal | 1.00230 | 1.00169 |
+| tt_cold_low_supply | 1.00287 | 1.00317 |
+| tt_cold | 1.00251 | 1.00262 |
+| tt_cold_high_supply | 1.00233 | 1.00220 |
+| tt_low_supply | 1.00265 | 1.00202 |
+| tt_high_supply | 1.00226 | 1.00147 |
+| tt_hot_low_supply | 1.00240 | 1.00092 |
+| tt_hot | 1.00223 | 1.00095 |
+| tt_hot_high_supply | 1.00213 | 1.00089 |
+| ss_cold | 1.00313 | 1.00309 |
+| ff_hot | 1.00223 | 1.00138 |
 
 ## Inputs
 
-The fitted parameters in tt.txt, ss_cold.txt and ff_hot.txt are the figures that the model bench printed in these runs, copied as printed (six digits):
+The model bench runs simulated a network with units of W = 2 um, L = 11.1 um and RX segments of W = 2 um, L = 122 um, not the study's units, so the network's values in those runs, and the fits' GBW times RC, belong to the other units. The resistor map, the sheet corners and the mismatch are the study's units. The inputs must be made again with `make study_inputs` once the network holds the study's units.
 
-| Corner | Run | model_fosc |
-|---|---|---|
-| tt | `signoff sim signoff/biquad.toml model --corner tt --samples 0` | -0.172 % |
-| ss_cold | `signoff sim signoff/biquad.toml model --corner ss_cold --samples 0` | -0.309 % |
-| ff_hot | `signoff sim signoff/biquad.toml model --corner ff_hot --samples 0` | -0.137 % |
+<!-- written by study/collect.py (make study_inputs) -->
 
-The mismatch record osc_mismatch.csv holds f3db_mhz from the ac part and osc_mhz and osc_error_pct from the post script of each sample of `signoff sim signoff/biquad.toml osc --corner tt --samples 16` at the default seed, with the extracted OTA and the other leaves as schematics. Its osc_error_pct spans -2.377 to -1.418 %, as in CI's run.
+Each CORNER.txt holds the figures that the model bench printed at that corner, copied as printed, with its command in the first line. The process runs (tt, ss_nominal, ff_nominal) are at 27 C and 1.8 V with typical passives, the tt_* runs are tt at the ends of the temperature and supply range, and ss_cold and ff_hot are the signoff corners, which the study rebuilds as a check.
+
+| Run | model_fosc (%) | model_f3db (%) | f3db, transistors (MHz) |
+|---|---|---|---|
+| tt | -0.172 | -0.239 | 0.98922 |
+| ss_nominal | -0.175 | -0.235 | 0.99412 |
+| ff_nominal | -0.169 | -0.230 | 0.98399 |
+| tt_cold_low_supply | -0.316 | -0.287 | 1.01604 |
+| tt_cold | -0.260 | -0.249 | 1.01638 |
+| tt_cold_high_supply | -0.220 | -0.232 | 1.01617 |
+| tt_low_supply | -0.201 | -0.264 | 0.98907 |
+| tt_high_supply | -0.147 | -0.226 | 0.98907 |
+| tt_hot_low_supply | -0.092 | -0.239 | 0.93546 |
+| tt_hot | -0.094 | -0.222 | 0.93567 |
+| tt_hot_high_supply | -0.089 | -0.212 | 0.93561 |
+| ss_cold | -0.309 | -0.311 | 0.79910 |
+| ff_hot | -0.138 | -0.223 | 1.23215 |
+
+resistor_unit.csv holds the resistance of one network unit and one RX segment that the resistor_unit bench printed at each corner and temperature, with its command in the first line.
+
+osc_mismatch.csv holds f3db_mhz from the ac part and osc_mhz and osc_error_pct from the post script of each sample of `signoff sim signoff/biquad.toml osc --corner tt --samples 16 -j 2`.
 
 ## Agreement of the equations
 
-The harmonic shift over the grid of x_res and x_fet from -4.5 to 4.5 lies between -0.356 % and -0.011 %. On 8 parts drawn at random, with their capacitors and mismatch, the interpolated frequency differs from a full integration by at most 0.0023 %.
+The harmonic shift over the grid of x_res and x_fet from -4.5 to 4.5 lies between -0.246 % and -0.185 %. On 8 parts drawn at random, with their capacitors and mismatch, the interpolated frequency differs from a full integration by at most 0.0014 %.
 
 The equations are checked against the compiled model in ngspice by tests/test_study_model.py.
 
 ## Limits of the study
 
-- The parts are tested at 27 C and 1.8 V. A part that is good there can leave the window at the ends of the temperature and supply range, which one count at one temperature cannot screen.
+- The transistors' process spread is one draw at 27 C and 1.8 V, and the drift over temperature and supply is taken at tt and applied to every part. The rebuilt signoff corners above show how well the two combine.
+- Temperature and supply are judged at their ends and at 27 C and 1.8 V. R(T) of the unit rises monotonically over the range, so the corner's extremes lie at the ends.
 - The count holds the one-count quantisation of the start phase and no comparator noise or jitter.
-- The model is compared with the transistors at three corners (row model_fosc). Its error there moves the fosc / f3db ratio of every part alike.
+- The transistors' mismatch enters as one extra term on rq, sized from 16 samples.
