@@ -84,7 +84,7 @@ stop when time = 262u
 stop when time = 312u
 stop when time = 362u
 stop when time = 388u
-tran 1n 420u 0 5n
+tran 1n 430u 0 5n
 
 * RQ +10 %, Q +10 %
 foreach unit $rq_units
@@ -205,6 +205,6 @@ echo "start 336e-6 s2 c2_high" >> segments.txt
 echo "start 362e-6 s2 rq_low" >> segments.txt
 echo "start 388e-6 filter rest" >> segments.txt
 echo "start 394e-6 s2 c2_low" >> segments.txt
-echo "start 420e-6 end end" >> segments.txt
+echo "start 430e-6 end end" >> segments.txt
 .endc
 .end

@@ -524,3 +524,143 @@ that the network will use. The inputs must be made again when the network change
      - study/inputs/resistor_unit.csv; the map agrees within 1.3e-4 at the sheet corners. The
        typical part's window at 27 C and 1.8 V is 0.7942 to 1.2644 MHz. Known-answer tests of
        the map (tests/cases/resistor_unit.csv) and of a part moved to 125 C.
+
+The Q screen: review of the second damping setting
+---------------------------------------------------
+
+The plan of the second damping setting was reviewed twice before it was built. The first plan
+(RQ in series with a copy RQ' at VG1, a crossed RX2 and a second limiter at VG2) was worked through
+by a reviewer with a behavioural model of the half circuit, built from the Verilog-A model's
+equations and the model bench's fitted parameters, and with single-cell ngspice runs of the
+limiter and the off switches. One hard-wired transistor run at tt came before it (design notes).
+Its case Q6 changed the plan to the crossed RY below, and the revision was reviewed again.
+Cases Q1 to Q5 come from the earlier review of the plan itself. Figures marked qratio or qscreen
+are from ``signoff sim signoff/biquad.toml qratio|qscreen --corner X`` with jb_ota extracted and the
+other leaves as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A crossed RY against RQ with the limiter at VG2 and negative net damping at VG1 reads
+       RQ/RY, so Q errors from R2, R3, C1 or C2 read in the wrong direction (R3 at 0.8 R read
+       +3.2 %).
+     - high
+     - Positive net damping at VG1 (Qd = 2Q), a crossed RX2 and the second limiter at VG2, so
+       w2 = w0 sqrt(1 - 1/Qd^2) reads Q with the right sign from every element. As built the net
+       damping is RQ against a crossed RY = 2 RQ (case Q6), which keeps it positive.
+     - qscreen rows q_sign_rq, q_sign_r2, q_sign_r3, q_sign_c1, q_sign_c2, q_high_reads and
+       q_low_reads at every corner. At tt: RQ x0.9 +39.5 %, RQ x1.1 -13.1 % (1.256), R2 x0.8
+       -9.6 %, R3 x0.8 -9.4 %, C1 x1.2 -6.1 %, C2 x1.2 +9.9 %, C1 x0.81 1.610.
+   * - Q2
+     - The first plan's damping range failed at both ends: a part at Q +10 % ran away to DC
+       saddle points, and a good part at Q -10 % and a bad one at -13 % read within the limiter's
+       own spread.
+     - high
+     - RX2 = R lies between the start condition and the DC condition with about 30 % margin either
+       way at nominal and 13 % at Q -10 % from C1 or RQ.
+     - q_low_reads and q_low_amplitude (C1 x0.81 oscillates and reads above the window),
+       q_low_start (C2 x1.235 from rest), q_high_reads (RQ x1.1 reads below it), at every corner.
+   * - Q3
+     - Moving the built limiter to VG2 for setting 1 costs setting 1 about 1.1 % and loses the
+       cancellation of OTA1's excess phase.
+     - medium
+     - Setting 1 is unchanged. The second limiter at VG2 works in setting 2 alone, and the first
+       is off there.
+     - osc bench rows osc_error and function at every corner, unchanged within 0.02 points at tt.
+   * - Q4
+     - The model's 3 % agreement is too loose for a ratio that moves 0.8 to 1 % per 1 % of Q.
+     - medium
+     - Own row model_ratio within +-0.5 % at every corner, with the second limiter fitted over its
+       whole conducting range.
+     - model bench (see the model's rows).
+   * - Q6
+     - As first planned, setting 2 damps through RQ, RQ' and a new switch, never through the
+       damping switch SQ of filter mode. A stuck-open SQ, which leaves the filter undamped, and the
+       planted standard-Vt SQ read as good parts, while RQ' and its switch, which are test only,
+       move the ratio of a good filter.
+     - high
+     - Setting 2 keeps the filter's damping branch (RQ through SQ) and lowers the net damping with
+       a crossed RY = 2 RQ through its own switch at VG1, so Qd = 2Q as before. RQ and SQ now read
+       at twice the rate of R2, R3, C1 and C2 (d ln Qd / d ln RQ = RY/(RY - RQ) = 2), and RY,
+       fourteen matched units, at the rate of one. The reviewer's alternative (a switched C1' = 3 C1) reads as well
+       but costs 48 pF of MIM. A C2 split (one unit in setting 2) needs no area but runs setting 2
+       at 1.4 w0, where the OTAs' term spreads the ratio over +-2.8 % between the corners in the
+       behavioural model, against +-0.3 % for RY.
+     - qscreen q_high_reads and q_sign_rq at every corner; qratio at tt: 1.4452 with RY. A run of
+       the qratio bench at tt on a copy with SQ's gates tied off (not kept as a planted fault)
+       read q_ratio 1.525 and q_rail_margin 0.006 V: the net crossed conductance at VG1 drives
+       setting 2 from rail to rail.
+   * - Q7
+     - The fault first planned (the second limiter enabled by TEST alone) moves no setting 2 row,
+       and shows only in power-down with TEST high, which no bench ran (its divider draws 9 uA at
+       ff_hot).
+     - medium
+     - The power bench holds a third macro in power-down with TEST and QT high, and ipd takes the
+       worst of the three. The planted fault is RY drawn with RQ's seven units
+       (crossed_damping_seven_units), which leaves no net damping in setting 2.
+     - power bench: ipd 3.01 uA at ff_hot with TEST and QT high (2.87 uA with TEST low). The
+       fault reads q_ratio 1.039 at tt on the short qratio bench.
+   * - Q8
+     - The plan's behavioural corner runs used the thermal voltage of 27 C, which reverses the
+       order of the corners and overstates the amplitude at ff_hot.
+     - medium
+     - The behavioural runs were repeated at each corner's temperature, and the transistors
+       settle it.
+     - qratio: q_ratio 1.4452, 1.4477 and 1.4396 at tt, ss_cold and ff_hot; OUT2 1.09 Vppd at tt.
+   * - Q9
+     - The model's limiter has no phase lag and the node behind RL no capacitance, and both move
+       the ratio by several tenths of a percent.
+     - medium
+     - The model's second limiter is fitted from a block run behind RL (see the model's rows).
+     - model bench, model_ratio.
+   * - Q10
+     - The ratio's response per 1 % of Q differs between elements (RQ 0.5, C1 0.8, R2 and R3 1.2
+       in the first plan), so no pair of ratio limits matches the filter's Q window of +-10 %.
+     - medium
+     - The ratio limits and the Q window belong to the tester's Q screen and its study, which the
+       next milestone builds. With RY, RQ reads about 1.3 % per 1 % of Q (Q +10 % from RQ moves
+       the ratio -13 %), against 0.6 to 1 % from R2, R3, C1 and C2. The bench moves every element: RQ +-10 %, R2 and R3 x0.8, C1 x0.81
+       and x1.2, C2 x1.2 and x1.235.
+     - qscreen at every corner; the fault campaign is listed in signoff/pending.
+   * - Q11
+     - The counter has no second count and no ratio limits, so nothing checks the ratio's verdict.
+     - medium
+     - The counter's second count, its ratio limits and their bench belong to the next milestone,
+       listed in signoff/pending.
+     - signoff/pending.
+   * - Q12
+     - C2 x1.235 is a slower start at Q -10 % than C1 x0.81, and the limiter's rest conductance
+       at the hot crossings slows it further.
+     - low
+     - qscreen starts setting 2 from rest at C2 x1.235 as well. The second limiter is the same
+       cell as the first, whose rest conductance has its own row.
+     - q_low_start at every corner; limiter_rest.
+   * - Q13
+     - In power-down with TEST and QT high the circuit holds setting 1's network, while the
+       architecture's mode table says setting 2; TEST rising with QT high gives a one-gate CROSS
+       pulse.
+     - low
+     - QT acts only with TEST high and PD low, so power-down holds the networks that TEST alone
+       selects, as before. The README's mode table says so. The CROSS pulse lasts one gate delay
+       and switches a 140 kOhm branch.
+     - power bench (third macro).
+   * - Q14
+     - A ratio timed with CLK in one setting and not in the other carries the comparator's
+       kickback on one side only.
+     - low
+     - q_ratio comes from the qratio bench, with CLK held low in both settings. qscreen times
+       setting 2 with CLK and prints its ratio beside it.
+     - qratio and qscreen at tt: 1.4452 and 1.4436 (first topology, same bench).
+   * - Q15
+     - The planned benches add about 45 CPU minutes to CI, past its 30-minute aim.
+     - low
+     - Setting 2 leaves the osc bench. The ratio, its mismatch run and the planted fault use the
+       short qratio bench (about 40 s a run, CLK held low); only qscreen runs CLK.
+     - CI's wall time in the README.
