@@ -593,10 +593,9 @@ other leaves as schematics.
        but costs 48 pF of MIM. A C2 split (one unit in setting 2) needs no area but runs setting 2
        at 1.4 w0, where the OTAs' term spreads the ratio over +-2.8 % between the corners in the
        behavioural model, against +-0.3 % for RY.
-     - qscreen q_high_reads and q_sign_rq at every corner; qratio at tt: 1.4452 with RY. A run of
-       the qratio bench at tt on a copy with SQ's gates tied off (not kept as a planted fault)
-       read q_ratio 1.525 and q_rail_margin 0.006 V: the net crossed conductance at VG1 drives
-       setting 2 from rail to rail.
+     - qscreen q_high_reads and q_sign_rq at every corner. With SY meeting RQ at SQ (case Q17),
+       qratio at tt reads 1.4458, and a run of the qratio bench at tt on a copy with SQ's gates
+       tied off (not kept as a planted fault) read q_ratio 1.017, no damping and the right sign.
    * - Q7
      - The fault first planned (the second limiter enabled by TEST alone) moves no setting 2 row,
        and shows only in power-down with TEST high, which no bench ran (its divider draws 9 uA at
@@ -664,3 +663,35 @@ other leaves as schematics.
      - Setting 2 leaves the osc bench. The ratio, its mismatch run and the planted fault use the
        short qratio bench (about 40 s a run, CLK held low); only qscreen runs CLK.
      - CI's wall time in the README.
+   * - Q17
+     - With SY at VG1, an open SQ leaves a = -1/RY, of the same magnitude as the nominal damping,
+       so the ratio barely moves to first order; the transistors catch it only because the OTAs
+       clip (q_ratio 1.525 with both outputs at the rails), and a band of SQ Ron near 10 RQ reads
+       inside the window.
+     - high
+     - SY's virtual-ground end meets RQ at the damping switch (node rqp), so SQ carries the net
+       current of RQ and RY. An open SQ now gives no damping and a ratio near 1, and a rising Ron
+       lowers the damping monotonically. SY's end sits about 0.3 mV from VG1.
+     - qratio at tt: 1.4458 nominal, 1.017 with SQ's gates tied off (copy, not kept).
+   * - Q18
+     - The revision's behavioural RQ moves scaled RY with RQ. With RQ alone, +10 % moves the ratio
+       about -13 % and -10 % about +40 %, so the mismatch row was derived from a wrong move.
+     - medium
+     - The moves are restated from the transistors' qscreen runs, and q_ratio_mismatch is derived
+       from the 13 % move (3 sigma within a quarter of it, sigma/mean at most 1.08 %).
+     - qscreen at tt, ss_cold and ff_hot: RQ x1.1 reads 1.256, 1.260 and 1.251; the mismatch run
+       at tt reads sigma/mean 0.31 % (qratio, 16 samples).
+   * - Q19
+     - RQ now weighs about twice as much as C1, C2 or R3 in the ratio, so ratio limits that catch
+       C1 at Q +10 % fail good parts with RQ near x1.04, and one shorted RQ unit (filter Q -7.7 %)
+       reads +24 %.
+     - medium
+     - The ratio limits, the Q window per element and the yield loss from RQ unit defects belong
+       to the tester's Q screen, its study and fault campaign, listed in signoff/pending for the
+       next milestone. RQ is a ratio of like units, so its spread is mismatch and defects.
+     - signoff/pending.
+   * - Q16
+     - A one-gate EN1 pulse when PD rises in setting 2, and the one-gate CROSS pulse of case Q13.
+     - low
+     - None needed: each lasts about 0.1 ns and only enables a limiter or a 140 kOhm branch.
+     - Read from the jb_control netlist over all eight input states.

@@ -153,29 +153,30 @@ C {lab_pin.sym} 1580 180 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1620 210 0 1 {name=l79 lab=VG2N}
 C {lab_pin.sym} 1620 180 0 1 {name=l80 lab=VDD}
 T {as M10} 1660 160 0 0 0.2 0.2 {}
-T {CROSSED DAMPING SWITCH, SETTING 2} 2000 -340 0 0 0.3 0.3 {}
+T {CROSSED DAMPING SWITCH, SETTING 2}
+T {SY meets RQ at the damping switch, so SQ carries the net damping current of RQ and RY and an open SQ reads as no damping.} 2000 -300 0 0 0.2 0.2 {} 2000 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=M21 L=0.15 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l81 lab=RYP}
 C {lab_pin.sym} 1980 -200 0 0 {name=l82 lab=SET2}
-C {lab_pin.sym} 2020 -170 0 1 {name=l83 lab=VG1P}
+C {lab_pin.sym} 2020 -170 0 1 {name=l83 lab=RQP}
 C {lab_pin.sym} 2020 -200 0 1 {name=l84 lab=VSS}
 T {0.714 of M9, as R over RY} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -80 0 0 {name=M22 L=0.35 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -110 0 1 {name=l85 lab=RYP}
 C {lab_pin.sym} 1980 -80 0 0 {name=l86 lab=SET2_B}
-C {lab_pin.sym} 2020 -50 0 1 {name=l87 lab=VG1P}
+C {lab_pin.sym} 2020 -50 0 1 {name=l87 lab=RQP}
 C {lab_pin.sym} 2020 -80 0 1 {name=l88 lab=VDD}
 T {0.714 of M10} 2060 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 60 0 0 {name=M23 L=0.15 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l89 lab=RYN}
 C {lab_pin.sym} 1980 60 0 0 {name=l90 lab=SET2}
-C {lab_pin.sym} 2020 90 0 1 {name=l91 lab=VG1N}
+C {lab_pin.sym} 2020 90 0 1 {name=l91 lab=RQN}
 C {lab_pin.sym} 2020 60 0 1 {name=l92 lab=VSS}
 T {as M21} 2060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 180 0 0 {name=M24 L=0.35 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 150 0 1 {name=l93 lab=RYN}
 C {lab_pin.sym} 1980 180 0 0 {name=l94 lab=SET2_B}
-C {lab_pin.sym} 2020 210 0 1 {name=l95 lab=VG1N}
+C {lab_pin.sym} 2020 210 0 1 {name=l95 lab=RQN}
 C {lab_pin.sym} 2020 180 0 1 {name=l96 lab=VDD}
 T {as M22} 2060 160 0 0 0.2 0.2 {}
 T {CROSSED START SWITCH, SETTING 2} 2400 -340 0 0 0.3 0.3 {}
