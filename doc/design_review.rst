@@ -663,6 +663,11 @@ other leaves as schematics.
      - Setting 2 leaves the osc bench. The ratio, its mismatch run and the planted fault use the
        short qratio bench (about 40 s a run, CLK held low); only qscreen runs CLK.
      - CI's wall time in the README.
+   * - Q16
+     - A one-gate EN1 pulse when PD rises in setting 2, and the one-gate CROSS pulse of case Q13.
+     - low
+     - None needed: each lasts about 0.1 ns and only enables a limiter or a 140 kOhm branch.
+     - Read from the jb_control netlist over all eight input states.
    * - Q17
      - With SY at VG1, an open SQ leaves a = -1/RY, of the same magnitude as the nominal damping,
        so the ratio barely moves to first order; the transistors catch it only because the OTAs
@@ -690,8 +695,3 @@ other leaves as schematics.
        to the tester's Q screen, its study and fault campaign, listed in signoff/pending for the
        next milestone. RQ is a ratio of like units, so its spread is mismatch and defects.
      - signoff/pending.
-   * - Q16
-     - A one-gate EN1 pulse when PD rises in setting 2, and the one-gate CROSS pulse of case Q13.
-     - low
-     - None needed: each lasts about 0.1 ns and only enables a limiter or a 140 kOhm branch.
-     - Read from the jb_control netlist over all eight input states.
