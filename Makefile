@@ -51,7 +51,7 @@ build/model/jb_biquad.osdi: model/jb_biquad.va
 	openvaf $< -o $@
 
 # COUNTER
-logic: build/logic/reset_bench.vvp build/logic/obt_counter_cosim.vvp
+logic: build/logic/reset_bench.vvp build/logic/obt_counter_cosim.vvp build/logic/exact_count_bench.vvp
 
 build/logic/%.vvp: logic/%.sv rtl/obt_counter.sv
 	@mkdir -p build/logic

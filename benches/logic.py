@@ -27,6 +27,7 @@ NOMINAL_COUNT = 3300  # 64 periods at the design's 0.97 MHz
 
 RESET_VVP = "build/logic/reset_bench.vvp"
 COSIM_VVP = "build/logic/obt_counter_cosim.vvp"
+EXACT_VVP = "build/logic/exact_count_bench.vvp"
 OSDI = "build/model/jb_biquad.osdi"
 LIMITS = "study/limits.txt"  # written by the count-limit study
 
@@ -58,6 +59,24 @@ def cases(limits):
         Case("chatter", "pass", chatter=True),
         Case("growing", "pass", start=1.5e-6),
         Case("dies", "fail", test_off=100e-6, timeout="count"),
+    ]
+
+
+@dataclass
+class ExactCase:
+    name: str
+    verdict: str                      # pass, fail
+    count: int                        # CLK cycles over the 64 counted periods
+
+
+def exact_cases(limits):
+    """Counts on and one beside each limit, driven in Icarus as OSC periods of whole CLK cycles."""
+    low, high = limits
+    return [
+        ExactCase("below_low", "fail", low - 1),
+        ExactCase("at_low", "pass", low),
+        ExactCase("at_high", "pass", high),
+        ExactCase("above_high", "fail", high + 1),
     ]
 
 
@@ -349,6 +368,67 @@ def judge(case, time, osc, done, levels, count, limits):
     return failures, expected
 
 
+# EXACT COUNTS
+EXACT_FIELDS = ("count", "done", "busy", "pass", "fail", "done_rises", "unknowns", "done_delay_cycles")
+
+
+def read_exact(text):
+    """The exact-count bench's results from its output, refusing any other line."""
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or re.fullmatch(r"\S+: \$finish called at \d+ \(\w+\)", line):
+            continue
+        match = re.fullmatch(r"(\w+) = (-?\d+)", line)
+        if not match or match.group(1) not in EXACT_FIELDS or match.group(1) in values:
+            raise MeasurementError(f"exact-count bench: unexpected line '{line}'")
+        values[match.group(1)] = int(match.group(2))
+    missing = [name for name in EXACT_FIELDS if name not in values]
+    if missing:
+        raise MeasurementError(f"exact-count bench: no value for {', '.join(missing)}")
+    return values
+
+
+def run_exact(case, limits, root):
+    path = os.path.join(root, EXACT_VVP)
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing {path}; run make logic")
+    low, high = limits
+    result = subprocess.run(["vvp", "-n", path, f"+count_lo={low}", f"+count_hi={high}", f"+count={case.count}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasurementError(f"case {case.name}: exact-count bench failed:\n{result.stdout}{result.stderr}")
+    return read_exact(result.stdout)
+
+
+def judge_exact(case, values, limits):
+    """Failed checks of one exact count: the count itself, one done, and the case's verdict."""
+    failures = []
+    low, high = limits
+    if (low <= case.count <= high) != (case.verdict == "pass"):
+        failures.append(f"count {case.count} does not give {case.verdict} with limits {limits}")
+    if values["unknowns"]:
+        failures.append(f"{values['unknowns']} cycles with an unknown output")
+    for name in ("done", "busy", "pass", "fail"):
+        if values[name] not in (0, 1):
+            failures.append(f"{name} reads {values[name]}")
+    if values["done_rises"] != 1 or values["done"] != 1:
+        failures.append(f"done rose {values['done_rises']} times and ends at {values['done']}")
+        return failures
+    if values["busy"]:
+        failures.append("busy still high after done")
+    if values["count"] != case.count:
+        failures.append(f"count {values['count']} where {case.count} cycles were driven")
+    if values["pass"] == values["fail"]:
+        failures.append(f"pass {values['pass']} and fail {values['fail']}")
+    elif ("pass" if values["pass"] else "fail") != case.verdict:
+        failures.append(f"{'pass' if values['pass'] else 'fail'} where {case.verdict} is expected")
+    delay = values["done_delay_cycles"]
+    if not DONE_DELAY_CYCLES[0] <= delay <= DONE_DELAY_CYCLES[1]:
+        failures.append(f"done {delay} cycles after the last counted OSC edge")
+    return failures
+
+
 # RESET TEST
 def reset_test(root):
     path = os.path.join(root, RESET_VVP)
@@ -363,7 +443,7 @@ def reset_test(root):
 
 def measure(folder, root="."):
     root = os.path.abspath(root)
-    for name in (COSIM_VVP, OSDI):
+    for name in (COSIM_VVP, EXACT_VVP, OSDI):
         if not os.path.isfile(os.path.join(root, name)):
             raise MeasurementError(f"missing {name}; run make logic model")
 
@@ -389,6 +469,13 @@ def measure(folder, root="."):
         lines.append(f"count_{case.name} = {count}")
         if expected is not None:
             lines.append(f"expected_count_{case.name} = {expected:.1f}")
+    for case in exact_cases(limits):
+        values = run_exact(case, limits, root)
+        problems = judge_exact(case, values, limits)
+        for problem in problems:
+            print(f"logic: case {case.name}: {problem}", file=sys.stderr)
+        failures += len(problems)
+        lines.append(f"count_{case.name} = {values['count']}")
     lines.append(f"bench_failures = {failures}")
     print(f"logic: limits {limits[0]} and {limits[1]} from {os.path.relpath(path, root)}", file=sys.stderr)
     return lines

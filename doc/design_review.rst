@@ -462,3 +462,30 @@ two CI runs and took 56 to 76 minutes of wall time each, so they stay outside CI
      - 116.6
      - 132.2
      - 103.2
+
+Cases from the review of milestones 2 and 3
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The logic bench's parts below and above the limits lay 15% beyond them, and its expected
+       verdict was left open within one count of a limit, so exclusive limits or a verdict taken
+       on the count before its last increment passed every check.
+     - medium
+     - logic/exact_count_bench.sv drives the counter in Icarus with an arming edge and 64 OSC
+       periods of whole CLK cycles that add up to count_lo - 1, count_lo, count_hi and
+       count_hi + 1, with the limits read from the study's file. Each case has its exact count and
+       verdict, and every miss adds to bench_failures.
+     - logic_bench (``signoff sim signoff/biquad.toml logic --corner tt``): counts 2532, 2533,
+       4291 and 4292 read exactly, with fail, pass, pass and fail, and bench_failures 0. Patched
+       copies of the counter outside the repository failed it: ``>`` for ``>=`` at count_lo
+       (1 failure), both limits exclusive (2), the verdict on the count before its last increment
+       (2). The planted fault arming_edge_period gives 20 failures, 8 of them in the new cases.

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -250,3 +251,112 @@ def test_time_out_while_counting():
     assert found == pytest.approx(expected)
     problems, _ = logic.judge(case, time, osc, step(time, finish), failed, round(expected) - 52, LIMITS)
     assert any("to the time-out" in problem for problem in problems)
+
+
+# EXACT COUNTS IN ICARUS
+
+def exact_record(count, verdict, **changes):
+    values = {"count": count, "done": 1, "busy": 0, "pass": int(verdict == "pass"), "fail": int(verdict == "fail"),
+              "done_rises": 1, "unknowns": 0, "done_delay_cycles": 2}
+    values.update(changes)
+    return values
+
+
+def test_exact_cases_sit_on_and_beside_the_limits():
+    found = [(case.name, case.verdict, case.count) for case in logic.exact_cases(LIMITS)]
+    assert found == [("below_low", "fail", 2499), ("at_low", "pass", 2500),
+                     ("at_high", "pass", 4400), ("above_high", "fail", 4401)]
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_exact_right_verdict_passes(index):
+    case = logic.exact_cases(LIMITS)[index]
+    assert logic.judge_exact(case, exact_record(case.count, case.verdict), LIMITS) == []
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_exact_wrong_verdict_fails(index):
+    # Exclusive limits fail at_low and at_high, and a verdict one count early fails at_low or above_high
+    case = logic.exact_cases(LIMITS)[index]
+    wrong = "pass" if case.verdict == "fail" else "fail"
+    problems = logic.judge_exact(case, exact_record(case.count, wrong), LIMITS)
+    assert problems == [f"{wrong} where {case.verdict} is expected"]
+
+
+@pytest.mark.parametrize("offset", [-1, 1])
+def test_exact_count_one_off_fails(offset):
+    case = logic.exact_cases(LIMITS)[1]
+    problems = logic.judge_exact(case, exact_record(case.count + offset, "pass"), LIMITS)
+    assert len(problems) == 1 and "count" in problems[0]
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"pass": 1, "fail": 1}, "pass 1 and fail 1"),
+    ({"pass": 0, "fail": 0}, "pass 0 and fail 0"),
+    ({"done_rises": 2}, "rose 2 times"),
+    ({"done": 0, "done_rises": 0}, "rose 0 times"),
+    ({"unknowns": 3}, "unknown"),
+    ({"busy": 1}, "busy"),
+    ({"done_delay_cycles": 9}, "cycles after"),
+    ({"done_delay_cycles": -37}, "cycles after"),
+])
+def test_exact_broken_outputs_fail(changes, words):
+    case = logic.exact_cases(LIMITS)[2]
+    problems = logic.judge_exact(case, exact_record(case.count, "pass", **changes), LIMITS)
+    assert any(words in problem for problem in problems)
+
+
+def test_exact_case_beside_its_limit_fails():
+    # A case meant to sit on the lower limit that lies one count below it tests nothing
+    case = logic.ExactCase("at_low", "pass", 2499)
+    problems = logic.judge_exact(case, exact_record(2499, "pass"), LIMITS)
+    assert any("does not give pass" in problem for problem in problems)
+
+
+EXACT_OUTPUT = """count = 3264
+done = 1
+busy = 0
+pass = 1
+fail = 0
+done_rises = 1
+unknowns = 0
+done_delay_cycles = 2
+logic/exact_count_bench.sv:96: $finish called at 128090000 (1ps)
+"""
+
+
+def test_read_exact_known_answer():
+    values = logic.read_exact(EXACT_OUTPUT)
+    assert values["count"] == 3264 and values["pass"] == 1 and values["fail"] == 0
+    assert values["done_delay_cycles"] == 2
+
+
+@pytest.mark.parametrize("text", [
+    EXACT_OUTPUT.replace("count = 3264\n", ""),
+    EXACT_OUTPUT.replace("pass = 1", "pass = x"),
+    EXACT_OUTPUT + "count = 3265\n",
+    EXACT_OUTPUT + "VCD info: dumpfile\n",
+    "",
+])
+def test_read_exact_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        logic.read_exact(text)
+
+
+def test_exact_bench_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        logic.run_exact(logic.exact_cases(LIMITS)[0], LIMITS, str(tmp_path))
+
+
+@pytest.mark.parametrize("limits, verdict", [((3264, 3264), "pass"), ((3265, 4000), "fail"), ((3000, 3263), "fail")])
+def test_exact_bench_in_icarus(tmp_path, limits, verdict):
+    # 64 periods of 51 cycles
+    root = os.path.join(os.path.dirname(__file__), "..")
+    target = tmp_path / logic.EXACT_VVP
+    target.parent.mkdir(parents=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), os.path.join(root, "rtl", "obt_counter.sv"),
+                    os.path.join(root, "logic", "exact_count_bench.sv")], check=True)
+    case = logic.ExactCase("periods_of_51", verdict, 3264)
+    values = logic.run_exact(case, limits, str(tmp_path))
+    assert values["count"] == 3264
+    assert logic.judge_exact(case, values, limits) == []

@@ -301,3 +301,11 @@ source at the CLK source's edges, and 98 s with the trapezoidal rule, which the 
 left for Gear. None comes near the factor of 3.5 that 12 minutes needs, and even the macro alone
 over 64 periods at ss_cold (82 us) takes about 14 minutes. The run is therefore a make target
 outside CI (`make -j3 counter_runs`), and its results are recorded in the design review.
+
+## Unknown outputs in the exact-count bench
+
+The first exact-count bench counted an unknown output in every cycle, though each bit printed as 0
+or 1. Once `$value$plusargs` has run, Icarus 13 can answer 1 to `$isunknown` of a concatenation of
+known bits, which a module of a few lines shows. The bench reads its limits and count as plusargs,
+so it finds an unknown bit by the reduction `^{...} === 1'bx` instead. The reset test reads no
+plusargs and keeps `$isunknown`.
