@@ -30,6 +30,7 @@ COSIM_VVP = "build/logic/obt_counter_cosim.vvp"
 EXACT_VVP = "build/logic/exact_count_bench.vvp"
 OSDI = "build/model/jb_biquad.osdi"
 LIMITS = "study/limits.txt"  # written by the count-limit study
+CASES = "tests/cases/logic_cases.txt"
 
 
 @dataclass
@@ -45,23 +46,6 @@ class Case:
     timeout: str = None               # arm, count
 
 
-def cases(limits):
-    """The bench's cases; the parts outside the limits land 15% beyond them."""
-    low, high = limits
-    below = 0.85 * low / NOMINAL_COUNT
-    above = 1.15 * high / NOMINAL_COUNT
-    return [
-        Case("inside", "pass"),
-        Case("below", "fail", c_scale=below),
-        Case("above", "fail", c_scale=above),
-        Case("stuck_high", "fail", osc="high", timeout="arm"),
-        Case("stuck_low", "fail", osc="low", timeout="arm"),
-        Case("chatter", "pass", chatter=True),
-        Case("growing", "pass", start=1.5e-6),
-        Case("dies", "fail", test_off=100e-6, timeout="count"),
-    ]
-
-
 @dataclass
 class ExactCase:
     name: str
@@ -69,15 +53,73 @@ class ExactCase:
     count: int                        # CLK cycles over the 64 counted periods
 
 
-def exact_cases(limits):
-    """Counts on and one beside each limit, driven in Icarus as OSC periods of whole CLK cycles."""
-    low, high = limits
-    return [
-        ExactCase("below_low", "fail", low - 1),
-        ExactCase("at_low", "pass", low),
-        ExactCase("at_high", "pass", high),
-        ExactCase("above_high", "fail", high + 1),
-    ]
+# CASES
+MODEL_SETTINGS = {
+    "count": r"(\d+(?:\.\d+)?)\*(count_lo|count_hi)",
+    "osc": r"(high|low)",
+    "timeout": r"(arm|count)",
+    "chatter": r"(yes)",
+    "start": r"(\d+(?:\.\d+)?)u",
+    "test_off": r"(\d+(?:\.\d+)?)u",
+}
+EXACT_SETTINGS = {"count": r"(count_lo|count_hi)([+-]\d+)?"}
+
+
+def model_case(name, verdict, settings, limits):
+    case = Case(name, verdict)
+    for key, match in settings.items():
+        if key == "count":
+            limit = limits[0] if match.group(2) == "count_lo" else limits[1]
+            case.c_scale = float(match.group(1)) * limit / NOMINAL_COUNT
+        elif key in ("start", "test_off"):
+            setattr(case, key, float(match.group(1) + "e-6"))
+        elif key == "chatter":
+            case.chatter = True
+        else:
+            setattr(case, key, match.group(1))
+    return case
+
+
+def exact_case(name, verdict, settings, limits):
+    match = settings["count"]
+    limit = limits[0] if match.group(1) == "count_lo" else limits[1]
+    return ExactCase(name, verdict, limit + int(match.group(2) or 0))
+
+
+def read_cases(path, limits):
+    """The model cases and the exact cases of a case file, with counts taken from the limits."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing case file {path}")
+    model, exact, names = [], [], set()
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            where = f"{path}:{number}"
+            if len(words) < 3 or words[1] not in ("model", "exact") or words[2] not in ("pass", "fail"):
+                raise MeasurementError(f"{where}: expected a name, model or exact, pass or fail: '{line.strip()}'")
+            name, bench, verdict = words[:3]
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", name) or name in names:
+                raise MeasurementError(f"{where}: bad or repeated case name '{name}'")
+            names.add(name)
+            allowed = MODEL_SETTINGS if bench == "model" else EXACT_SETTINGS
+            settings = {}
+            for word in words[3:]:
+                key, _, value = word.partition("=")
+                match = re.fullmatch(allowed[key], value) if key in allowed else None
+                if not match or key in settings:
+                    raise MeasurementError(f"{where}: bad or repeated setting '{word}' for a {bench} case")
+                settings[key] = match
+            if bench == "model":
+                model.append(model_case(name, verdict, settings, limits))
+            elif "count" not in settings:
+                raise MeasurementError(f"{where}: an exact case needs a count")
+            else:
+                exact.append(exact_case(name, verdict, settings, limits))
+    if not model or not exact:
+        raise MeasurementError(f"{path}: both model and exact cases are needed")
+    return model, exact
 
 
 def read_limits(path):
@@ -453,7 +495,7 @@ def measure(folder, root="."):
 
     path = limits_file(root)
     limits = read_limits(path)
-    runs = cases(limits)
+    runs, exact_runs = read_cases(os.path.join(root, CASES), limits)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         works = list(pool.map(lambda case: run_case(case, limits, root, folder), runs))
 
@@ -469,7 +511,7 @@ def measure(folder, root="."):
         lines.append(f"count_{case.name} = {count}")
         if expected is not None:
             lines.append(f"expected_count_{case.name} = {expected:.1f}")
-    for case in exact_cases(limits):
+    for case in exact_runs:
         values = run_exact(case, limits, root)
         problems = judge_exact(case, values, limits)
         for problem in problems:

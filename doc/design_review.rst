@@ -483,7 +483,8 @@ Cases from the review of milestones 2 and 3
      - logic/exact_count_bench.sv drives the counter in Icarus with an arming edge and 64 OSC
        periods of whole CLK cycles that add up to count_lo - 1, count_lo, count_hi and
        count_hi + 1, with the limits read from the study's file. Each case has its exact count and
-       verdict, and every miss adds to bench_failures.
+       verdict, and every miss adds to bench_failures. The bench reads its cases, the model's and
+       the exact ones, from tests/cases/logic_cases.txt, and refuses a missing or garbled file.
      - logic_bench (``signoff sim signoff/biquad.toml logic --corner tt``): counts 2532, 2533,
        4291 and 4292 read exactly, with fail, pass, pass and fail, and bench_failures 0. Patched
        copies of the counter outside the repository failed it: ``>`` for ``>=`` at count_lo

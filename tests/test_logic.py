@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import logic  # noqa: E402
 from postrun import MeasurementError  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 CYCLE = logic.CLOCK_PERIOD
 HIGH = logic.SUPPLY
 LIMITS = (2500, 4400)
@@ -88,6 +89,64 @@ def test_study_limits_are_readable():
 def test_limits_file_missing_fails(tmp_path):
     with pytest.raises(MeasurementError):
         logic.limits_file(str(tmp_path))
+
+
+# CASE FILE
+
+def test_model_cases_known_answer():
+    model, _ = logic.read_cases(os.path.join(CASES, "logic_cases.txt"), LIMITS)
+    found = {case.name: case for case in model}
+    assert list(found) == ["inside", "below", "above", "stuck_high", "stuck_low", "chatter", "growing", "dies"]
+    assert found["below"].c_scale * logic.NOMINAL_COUNT == pytest.approx(0.85 * 2500)
+    assert found["above"].c_scale * logic.NOMINAL_COUNT == pytest.approx(1.15 * 4400)
+    assert found["inside"].c_scale == 1.0 and found["inside"].verdict == "pass"
+    assert (found["stuck_high"].osc, found["stuck_high"].timeout) == ("high", "arm")
+    assert (found["stuck_low"].osc, found["stuck_low"].verdict) == ("low", "fail")
+    assert found["chatter"].chatter and not found["inside"].chatter
+    assert found["growing"].start == pytest.approx(1.5e-6)
+    assert found["dies"].test_off == pytest.approx(100e-6) and found["dies"].timeout == "count"
+
+
+def test_exact_counts_follow_the_limits(tmp_path):
+    path = tmp_path / "cases.txt"
+    path.write_text("inside model pass\nlow exact pass count=count_lo\nhigh exact fail count=count_hi+12\n")
+    _, exact = logic.read_cases(str(path), (3010, 3620))
+    assert [(case.name, case.verdict, case.count) for case in exact] == [("low", "pass", 3010), ("high", "fail", 3632)]
+
+
+@pytest.mark.parametrize("line", [
+    "at_low exact pass",
+    "at_low exact pass count=3000",
+    "at_low exact pass count=0.9*count_lo",
+    "at_low exact maybe count=count_lo",
+    "at_low model pass count=count_lo-1",
+    "at_low model pass osc=sideways",
+    "at_low model pass start=1.5",
+    "at_low model pass timeout=arm timeout=count",
+    "at_low model pass colour=red",
+    "at_low analog pass",
+    "inside model pass",
+    "Inside model pass",
+    "at_low",
+])
+def test_garbled_case_fails(tmp_path, line):
+    path = tmp_path / "cases.txt"
+    path.write_text(f"inside model pass\nbelow_low exact fail count=count_lo-1\n{line}\n")
+    with pytest.raises(MeasurementError):
+        logic.read_cases(str(path), LIMITS)
+
+
+@pytest.mark.parametrize("text", ["", "# nothing\n", "inside model pass\n", "at_low exact pass count=count_lo\n"])
+def test_case_file_without_both_benches_fails(tmp_path, text):
+    path = tmp_path / "cases.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        logic.read_cases(str(path), LIMITS)
+
+
+def test_case_file_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        logic.read_cases(str(tmp_path / "cases.txt"), LIMITS)
 
 
 # FINAL OUTPUTS
@@ -262,22 +321,26 @@ def exact_record(count, verdict, **changes):
     return values
 
 
+def exact_cases(limits=LIMITS):
+    return logic.read_cases(os.path.join(CASES, "logic_cases.txt"), limits)[1]
+
+
 def test_exact_cases_sit_on_and_beside_the_limits():
-    found = [(case.name, case.verdict, case.count) for case in logic.exact_cases(LIMITS)]
+    found = [(case.name, case.verdict, case.count) for case in exact_cases()]
     assert found == [("below_low", "fail", 2499), ("at_low", "pass", 2500),
                      ("at_high", "pass", 4400), ("above_high", "fail", 4401)]
 
 
 @pytest.mark.parametrize("index", range(4))
 def test_exact_right_verdict_passes(index):
-    case = logic.exact_cases(LIMITS)[index]
+    case = exact_cases()[index]
     assert logic.judge_exact(case, exact_record(case.count, case.verdict), LIMITS) == []
 
 
 @pytest.mark.parametrize("index", range(4))
 def test_exact_wrong_verdict_fails(index):
     # Exclusive limits fail at_low and at_high, and a verdict one count early fails at_low or above_high
-    case = logic.exact_cases(LIMITS)[index]
+    case = exact_cases()[index]
     wrong = "pass" if case.verdict == "fail" else "fail"
     problems = logic.judge_exact(case, exact_record(case.count, wrong), LIMITS)
     assert problems == [f"{wrong} where {case.verdict} is expected"]
@@ -285,7 +348,7 @@ def test_exact_wrong_verdict_fails(index):
 
 @pytest.mark.parametrize("offset", [-1, 1])
 def test_exact_count_one_off_fails(offset):
-    case = logic.exact_cases(LIMITS)[1]
+    case = exact_cases()[1]
     problems = logic.judge_exact(case, exact_record(case.count + offset, "pass"), LIMITS)
     assert len(problems) == 1 and "count" in problems[0]
 
@@ -301,7 +364,7 @@ def test_exact_count_one_off_fails(offset):
     ({"done_delay_cycles": -37}, "cycles after"),
 ])
 def test_exact_broken_outputs_fail(changes, words):
-    case = logic.exact_cases(LIMITS)[2]
+    case = exact_cases()[2]
     problems = logic.judge_exact(case, exact_record(case.count, "pass", **changes), LIMITS)
     assert any(words in problem for problem in problems)
 
@@ -313,16 +376,7 @@ def test_exact_case_beside_its_limit_fails():
     assert any("does not give pass" in problem for problem in problems)
 
 
-EXACT_OUTPUT = """count = 3264
-done = 1
-busy = 0
-pass = 1
-fail = 0
-done_rises = 1
-unknowns = 0
-done_delay_cycles = 2
-logic/exact_count_bench.sv:96: $finish called at 128090000 (1ps)
-"""
+EXACT_OUTPUT = open(os.path.join(CASES, "exact_count_output.txt")).read()
 
 
 def test_read_exact_known_answer():
@@ -345,7 +399,7 @@ def test_read_exact_garbled_fails(text):
 
 def test_exact_bench_missing_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        logic.run_exact(logic.exact_cases(LIMITS)[0], LIMITS, str(tmp_path))
+        logic.run_exact(exact_cases()[0], LIMITS, str(tmp_path))
 
 
 @pytest.mark.parametrize("limits, verdict", [((3264, 3264), "pass"), ((3265, 4000), "fail"), ((3000, 3263), "fail")])
