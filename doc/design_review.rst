@@ -490,3 +490,14 @@ Cases from the review of milestones 2 and 3
        copies of the counter outside the repository failed it: ``>`` for ``>=`` at count_lo
        (1 failure), both limits exclusive (2), the verdict on the count before its last increment
        (2). The planted fault arming_edge_period gives 20 failures, 8 of them in the new cases.
+   * - R18
+     - The flow timed the counter at ss, 100 C and ff, -40 C only. The kit also holds ss at -40 C,
+       1.60 V, which in SKY130 can be the slower view by temperature inversion.
+     - low
+     - flow/config.mk gives the stock flow three corners, slow (ss, 100 C, 1.60 V), slow_cold (ss,
+       -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V), each with its own Liberty, so the flow repairs
+       against all three. flow/corners.tcl and flow/report.py report every corner, and a test
+       holds the report's corners to the flow's.
+     - flow (``signoff sim signoff/biquad.toml flow --corner tt``): setup slack 9.924, 9.077 and
+       14.840 ns at slow, slow_cold and fast, hold slack 0.586, 0.605 and 0.109 ns, no route or
+       antenna violation. The cold ss view is the slowest, and sets flow_setup at 9.077 ns.

@@ -6,10 +6,13 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/obt_counter.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # TIMING CORNERS
-# The kit's views nearest the supply and junction range: 1.60 V at 100 C, and 1.95 V at -40 C.
+# The kit's views nearest the supply and junction range: ss at 1.60 V, 100 C and -40 C, and ff at
+# 1.95 V, -40 C. The cold ss view is its own corner, because temperature inversion can make it the
+# slower one, and one corner with both views would hold two cells of every name.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow slow_cold fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "slow_cold", "fast")
 AGREEMENT_NS = 0.005
 
 
@@ -32,12 +32,13 @@ def read_metrics(path, keys):
 
 def read_corners(path):
     """Worst setup and hold slack at each corner, from the lines 'setup slow 9.91' of corners.tcl."""
+    corner_names = "|".join(CORNERS)
     if not os.path.isfile(path):
         raise ReportError(f"missing report {path}")
     slack = {}
     with open(path) as handle:
         for line in handle:
-            match = re.fullmatch(r"(setup|hold) (slow|fast) (\S+)", line.strip())
+            match = re.fullmatch(rf"(setup|hold) ({corner_names}) (\S+)", line.strip())
             if match:
                 try:
                     value = float(match.group(3))
