@@ -501,3 +501,19 @@ Cases from the review of milestones 2 and 3
      - flow (``signoff sim signoff/biquad.toml flow --corner tt``): setup slack 9.924, 9.077 and
        14.840 ns at slow, slow_cold and fast, hold slack 0.586, 0.605 and 0.109 ns, no route or
        antenna violation. The cold ss view is the slowest, and sets flow_setup at 9.077 ns.
+   * - R17
+     - layout/merge_fingers.py added each finger's ad/pd to the group's drain as written, so
+       fingers that Magic wrote with drain and source the other way round moved source junctions
+       onto the drain: against Magic's own per-finger netlist, xp and xn carried +17.9%, fp and fn
+       -5.4%, tail +7.0% and sp and sn -9.3% of their junction area. Its unit test locked the
+       error in.
+     - low
+     - A swapped finger's ad/pd and as/ps trade places before they are summed, and the script
+       now fails unless every net keeps the junction area and perimeter it had in Magic's
+       netlist. The test's swapped finger X1 is held to its nets, in either order of the fingers.
+     - Every net of the merged OTA now matches Magic's per-finger netlist to the printed
+       precision. stab at tt (``signoff sim signoff/biquad.toml stab --corner tt``, extracted
+       OTA): ota_pm 87.42 and 78.63 deg before, 87.39 and 78.60 deg after (OTA1, OTA2), cmfb_pm
+       63.63 and 61.35 deg before, 63.64 and 61.36 deg after. ota_gain
+       (``signoff sim signoff/ota.toml ota_gain --corner tt``) reads 83.08 dB before and after,
+       because signoff/ota.toml simulates signoff's own extraction with one device per finger.

@@ -1,7 +1,9 @@
+import math
 import sys
-from collections import OrderedDict
+from collections import OrderedDict, defaultdict
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(Exception):
@@ -45,6 +47,27 @@ def is_mos(line):
     return len(fields) > 5 and line[:1] in "Xx" and "fet" in fields[5]
 
 
+def junctions(lines):
+    """Drain and source junction area and perimeter on each net, over every transistor."""
+    totals = defaultdict(lambda: [0.0, 0.0])
+    for line in lines:
+        if is_mos(line):
+            _, drain, _, source, _, _, values = parse_mos(line)
+            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                totals[net][0] += values.get(area, 0.0)
+                totals[net][1] += values.get(perimeter, 0.0)
+    return totals
+
+
+def check_junctions(before, after):
+    """Fails unless every net keeps its junctions, within the printed precision."""
+    first, second = junctions(before), junctions(after)
+    for net in set(first) | set(second):
+        for old, new in zip(first[net], second[net]):
+            if not math.isclose(old, new, rel_tol=1e-5, abs_tol=1e-6):
+                raise NetlistError(f"junctions on net {net} change from {first[net]} to {second[net]}")
+
+
 # Magic extracts every finger as its own transistor, which makes the transient benches about eight
 # times slower. Fingers in parallel (same model, length, finger width, gate, body and the same pair
 # of source and drain nets) become one device with nf fingers and the summed width and junctions,
@@ -69,6 +92,10 @@ def merge(text):
             out.append(key)
         group = groups[key]
         group["nf"] += fingers
+        # A finger written with drain and source the other way round brings its drain junction to
+        # the group's source net, so its ad/pd and as/ps trade places.
+        if drain != source and drain == group["source"]:
+            values = {**values, **{field: values.get(other, 0.0) for field, other in SWAPPED.items()}}
         for field in SUMMED:
             group[field] += values.get(field, 0.0)
     text_out = []
@@ -81,6 +108,7 @@ def merge(text):
             f"{g['name']} {g['drain']} {g['gate']} {g['source']} {g['body']} {g['model']}"
             f" ad={g['ad']:.6g} pd={g['pd']:.6g} as={g['as']:.6g} ps={g['ps']:.6g}"
             f" w={g['w']:.6g} l={g['l']:.6g} nf={g['nf']}")
+    check_junctions(lines, text_out)
     return "\n".join(text_out) + "\n"
 
 

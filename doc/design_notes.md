@@ -192,6 +192,14 @@ areas, as the schematic draws them, and keeps every extracted capacitor. The sam
 48 s, and the ac bench at tt gives the same -3 dB corner to 1 Hz with either netlist. signoff
 simulates the merged netlist as the project's own extraction.
 
+The first merge added every finger's ad and pd to the group's drain as Magic wrote them. Magic
+writes the terminals of each finger in turn, so half the fingers of every multi-finger device came
+with drain and source the other way round. Where a device's drain and source junctions differ (the
+input pair, the folding cascodes and the NMOS cascodes), source junctions landed on the drain net
+(xp and xn +17.9%, tail +7.0%, fp and fn -5.4%, sp and sn -9.3% of junction area). The merge now swaps such a finger's junctions before summing them, and it
+fails unless every net keeps the junction area and perimeter that Magic's netlist gives it. The
+phase margins at tt moved by 0.03 deg or less.
+
 ## Runt on OSC
 
 A mismatch sample at tt put a 1 ns runt on OSC one CLK cycle before a true falling transition. The
