@@ -33,14 +33,19 @@ build/layout/jb_ota.gds: layout/jb_ota.tcl
 	@test -s $@ || { tail -20 build/layout/jb_ota.log; echo "no layout in $@"; exit 1; }
 
 # Magic's extraction has one transistor per finger; the benches simulate it with the fingers merged.
+# The kit's rules leave metal4-to-metal3 overlap inside every MIM, which is taken off first.
 EXTRACTED := build/extracted/jb_ota.merged.spice
+MAGIC_TECH ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
 extracted: $(EXTRACTED)
 
 build/extracted/jb_ota.spice: build/layout/jb_ota.gds build/xschem/jb_ota.spice
 	signoff extract signoff/ota.toml jb_ota
 
-$(EXTRACTED): build/extracted/jb_ota.spice layout/merge_fingers.py
+build/extracted/jb_ota.shielded.spice: build/extracted/jb_ota.spice layout/mim_overlap.py
+	$(PYTHON) layout/mim_overlap.py $(MAGIC_TECH) $< $@
+
+$(EXTRACTED): build/extracted/jb_ota.shielded.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
 # VERILOG-A MODEL

@@ -517,3 +517,21 @@ Cases from the review of milestones 2 and 3
        63.63 and 61.35 deg before, 63.64 and 61.36 deg after. ota_gain
        (``signoff sim signoff/ota.toml ota_gain --corner tt``) reads 83.08 dB before and after,
        because signoff/ota.toml simulates signoff's own extraction with one device per finger.
+   * - R17
+     - The OTA's extraction held the metal4-to-metal3 overlap inside every MIM (87.4 fF across
+       each Miller capacitor, 4% of Cc, and 75.6 fF from SENSE to VSS under CS), which the top
+       plate screens and the kit's MIM model already holds.
+     - low
+     - The kit's Magic rules put the plate's plane after metal5, so no plate shields metal3 from
+       metal4 (design notes). A step after extraction, layout/mim_overlap.py, takes each plate's
+       area times the kit's 84.03 aF/um2 off the one capacitor between its nets, fails where it
+       finds no MIM, no such capacitor or less than the overlap, and passes every other line
+       through. signoff/ota.toml now simulates the same netlist. The kit's rule stands in
+       signoff/pending as a 'tool:' row.
+     - Against a Magic extraction of the same layout with the plate's plane between metal3 and
+       metal4 (outside the repository), every capacitor between MIM plates agrees within 0.33 fF
+       and no other capacitor differs by more than 0.17 fF. stab at tt (``signoff sim
+       signoff/biquad.toml stab --corner tt``, extracted OTA): ota_pm 86.17 and 77.19 deg (OTA1,
+       OTA2) against 87.39 and 78.60 deg before, cmfb_pm 62.60 and 60.21 deg against 63.64 and
+       61.36 deg. ota_gain (``signoff sim signoff/ota.toml ota_gain --corner tt``): 83.08 dB
+       as before, unity gain 106.5 MHz against 103.5 MHz.

@@ -317,3 +317,19 @@ or 1. Once `$value$plusargs` has run, Icarus 13 can answer 1 to `$isunknown` of 
 known bits, which a module of a few lines shows. The bench reads its limits and count as plusargs,
 so it finds an unknown bit by the reduction `^{...} === 1'bx` instead. The reset test reads no
 plusargs and keeps `$isunknown`.
+
+## MIM overlap in the extraction
+
+The OTA's extraction put 87.4 fF between the plates of each 32 x 32 um Miller capacitor, 4% of Cc,
+on top of the MIM device itself, and 95.6 fF from SENSE to VSS, of which 75.6 fF lie under CS. It
+is metal4 over metal3 at the kit's 84.03 aF/um2 over the whole plate. In the kit's Magic technology
+the plate's layer sits on a plane ordered after metal5, and Magic takes only layers on the planes
+between two metals as a shield, so the top plate never screens metal3 from metal4. A 32 x 32 um MIM
+drawn alone reads 87.3 fF between its plates with the kit's file and 3.4 fF with the plate's plane
+moved between metal3 and metal4 in a copy of it.
+
+We do not edit the kit. After extraction, layout/mim_overlap.py takes each plate's area times the
+kit's coefficient off the capacitor between the MIM's nets, and the benches of both configurations
+simulate that netlist. A Magic extraction of the whole OTA with the plane moved agrees with it
+within 0.33 fF on every MIM and 0.17 fF elsewhere. Without the overlap, ota_pm at tt fell from 78.60
+to 77.19 deg and cmfb_pm from 61.36 to 60.21 deg, because the compensation lost 4% of Cc.
