@@ -39,8 +39,9 @@ MAGIC_TECH ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
 extracted: $(EXTRACTED)
 
+# signoff/ota.toml names the merged netlist as its extraction, which does not exist yet here.
 build/extracted/jb_ota.spice: build/layout/jb_ota.gds build/xschem/jb_ota.spice
-	signoff extract signoff/ota.toml jb_ota
+	signoff extract -D own_extraction= signoff/ota.toml jb_ota
 
 build/extracted/jb_ota.shielded.spice: build/extracted/jb_ota.spice layout/mim_overlap.py
 	$(PYTHON) layout/mim_overlap.py $(MAGIC_TECH) $< $@

@@ -59,6 +59,24 @@ let op_supply_ma = -1e3 * i(vdd)
 echo "op_cm_error_mv = $&op_cm_error_mv"
 echo "op_supply_ma = $&op_supply_ma"
 
+* FOLD CASCODE AND SINK HEADROOM, NODE VOLTAGES ONLY, SO THAT THE EXTRACTED OTA CAN BE PROBED
+let cascode_1p = v(xota1.xp) - v(xota1.sp)
+let cascode_1n = v(xota1.xn) - v(xota1.sn)
+let cascode_2p = v(xota2.xp) - v(xota2.sp)
+let cascode_2n = v(xota2.xn) - v(xota2.sn)
+let sink_1p = v(xota1.sp)
+let sink_1n = v(xota1.sn)
+let sink_2p = v(xota2.sp)
+let sink_2n = v(xota2.sn)
+echo "fold_cascode_vds_v = $&cascode_1p"
+echo "fold_cascode_vds_v = $&cascode_1n"
+echo "fold_cascode_vds_v = $&cascode_2p"
+echo "fold_cascode_vds_v = $&cascode_2n"
+echo "fold_sink_vds_v = $&sink_1p"
+echo "fold_sink_vds_v = $&sink_1n"
+echo "fold_sink_vds_v = $&sink_2p"
+echo "fold_sink_vds_v = $&sink_2n"
+
 save v(vdd) i(vdd) v(drive1p) v(drive1n) v(out1p) v(out1n) v(drive2p) v(drive2n) v(outp) v(outn) v(sense1) v(sense1_in) v(sense2) v(sense2_in) i(vbreak1p) i(vbreak1n) i(vbreak2p) i(vbreak2n) i(vbreak1s) i(vbreak2s)
 
 * OTA1, DIFFERENTIAL

@@ -535,3 +535,25 @@ Cases from the review of milestones 2 and 3
        OTA2) against 87.39 and 78.60 deg before, cmfb_pm 62.60 and 60.21 deg against 63.64 and
        61.36 deg. ota_gain (``signoff sim signoff/ota.toml ota_gain --corner tt``): 83.08 dB
        as before, unity gain 106.5 MHz against 103.5 MHz.
+   * - R17
+     - At ff_hot the fold cascode MCN1 had 0.196 V from drain to source against a Vdsat of
+       0.195 V, because NC from the W/L = 1/3 diode XMNC rose to 1.278 V there.
+     - medium
+     - XMNC is 1.15/3 um, which lowers NC to 1.216 V at ff_hot and 0.982 V at ss_cold. The
+       cascode's margin at ff_hot and the sink's at ss_cold are then equal (54 and 55 mV,
+       schematic), where the sink's margin at ss_cold was 83 mV before. Own row
+       fold_cascode_headroom: the cascodes' drain-source voltage in the extracted OTA against
+       0.20 V, the largest Vdsat over the corners in a schematic run, rounded up.
+     - stab at tt, ss_cold and ff_hot (``signoff sim signoff/biquad.toml stab --corner C``,
+       extracted OTA): fold_cascode_vds_v 0.453, 0.592 and 0.244 V, sink 0.265, 0.182 and
+       0.408 V. The schematic run of the same deck with the old diode read 0.196 V at ff_hot,
+       which the row fails. ``signoff run signoff/ota.toml``: DRC and LVS clean, ota_dc_gain
+       82.51, 82.70 and 77.74 dB at tt, ss_cold and ff_hot (83.08, 83.2 and 77.2 dB before).
+   * - R17
+     - res_high_po was used at W = 1 um, a width that the kit's device generator does not offer.
+     - low
+     - The nulling resistors RZ1 and RZ2 are 1.41 um wide and 3.27 um long, 1013 Ohm at tt as
+       before, and Magic extracts them as the kit's 1.41 um device. The averaging resistors RA1
+       and RA2 stay at 1 um: at 1.41 um their twenty segments need twice the area under CS and
+       would push into the core and the compensation resistors, a new floorplan of the cell.
+     - ``signoff run signoff/ota.toml`` at the same change (DRC, LVS, ota_dc_gain).

@@ -319,7 +319,7 @@ set y [row sink $y 4.5 $islands [tracks {VSS SP SN CM} 0.6 1.0] p VSS]
 # NMOS: CASCODES
 set islands {}
 lappend islands [list n 5 0.5 {SP XP SP XP SP} {NC NC NC NC}]   ;# XMCN1
-lappend islands [list n 1 3 {VSS NC} {NC}]                      ;# XMNC
+lappend islands [list n 1.15 3 {VSS NC} {NC}]                   ;# XMNC
 lappend islands [list n 5 0.5 {SN XN SN XN SN} {NC NC NC NC}]   ;# XMCN2
 lappend islands [list n 4 0.5 {VSS CR} {CR}]                    ;# XMCR
 set y [row cascode_n $y 5 $islands [tracks {SP XP NC VSS SN XN CR} 0.4 0.6] p VSS]
@@ -434,18 +434,21 @@ proc strap {x1 x2 y} {
     rect m4 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
 }
 
-# Poly segment 1 um wide, returning its head centres; Magic extracts the body plus 0.16 um.
-proc resistor {x y length} {
+# Poly segment, returning its head centres; Magic extracts the body plus 0.16 um.
+proc resistor {x y length {width 1}} {
     set body [expr {$length - 0.16}]
     set top [expr {$y + 4.32 + $body}]
-    rect xpc $x $y [expr {$x + 1}] [expr {$y + 2.16}]
-    rect xhrpoly $x [expr {$y + 2.16}] [expr {$x + 1}] [expr {$top - 2.16}]
-    rect xpc $x [expr {$top - 2.16}] [expr {$x + 1}] $top
+    set right [expr {$x + $width}]
+    # A wide head keeps its contact cuts 0.2 um in, or Magic's cut array reaches the metal1 edge.
+    set inset [expr {$width > 1 ? 0.2 : 0.08}]
+    rect xpc $x $y $right [expr {$y + 2.16}]
+    rect xhrpoly $x [expr {$y + 2.16}] $right [expr {$top - 2.16}]
+    rect xpc $x [expr {$top - 2.16}] $right $top
     foreach base [list $y [expr {$top - 2.16}]] {
-        rect mcon [expr {$x + 0.08}] [expr {$base + 0.085}] [expr {$x + 0.92}] [expr {$base + 2.075}]
-        rect m1 [expr {$x + 0.05}] [expr {$base + 0.055}] [expr {$x + 0.95}] [expr {$base + 2.105}]
+        rect mcon [expr {$x + $inset}] [expr {$base + 0.085}] [expr {$right - $inset}] [expr {$base + 2.075}]
+        rect m1 [expr {$x + 0.05}] [expr {$base + 0.055}] [expr {$right - 0.05}] [expr {$base + 2.105}]
     }
-    list [expr {$x + 0.5}] [expr {$y + 1.08}] [expr {$top - 1.08}]
+    list [expr {$x + $width / 2.0}] [expr {$y + 1.08}] [expr {$top - 1.08}]
 }
 
 # MiM capacitor, returning its box
@@ -514,8 +517,8 @@ stack $x_outn $y_outn 1 4
 # COMPENSATION
 set cc1 [mim -61.8 71.0 32 32]                                ;# XCC1
 set cc2 [mim 29.8 71.0 32 32]                                 ;# XCC2
-lassign [resistor -32.5 50.0 2] x_rz1 y_xp y_zp               ;# XRZ1
-lassign [resistor 31.5 50.0 2] x_rz2 y_xn y_zn                ;# XRZ2
+lassign [resistor -32.5 50.0 3.27 1.41] x_rz1 y_xp y_zp       ;# XRZ1
+lassign [resistor 31.5 50.0 3.27 1.41] x_rz2 y_xn y_zn        ;# XRZ2
 foreach {x y_z y_x} [list $x_rz1 $y_zp $y_xp $x_rz2 $y_zn $y_xn] {
     stack $x $y_z 1 3
     rect m3 [expr {$x - 0.25}] $y_z [expr {$x + 0.25}] [lindex $cc1 1]

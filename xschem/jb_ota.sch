@@ -13,7 +13,7 @@ T {park} -548 -448 0 0 0.2 0.2 {}
 T {outruns fold source} -748 -448 0 0 0.2 0.2 {}
 T {gm2} -1152 -478 0 1 0.2 0.2 {}
 T {load 170 uA} -1152 -688 0 1 0.2 0.2 {}
-T {nulling resistor} -885 -542 0 0 0.2 0.2 {}
+T {nulling resistor, 1.41 um as the kit characterises} -885 -542 0 0 0.2 0.2 {}
 T {Miller cap, sets GBW} -885 -622 0 0 0.2 0.2 {}
 T {fold source 150 uA} 388 -688 0 1 0.2 0.2 {}
 T {lvt for headroom} 388 -568 0 1 0.2 0.2 {}
@@ -24,7 +24,7 @@ T {park} 548 -448 0 1 0.2 0.2 {}
 T {outruns fold source} 748 -448 0 1 0.2 0.2 {}
 T {gm2} 1152 -478 0 0 0.2 0.2 {}
 T {load 170 uA} 1152 -688 0 0 0.2 0.2 {}
-T {nulling resistor} 885 -542 0 1 0.2 0.2 {}
+T {nulling resistor, 1.41 um as the kit characterises} 885 -542 0 1 0.2 0.2 {}
 T {Miller cap, sets GBW} 885 -622 0 1 0.2 0.2 {}
 T {tail 140 uA, low Vdsat} 12 -268 0 0 0.2 0.2 {}
 T {park} -2628 -688 0 0 0.2 0.2 {}
@@ -36,7 +36,7 @@ T {10 uA to cascode bias} -1888 -248 0 0 0.2 0.2 {}
 T {low W/L sets PC} -1912 -688 0 1 0.2 0.2 {}
 T {park} -1732 -688 0 1 0.2 0.2 {}
 T {10 uA to cascode bias} -1488 -688 0 0 0.2 0.2 {}
-T {low W/L sets NC} -1512 -248 0 1 0.2 0.2 {}
+T {W/L sets NC: cascode VDS and sink VDS margins equal at ff_hot and ss_cold} -1512 -248 0 1 0.2 0.2 {}
 T {park} -1352 -248 0 1 0.2 0.2 {}
 T {CM averaging} -2085 345 0 0 0.2 0.2 {}
 T {bypass across RA1} -1925 345 0 0 0.2 0.2 {}
@@ -340,7 +340,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -1480 -280 0 1 {name=MNC
-W=1
+W=1.15
 L=3
 nf=1
 mult=1
@@ -592,14 +592,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} -900 -550 2 0 {name=RZ1
-W=1
-L=2
+W=1.41
+L=3.27
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 900 -550 2 1 {name=RZ2
-W=1
-L=2
+W=1.41
+L=3.27
 model=res_high_po
 spiceprefix=X
 mult=1}

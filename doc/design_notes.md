@@ -333,3 +333,45 @@ kit's coefficient off the capacitor between the MIM's nets, and the benches of b
 simulate that netlist. A Magic extraction of the whole OTA with the plane moved agrees with it
 within 0.33 fF on every MIM and 0.17 fF elsewhere. Without the overlap, ota_pm at tt fell from 78.60
 to 77.19 deg and cmfb_pm from 61.36 to 60.21 deg, because the compensation lost 4% of Cc.
+
+## Fold cascode headroom
+
+At ff_hot the NMOS fold cascodes had 0.196 V from drain to source against a Vdsat of 0.195 V. The
+diode XMNC (W/L = 1/3 um at the 10 uA cascode bias) sets NC, and its overdrive grows with the
+bias current and the temperature, so NC went from 1.016 V at ss_cold to 1.278 V at ff_hot, while
+the drain (the second stage's gate) fell to 0.653 V. A wider diode lowers NC most where its
+overdrive is largest. Runs of the stab deck with the schematic OTA gave these margins (VDS minus
+Vdsat):
+
+| XMNC W (um) | cascode, ff_hot (mV) | sink, ss_cold (mV) |
+|---|---|---|
+| 1.00 | 2 | 83 |
+| 1.10 | 38 | 64 |
+| 1.15 | 54 | 55 |
+| 1.20 | 69 | 47 |
+| 1.40 | 121 | 18 |
+
+We took 1.15 um, where the two worst margins are equal. A replica bias that tracked the sink's
+Vdsat would keep more at both ends, at the cost of a new branch in the cell. The own row
+fold_cascode_headroom holds the cascodes' drain-source voltage in the extracted OTA to 0.20 V, the
+largest Vdsat over the corners, because Vdsat itself can be probed only in the schematic. The
+output common mode at the stab bench's operating point moved from 9.4 to 10.7 mV off VDD/2 at tt,
+and the OTA's DC gain from 83.1 to 82.5 dB.
+
+## Resistor widths in the OTA
+
+The nulling resistors are now 1.41 um wide, a width that the kit characterises, and 3.27 um long
+for the same 1013 Ohm at tt. Magic extracts a 1.41 um body as the kit's own 1.41 um device, whose
+model holds the voltage coefficient that the generic one lacks. The heads keep their contact cuts
+0.2 um in from the edge, or Magic's cut array reaches the edge of the metal1 and fails met1.5.
+
+The averaging resistors stay 1 um wide. For the same 127 kOhm each, twenty 1.41 um segments under
+CS need twice the area, and the array would grow into the core and the compensation resistors,
+so the change waits for a new floorplan of the cell.
+
+## Extraction of the OTA and its own netlist
+
+signoff/ota.toml names the merged netlist as the OTA's extraction, so that ota_gain simulates the
+same netlist as the macro's benches. signoff extract checks that netlist before it writes the raw
+one, and refused a stale one after a layout change, so the Makefile runs it with
+`-D own_extraction=`, which leaves the raw extraction alone.
