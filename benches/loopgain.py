@@ -7,6 +7,9 @@ import numpy as np
 import postrun
 from postrun import MeasurementError
 
+KICK_TIME = 300e-9          # the deck's common-mode kick
+SMALLEST_KICK_V = 0.5e-3
+
 LOOPS = (
     ("ota_pm_deg", "ota1_dm"),
     ("ota_pm_deg", "ota2_dm"),
@@ -59,6 +62,36 @@ def phase_margin(frequency, gain):
     return crossing, 180.0 - lag
 
 
+# A phase margin read at the crossing can't tell a stable loop with an open-loop right-half-plane
+# pole from a latched one. The kick tests the closed loop itself: from a stable operating point the
+# output common mode returns, and from a latched one it runs to a rail.
+def kick_residual(time, cm):
+    """Common-mode excursion left at the end of the run, as a share of the largest after the kick,
+    and that largest excursion in volts."""
+    if len(time) < 10 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("kick record: time does not rise over several points")
+    before = time < KICK_TIME
+    if np.count_nonzero(before) < 3 or time[-1] < 3 * KICK_TIME:
+        raise MeasurementError("kick record: too little time before or after the kick")
+    excursion = cm - np.mean(cm[before])
+    peak = np.max(np.abs(excursion[~before]))
+    if peak < SMALLEST_KICK_V:
+        raise MeasurementError(f"kick record: the common mode moved only {peak * 1e3:.3f} mV")
+    return abs(excursion[-1]) / peak, peak
+
+
+def measure_kick(path):
+    table = postrun.load_table(path)
+    if table.shape[1] != 4 or not np.array_equal(table[:, 0], table[:, 2]):
+        raise MeasurementError(f"{path}: expected time and the two common modes, got {table.shape}")
+    lines = []
+    for number, column in ((1, 1), (2, 3)):
+        residual, peak = kick_residual(table[:, 0], table[:, column])
+        lines.append(f"cm_kick_residual = {residual:.4f}")
+        lines.append(f"ota{number}_cm_kick_mv = {peak * 1e3:.2f}")
+    return lines
+
+
 def measure(folder):
     lines = []
     for figure, name in LOOPS:
@@ -69,7 +102,7 @@ def measure(folder):
         crossing, margin = phase_margin(frequency_v, loop_gain(v_driver, v_load, current))
         lines.append(f"{figure} = {margin:.2f}")
         lines.append(f"{name}_unity_mhz = {crossing / 1e6:.3f}")
-    return lines
+    return lines + measure_kick(os.path.join(folder, "cm_kick.txt"))
 
 
 def main(argv):

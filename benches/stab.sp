@@ -46,6 +46,10 @@ iinject2n 0 outn dc 0 ac 0
 iinject1s 0 sense1_in dc 0 ac 0
 iinject2s 0 sense2_in dc 0 ac 0
 
+* COMMON-MODE KICK, A 1 UA PULSE INTO EACH SENSE NODE IN THE TRANSIENT ONLY
+ikick1s 0 sense1_in dc 0 pulse(0 1u 300n 1n 1n 50n 1)
+ikick2s 0 sense2_in dc 0 pulse(0 1u 300n 1n 1n 50n 1)
+
 .control
 set num_threads=1
 
@@ -141,5 +145,12 @@ alter @iinject2s[acmag] = 1
 ac dec 40 1k 3g
 let current = -i(vbreak2s)
 wrdata loop_ota2_cm_i.txt current
+alter @iinject2s[acmag] = 0
+
+* COMMON-MODE KICK
+tran 2n 3u 0 10n
+let cm1 = (v(out1p) + v(out1n)) / 2
+let cm2 = (v(outp) + v(outn)) / 2
+wrdata cm_kick.txt cm1 cm2
 .endc
 .end

@@ -557,3 +557,17 @@ Cases from the review of milestones 2 and 3
        and RA2 stay at 1 um: at 1.41 um their twenty segments need twice the area under CS and
        would push into the core and the compensation resistors, a new floorplan of the cell.
      - ``signoff run signoff/ota.toml`` at the same change (DRC, LVS, ota_dc_gain).
+   * - R17
+     - OTA2's common-mode return ratio has an open-loop right-half-plane pole near 11 kHz. The
+       loop is stable (one counter-clockwise encirclement), but a latched loop with T(0) near
+       -127 could print the same phase margin, and nothing else told them apart.
+     - medium
+     - The stab deck ends with a transient from its operating point that kicks each OTA's sense
+       node with 1 uA for 50 ns. benches/loopgain.py prints the share of each output
+       common-mode excursion left 2.7 us later (cm_kick_residual): a stable loop returns (near
+       0), a latched one runs to a rail (1). Own row cmfb_returns, at most 0.1, at every corner.
+       Its tests hold a decaying and a growing kick to 0 and 1 and give each OTA its own figure.
+     - stab at tt, ss_cold and ff_hot (extracted OTA): cm_kick_residual below 0.0001 for both
+       OTAs after 34 to 39 mV excursions. A copy outside the repository with the CMFB pair's
+       gates exchanged (schematic OTA) settled at a rail, where the kick moved the common mode
+       by nothing and the figure refused to read, so the row fails there too.

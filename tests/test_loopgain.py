@@ -45,6 +45,22 @@ def exact_margin(amplifier_of, z_out_of, z_load_of):
     return low, 180.0 + phase[-1]
 
 
+KICK_TIME = np.linspace(0, 3e-6, 601)
+
+
+def kick(grows=False, size=-0.03, tau=0.1e-6, rest=0.889):
+    """Output common mode after the kick: decaying from a stable point, or running to VSS from a latched one."""
+    after = KICK_TIME >= loopgain.KICK_TIME
+    delay = KICK_TIME[after] - loopgain.KICK_TIME
+    excursion = np.zeros_like(KICK_TIME)
+    excursion[after] = size * (np.exp(delay / tau) if grows else np.exp(-delay / tau))
+    return rest + np.clip(excursion, -rest, 1.8 - rest)
+
+
+def write_kick(folder, first, second):
+    np.savetxt(os.path.join(folder, "cm_kick.txt"), np.column_stack([KICK_TIME, first, KICK_TIME, second]))
+
+
 def fill(folder, margins=(None, None, None, None)):
     loads = [
         (lambda f: two_pole(f, 1e3, 1e4, 5e7), lambda f: 1e3 + 0 * f, lambda f: 1 / (1j * 2 * math.pi * f * 2e-12) + 0 * f),
@@ -56,6 +72,7 @@ def fill(folder, margins=(None, None, None, None)):
     for (_, name), (amplifier, z_out, z_load) in zip(loopgain.LOOPS, loads):
         write_runs(folder, name, amplifier(FREQUENCY), z_out(FREQUENCY), z_load(FREQUENCY))
         expected.append(exact_margin(amplifier, z_out, z_load))
+    write_kick(folder, kick(), kick())
     return expected
 
 
@@ -139,11 +156,60 @@ def test_loop_that_never_crosses_unity_is_refused():
         loopgain.phase_margin(frequency, gain)
 
 
+# STABLE AND LATCHED COMMON-MODE LOOPS
+
+def test_stable_loop_returns_and_latched_loop_does_not():
+    stable, stable_peak = loopgain.kick_residual(KICK_TIME, kick())
+    latched, latched_peak = loopgain.kick_residual(KICK_TIME, kick(grows=True))
+    assert stable == pytest.approx(0.0, abs=1e-6)
+    assert stable_peak == pytest.approx(0.03, rel=1e-6)
+    assert latched == pytest.approx(1.0)
+    assert latched_peak == pytest.approx(0.889)
+
+
+def test_slow_return_leaves_its_share():
+    # 3 us after a kick that decays with 1.35 us, exp(-2.7 / 1.35) of it is left
+    residual, _ = loopgain.kick_residual(KICK_TIME, kick(tau=1.35e-6))
+    assert residual == pytest.approx(math.exp(-2.0), rel=0.01)
+
+
+def test_upward_kick_reads_the_same():
+    residual, peak = loopgain.kick_residual(KICK_TIME, kick(size=0.03, grows=True))
+    assert residual == pytest.approx(1.0) and peak == pytest.approx(1.8 - 0.889)
+
+
+@pytest.mark.parametrize("first_grows", [False, True])
+def test_each_ota_keeps_its_own_figure(tmp_path, first_grows):
+    fill(tmp_path)
+    write_kick(tmp_path, kick(grows=first_grows), kick(grows=not first_grows))
+    values = figures(loopgain.measure(tmp_path))
+    expected = [1.0, 0.0] if first_grows else [0.0, 1.0]
+    assert values["cm_kick_residual"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_kick_that_moves_nothing_fails():
+    with pytest.raises(loopgain.MeasurementError):
+        loopgain.kick_residual(KICK_TIME, np.full_like(KICK_TIME, 0.889))
+
+
+def test_kick_record_without_time_before_the_kick_fails():
+    late = KICK_TIME + loopgain.KICK_TIME
+    with pytest.raises(loopgain.MeasurementError):
+        loopgain.kick_residual(late, kick())
+
+
 # MISSING AND GARBLED INPUT
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["loop_ota2_cm_i.txt", "cm_kick.txt"])
+def test_missing_file_fails(tmp_path, name):
     fill(tmp_path)
-    os.remove(tmp_path / "loop_ota2_cm_i.txt")
+    os.remove(tmp_path / name)
+    assert loopgain.main(["loopgain", str(tmp_path)]) == 1
+
+
+def test_kick_record_with_one_common_mode_fails(tmp_path):
+    fill(tmp_path)
+    np.savetxt(tmp_path / "cm_kick.txt", np.column_stack([KICK_TIME, kick()]))
     assert loopgain.main(["loopgain", str(tmp_path)]) == 1
 
 

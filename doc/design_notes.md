@@ -375,3 +375,18 @@ signoff/ota.toml names the merged netlist as the OTA's extraction, so that ota_g
 same netlist as the macro's benches. signoff extract checks that netlist before it writes the raw
 one, and refused a stale one after a layout change, so the Makefile runs it with
 `-D own_extraction=`, which leaves the raw extraction alone.
+
+## Stable or latched common-mode loop
+
+OTA2's common-mode return ratio starts near -127 at DC, because it has an open-loop pole in the
+right half plane near 11 kHz, and it is stable because its Nyquist plot circles -1 once
+counter-clockwise. The margin that the stab bench reads at the unity crossing would be the same
+for a latched loop whose plot circles the other way, so the margin alone proves nothing here. We
+added a closed-loop test instead of an encirclement count, which would need the number of
+open-loop right-half-plane poles as well: the stab deck kicks each sense node from the operating
+point and the post script reads how much of the output common mode's excursion is left at the end.
+The transient adds about 3 s to a run of the deck.
+
+With the wider cascode diode the stab deck reaches its operating point at tt by source stepping
+where gmin stepping used to finish, and never by the transient fallback; the operating point rows
+read the same supply current as before.
