@@ -356,7 +356,9 @@ Vdsat would keep more at both ends, at the cost of a new branch in the cell. The
 fold_cascode_headroom holds the cascodes' drain-source voltage in the extracted OTA to 0.20 V, the
 largest Vdsat over the corners, because Vdsat itself can be probed only in the schematic. The
 output common mode at the stab bench's operating point moved from 9.4 to 10.7 mV off VDD/2 at tt,
-and the OTA's DC gain from 83.1 to 82.5 dB.
+and the OTA's DC gain from 83.1 to 82.5 dB. At the crossing ff, 1.62 V, 125 C the ac bench's
+operating point now sits 20.9 to 22.1 mV off VDD/2 over the three input common modes, against
+20.1 mV before, which stays on the pending list with the CMFB's systematic offset.
 
 ## Resistor widths in the OTA
 
