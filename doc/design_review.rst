@@ -546,8 +546,8 @@ Cases from the review of milestones 2 and 3
        0.20 V, the largest Vdsat over the corners in a schematic run, rounded up.
      - stab at tt, ss_cold and ff_hot (``signoff sim signoff/biquad.toml stab --corner C``,
        extracted OTA): fold_cascode_vds_v 0.453, 0.592 and 0.244 V, sink 0.265, 0.182 and
-       0.408 V. The schematic run of the same deck with the old diode read 0.196 V at ff_hot,
-       which the row fails. ``signoff run signoff/ota.toml``: DRC and LVS clean, ota_dc_gain
+       0.408 V. A schematic run of the stab deck's circuit with the old diode read 0.196 V at
+       ff_hot, which the row fails. ``signoff run signoff/ota.toml``: DRC and LVS clean, ota_dc_gain
        82.51, 82.70 and 77.74 dB at tt, ss_cold and ff_hot (83.08, 83.2 and 77.2 dB before).
    * - R17
      - res_high_po was used at W = 1 um, a width that the kit's device generator does not offer.
