@@ -27,8 +27,10 @@ NOMINAL_COUNT = 3300  # 64 periods at the design's 0.97 MHz
 
 RESET_VVP = "build/logic/reset_bench.vvp"
 COSIM_VVP = "build/logic/obt_counter_cosim.vvp"
+EXACT_VVP = "build/logic/exact_count_bench.vvp"
 OSDI = "build/model/jb_biquad.osdi"
 LIMITS = "study/limits.txt"  # written by the count-limit study
+CASES = "tests/cases/logic_cases.txt"
 
 
 @dataclass
@@ -44,21 +46,80 @@ class Case:
     timeout: str = None               # arm, count
 
 
-def cases(limits):
-    """The bench's cases; the parts outside the limits land 15% beyond them."""
-    low, high = limits
-    below = 0.85 * low / NOMINAL_COUNT
-    above = 1.15 * high / NOMINAL_COUNT
-    return [
-        Case("inside", "pass"),
-        Case("below", "fail", c_scale=below),
-        Case("above", "fail", c_scale=above),
-        Case("stuck_high", "fail", osc="high", timeout="arm"),
-        Case("stuck_low", "fail", osc="low", timeout="arm"),
-        Case("chatter", "pass", chatter=True),
-        Case("growing", "pass", start=1.5e-6),
-        Case("dies", "fail", test_off=100e-6, timeout="count"),
-    ]
+@dataclass
+class ExactCase:
+    name: str
+    verdict: str                      # pass, fail
+    count: int                        # CLK cycles over the 64 counted periods
+
+
+# CASES
+MODEL_SETTINGS = {
+    "count": r"(\d+(?:\.\d+)?)\*(count_lo|count_hi)",
+    "osc": r"(high|low)",
+    "timeout": r"(arm|count)",
+    "chatter": r"(yes)",
+    "start": r"(\d+(?:\.\d+)?)u",
+    "test_off": r"(\d+(?:\.\d+)?)u",
+}
+EXACT_SETTINGS = {"count": r"(count_lo|count_hi)([+-]\d+)?"}
+
+
+def model_case(name, verdict, settings, limits):
+    case = Case(name, verdict)
+    for key, match in settings.items():
+        if key == "count":
+            limit = limits[0] if match.group(2) == "count_lo" else limits[1]
+            case.c_scale = float(match.group(1)) * limit / NOMINAL_COUNT
+        elif key in ("start", "test_off"):
+            setattr(case, key, float(match.group(1) + "e-6"))
+        elif key == "chatter":
+            case.chatter = True
+        else:
+            setattr(case, key, match.group(1))
+    return case
+
+
+def exact_case(name, verdict, settings, limits):
+    match = settings["count"]
+    limit = limits[0] if match.group(1) == "count_lo" else limits[1]
+    return ExactCase(name, verdict, limit + int(match.group(2) or 0))
+
+
+def read_cases(path, limits):
+    """The model cases and the exact cases of a case file, with counts taken from the limits."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing case file {path}")
+    model, exact, names = [], [], set()
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            where = f"{path}:{number}"
+            if len(words) < 3 or words[1] not in ("model", "exact") or words[2] not in ("pass", "fail"):
+                raise MeasurementError(f"{where}: expected a name, model or exact, pass or fail: '{line.strip()}'")
+            name, bench, verdict = words[:3]
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", name) or name in names:
+                raise MeasurementError(f"{where}: bad or repeated case name '{name}'")
+            names.add(name)
+            allowed = MODEL_SETTINGS if bench == "model" else EXACT_SETTINGS
+            settings = {}
+            for word in words[3:]:
+                key, _, value = word.partition("=")
+                match = re.fullmatch(allowed[key], value) if key in allowed else None
+                if not match or key in settings:
+                    raise MeasurementError(f"{where}: bad or repeated setting '{word}' for a {bench} case")
+                settings[key] = match
+            if bench == "model":
+                model.append(model_case(name, verdict, settings, limits))
+            elif "count" not in settings:
+                raise MeasurementError(f"{where}: an exact case needs a count")
+            else:
+                exact.append(exact_case(name, verdict, settings, limits))
+    if not model or not exact:
+        raise MeasurementError(f"{path}: both model and exact cases are needed")
+    return model, exact
 
 
 def read_limits(path):
@@ -349,6 +410,67 @@ def judge(case, time, osc, done, levels, count, limits):
     return failures, expected
 
 
+# EXACT COUNTS
+EXACT_FIELDS = ("count", "done", "busy", "pass", "fail", "done_rises", "unknowns", "done_delay_cycles")
+
+
+def read_exact(text):
+    """The exact-count bench's results from its output, refusing any other line."""
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or re.fullmatch(r"\S+: \$finish called at \d+ \(\w+\)", line):
+            continue
+        match = re.fullmatch(r"(\w+) = (-?\d+)", line)
+        if not match or match.group(1) not in EXACT_FIELDS or match.group(1) in values:
+            raise MeasurementError(f"exact-count bench: unexpected line '{line}'")
+        values[match.group(1)] = int(match.group(2))
+    missing = [name for name in EXACT_FIELDS if name not in values]
+    if missing:
+        raise MeasurementError(f"exact-count bench: no value for {', '.join(missing)}")
+    return values
+
+
+def run_exact(case, limits, root):
+    path = os.path.join(root, EXACT_VVP)
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing {path}; run make logic")
+    low, high = limits
+    result = subprocess.run(["vvp", "-n", path, f"+count_lo={low}", f"+count_hi={high}", f"+count={case.count}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasurementError(f"case {case.name}: exact-count bench failed:\n{result.stdout}{result.stderr}")
+    return read_exact(result.stdout)
+
+
+def judge_exact(case, values, limits):
+    """Failed checks of one exact count: the count itself, one done, and the case's verdict."""
+    failures = []
+    low, high = limits
+    if (low <= case.count <= high) != (case.verdict == "pass"):
+        failures.append(f"count {case.count} does not give {case.verdict} with limits {limits}")
+    if values["unknowns"]:
+        failures.append(f"{values['unknowns']} cycles with an unknown output")
+    for name in ("done", "busy", "pass", "fail"):
+        if values[name] not in (0, 1):
+            failures.append(f"{name} reads {values[name]}")
+    if values["done_rises"] != 1 or values["done"] != 1:
+        failures.append(f"done rose {values['done_rises']} times and ends at {values['done']}")
+        return failures
+    if values["busy"]:
+        failures.append("busy still high after done")
+    if values["count"] != case.count:
+        failures.append(f"count {values['count']} where {case.count} cycles were driven")
+    if values["pass"] == values["fail"]:
+        failures.append(f"pass {values['pass']} and fail {values['fail']}")
+    elif ("pass" if values["pass"] else "fail") != case.verdict:
+        failures.append(f"{'pass' if values['pass'] else 'fail'} where {case.verdict} is expected")
+    delay = values["done_delay_cycles"]
+    if not DONE_DELAY_CYCLES[0] <= delay <= DONE_DELAY_CYCLES[1]:
+        failures.append(f"done {delay} cycles after the last counted OSC edge")
+    return failures
+
+
 # RESET TEST
 def reset_test(root):
     path = os.path.join(root, RESET_VVP)
@@ -363,7 +485,7 @@ def reset_test(root):
 
 def measure(folder, root="."):
     root = os.path.abspath(root)
-    for name in (COSIM_VVP, OSDI):
+    for name in (COSIM_VVP, EXACT_VVP, OSDI):
         if not os.path.isfile(os.path.join(root, name)):
             raise MeasurementError(f"missing {name}; run make logic model")
 
@@ -373,7 +495,7 @@ def measure(folder, root="."):
 
     path = limits_file(root)
     limits = read_limits(path)
-    runs = cases(limits)
+    runs, exact_runs = read_cases(os.path.join(root, CASES), limits)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         works = list(pool.map(lambda case: run_case(case, limits, root, folder), runs))
 
@@ -389,6 +511,13 @@ def measure(folder, root="."):
         lines.append(f"count_{case.name} = {count}")
         if expected is not None:
             lines.append(f"expected_count_{case.name} = {expected:.1f}")
+    for case in exact_runs:
+        values = run_exact(case, limits, root)
+        problems = judge_exact(case, values, limits)
+        for problem in problems:
+            print(f"logic: case {case.name}: {problem}", file=sys.stderr)
+        failures += len(problems)
+        lines.append(f"count_{case.name} = {values['count']}")
     lines.append(f"bench_failures = {failures}")
     print(f"logic: limits {limits[0]} and {limits[1]} from {os.path.relpath(path, root)}", file=sys.stderr)
     return lines

@@ -50,6 +50,10 @@ iinject2n 0 outn dc 0 ac 0
 iinject1s 0 sense1_in dc 0 ac 0
 iinject2s 0 sense2_in dc 0 ac 0
 
+* COMMON-MODE KICK, A 1 UA PULSE INTO EACH SENSE NODE IN THE TRANSIENT ONLY
+ikick1s 0 sense1_in dc 0 pulse(0 1u 300n 1n 1n 50n 1)
+ikick2s 0 sense2_in dc 0 pulse(0 1u 300n 1n 1n 50n 1)
+
 .control
 set num_threads=1
 
@@ -62,6 +66,24 @@ let op_cm_error_mv = 1e3 * max(abs(cm1 - half), abs(cm2 - half))
 let op_supply_ma = -1e3 * i(vdd)
 echo "op_cm_error_mv = $&op_cm_error_mv"
 echo "op_supply_ma = $&op_supply_ma"
+
+* FOLD CASCODE AND SINK HEADROOM, NODE VOLTAGES ONLY, SO THAT THE EXTRACTED OTA CAN BE PROBED
+let cascode_1p = v(xota1.xp) - v(xota1.sp)
+let cascode_1n = v(xota1.xn) - v(xota1.sn)
+let cascode_2p = v(xota2.xp) - v(xota2.sp)
+let cascode_2n = v(xota2.xn) - v(xota2.sn)
+let sink_1p = v(xota1.sp)
+let sink_1n = v(xota1.sn)
+let sink_2p = v(xota2.sp)
+let sink_2n = v(xota2.sn)
+echo "fold_cascode_vds_v = $&cascode_1p"
+echo "fold_cascode_vds_v = $&cascode_1n"
+echo "fold_cascode_vds_v = $&cascode_2p"
+echo "fold_cascode_vds_v = $&cascode_2n"
+echo "fold_sink_vds_v = $&sink_1p"
+echo "fold_sink_vds_v = $&sink_1n"
+echo "fold_sink_vds_v = $&sink_2p"
+echo "fold_sink_vds_v = $&sink_2n"
 
 save v(vdd) i(vdd) v(drive1p) v(drive1n) v(out1p) v(out1n) v(drive2p) v(drive2n) v(outp) v(outn) v(sense1) v(sense1_in) v(sense2) v(sense2_in) i(vbreak1p) i(vbreak1n) i(vbreak2p) i(vbreak2n) i(vbreak1s) i(vbreak2s)
 
@@ -127,5 +149,12 @@ alter @iinject2s[acmag] = 1
 ac dec 40 1k 3g
 let current = -i(vbreak2s)
 wrdata loop_ota2_cm_i.txt current
+alter @iinject2s[acmag] = 0
+
+* COMMON-MODE KICK
+tran 2n 3u 0 10n
+let cm1 = (v(out1p) + v(out1n)) / 2
+let cm2 = (v(outp) + v(outn)) / 2
+wrdata cm_kick.txt cm1 cm2
 .endc
 .end

@@ -525,6 +525,115 @@ that the network will use. The inputs must be made again when the network change
        typical part's window at 27 C and 1.8 V is 0.7942 to 1.2644 MHz. Known-answer tests of
        the map (tests/cases/resistor_unit.csv) and of a part moved to 125 C.
 
+Cases from the review of milestones 2 and 3
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The logic bench's parts below and above the limits lay 15% beyond them, and its expected
+       verdict was left open within one count of a limit, so exclusive limits or a verdict taken
+       on the count before its last increment passed every check.
+     - medium
+     - logic/exact_count_bench.sv drives the counter in Icarus with an arming edge and 64 OSC
+       periods of whole CLK cycles that add up to count_lo - 1, count_lo, count_hi and
+       count_hi + 1, with the limits read from the study's file. Each case has its exact count and
+       verdict, and every miss adds to bench_failures. The bench reads its cases, the model's and
+       the exact ones, from tests/cases/logic_cases.txt, and refuses a missing or garbled file.
+     - logic_bench (``signoff sim signoff/biquad.toml logic --corner tt``): counts 2532, 2533,
+       4291 and 4292 read exactly, with fail, pass, pass and fail, and bench_failures 0. Patched
+       copies of the counter outside the repository failed it: ``>`` for ``>=`` at count_lo
+       (1 failure), both limits exclusive (2), the verdict on the count before its last increment
+       (2). The planted fault arming_edge_period gives 20 failures, 8 of them in the new cases.
+   * - R18
+     - The flow timed the counter at ss, 100 C and ff, -40 C only. The kit also holds ss at -40 C,
+       1.60 V, which in SKY130 can be the slower view by temperature inversion.
+     - low
+     - flow/config.mk gives the stock flow three corners, slow (ss, 100 C, 1.60 V), slow_cold (ss,
+       -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V), each with its own Liberty, so the flow repairs
+       against all three. flow/corners.tcl and flow/report.py report every corner, and a test
+       holds the report's corners to the flow's.
+     - flow (``signoff sim signoff/biquad.toml flow --corner tt``): setup slack 9.924, 9.077 and
+       14.840 ns at slow, slow_cold and fast, hold slack 0.586, 0.605 and 0.109 ns, no route or
+       antenna violation. The cold ss view is the slowest, and sets flow_setup at 9.077 ns.
+   * - R17
+     - layout/merge_fingers.py added each finger's ad/pd to the group's drain as written, so
+       fingers that Magic wrote with drain and source the other way round moved source junctions
+       onto the drain: against Magic's own per-finger netlist, xp and xn carried +17.9%, fp and fn
+       -5.4%, tail +7.0% and sp and sn -9.3% of their junction area. Its unit test locked the
+       error in.
+     - low
+     - A swapped finger's ad/pd and as/ps trade places before they are summed, and the script
+       now fails unless every net keeps the junction area and perimeter it had in Magic's
+       netlist. The test's swapped finger X1 is held to its nets, in either order of the fingers.
+     - Every net of the merged OTA now matches Magic's per-finger netlist to the printed
+       precision. stab at tt (``signoff sim signoff/biquad.toml stab --corner tt``, extracted
+       OTA): ota_pm 87.42 and 78.63 deg before, 87.39 and 78.60 deg after (OTA1, OTA2), cmfb_pm
+       63.63 and 61.35 deg before, 63.64 and 61.36 deg after. ota_gain
+       (``signoff sim signoff/ota.toml ota_gain --corner tt``) reads 83.08 dB before and after,
+       because signoff/ota.toml simulates signoff's own extraction with one device per finger.
+   * - R17
+     - The OTA's extraction held the metal4-to-metal3 overlap inside every MIM (87.4 fF across
+       each Miller capacitor, 4% of Cc, and 75.6 fF from SENSE to VSS under CS), which the top
+       plate screens and the kit's MIM model already holds.
+     - low
+     - The kit's Magic rules put the plate's plane after metal5, so no plate shields metal3 from
+       metal4 (design notes). A step after extraction, layout/mim_overlap.py, takes each plate's
+       area times the kit's 84.03 aF/um2 off the one capacitor between its nets, fails where it
+       finds no MIM, no such capacitor or less than the overlap, and passes every other line
+       through. signoff/ota.toml now simulates the same netlist. The kit's rule stands in
+       signoff/pending as a 'tool:' row.
+     - Against a Magic extraction of the same layout with the plate's plane between metal3 and
+       metal4 (outside the repository), every capacitor between MIM plates agrees within 0.33 fF
+       and no other capacitor differs by more than 0.17 fF. stab at tt (``signoff sim
+       signoff/biquad.toml stab --corner tt``, extracted OTA): ota_pm 86.17 and 77.19 deg (OTA1,
+       OTA2) against 87.39 and 78.60 deg before, cmfb_pm 62.60 and 60.21 deg against 63.64 and
+       61.36 deg. ota_gain (``signoff sim signoff/ota.toml ota_gain --corner tt``): 83.08 dB
+       as before, unity gain 106.5 MHz against 103.5 MHz.
+   * - R17
+     - At ff_hot the fold cascode MCN1 had 0.196 V from drain to source against a Vdsat of
+       0.195 V, because NC from the W/L = 1/3 diode XMNC rose to 1.278 V there.
+     - medium
+     - XMNC is 1.15/3 um, which lowers NC to 1.216 V at ff_hot and 0.982 V at ss_cold. The
+       cascode's margin at ff_hot and the sink's at ss_cold are then equal (54 and 55 mV,
+       schematic), where the sink's margin at ss_cold was 83 mV before. Own row
+       fold_cascode_headroom: the cascodes' drain-source voltage in the extracted OTA against
+       0.20 V, the largest Vdsat over the corners in a schematic run, rounded up.
+     - stab at tt, ss_cold and ff_hot (``signoff sim signoff/biquad.toml stab --corner C``,
+       extracted OTA): fold_cascode_vds_v 0.453, 0.592 and 0.244 V, sink 0.265, 0.182 and
+       0.408 V. A schematic run of the stab deck's circuit with the old diode read 0.196 V at
+       ff_hot, which the row fails. ``signoff run signoff/ota.toml``: DRC and LVS clean, ota_dc_gain
+       82.51, 82.70 and 77.74 dB at tt, ss_cold and ff_hot (83.08, 83.2 and 77.2 dB before).
+   * - R17
+     - res_high_po was used at W = 1 um, a width that the kit's device generator does not offer.
+     - low
+     - The nulling resistors RZ1 and RZ2 are 1.41 um wide and 3.27 um long, 1013 Ohm at tt as
+       before, and Magic extracts them as the kit's 1.41 um device. The averaging resistors RA1
+       and RA2 stay at 1 um: at 1.41 um their twenty segments need twice the area under CS and
+       would push into the core and the compensation resistors, a new floorplan of the cell.
+     - ``signoff run signoff/ota.toml`` at the same change (DRC, LVS, ota_dc_gain).
+   * - R17
+     - OTA2's common-mode return ratio has an open-loop right-half-plane pole near 11 kHz. The
+       loop is stable (one counter-clockwise encirclement), but a latched loop with T(0) near
+       -127 could print the same phase margin, and nothing else told them apart.
+     - medium
+     - The stab deck ends with a transient from its operating point that kicks each OTA's sense
+       node with 1 uA for 50 ns. benches/loopgain.py prints the share of each output
+       common-mode excursion left 2.7 us later (cm_kick_residual): a stable loop returns (near
+       0), a latched one runs to a rail (1). Own row cmfb_returns, at most 0.1, at every corner.
+       Its tests hold a decaying and a growing kick to 0 and 1 and give each OTA its own figure.
+     - stab at tt, ss_cold and ff_hot (extracted OTA): cm_kick_residual below 0.0001 for both
+       OTAs after 34 to 39 mV excursions. A copy outside the repository with the CMFB pair's
+       gates exchanged (schematic OTA) settled at a rail, where the kick moved the common mode
+       by nothing and the figure refused to read, so the row fails there too.
+
 The Q screen: review of the second damping setting
 ---------------------------------------------------
 

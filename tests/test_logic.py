@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -8,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import logic  # noqa: E402
 from postrun import MeasurementError  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 CYCLE = logic.CLOCK_PERIOD
 HIGH = logic.SUPPLY
 LIMITS = (2500, 4400)
@@ -87,6 +89,64 @@ def test_study_limits_are_readable():
 def test_limits_file_missing_fails(tmp_path):
     with pytest.raises(MeasurementError):
         logic.limits_file(str(tmp_path))
+
+
+# CASE FILE
+
+def test_model_cases_known_answer():
+    model, _ = logic.read_cases(os.path.join(CASES, "logic_cases.txt"), LIMITS)
+    found = {case.name: case for case in model}
+    assert list(found) == ["inside", "below", "above", "stuck_high", "stuck_low", "chatter", "growing", "dies"]
+    assert found["below"].c_scale * logic.NOMINAL_COUNT == pytest.approx(0.85 * 2500)
+    assert found["above"].c_scale * logic.NOMINAL_COUNT == pytest.approx(1.15 * 4400)
+    assert found["inside"].c_scale == 1.0 and found["inside"].verdict == "pass"
+    assert (found["stuck_high"].osc, found["stuck_high"].timeout) == ("high", "arm")
+    assert (found["stuck_low"].osc, found["stuck_low"].verdict) == ("low", "fail")
+    assert found["chatter"].chatter and not found["inside"].chatter
+    assert found["growing"].start == pytest.approx(1.5e-6)
+    assert found["dies"].test_off == pytest.approx(100e-6) and found["dies"].timeout == "count"
+
+
+def test_exact_counts_follow_the_limits(tmp_path):
+    path = tmp_path / "cases.txt"
+    path.write_text("inside model pass\nlow exact pass count=count_lo\nhigh exact fail count=count_hi+12\n")
+    _, exact = logic.read_cases(str(path), (3010, 3620))
+    assert [(case.name, case.verdict, case.count) for case in exact] == [("low", "pass", 3010), ("high", "fail", 3632)]
+
+
+@pytest.mark.parametrize("line", [
+    "at_low exact pass",
+    "at_low exact pass count=3000",
+    "at_low exact pass count=0.9*count_lo",
+    "at_low exact maybe count=count_lo",
+    "at_low model pass count=count_lo-1",
+    "at_low model pass osc=sideways",
+    "at_low model pass start=1.5",
+    "at_low model pass timeout=arm timeout=count",
+    "at_low model pass colour=red",
+    "at_low analog pass",
+    "inside model pass",
+    "Inside model pass",
+    "at_low",
+])
+def test_garbled_case_fails(tmp_path, line):
+    path = tmp_path / "cases.txt"
+    path.write_text(f"inside model pass\nbelow_low exact fail count=count_lo-1\n{line}\n")
+    with pytest.raises(MeasurementError):
+        logic.read_cases(str(path), LIMITS)
+
+
+@pytest.mark.parametrize("text", ["", "# nothing\n", "inside model pass\n", "at_low exact pass count=count_lo\n"])
+def test_case_file_without_both_benches_fails(tmp_path, text):
+    path = tmp_path / "cases.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        logic.read_cases(str(path), LIMITS)
+
+
+def test_case_file_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        logic.read_cases(str(tmp_path / "cases.txt"), LIMITS)
 
 
 # FINAL OUTPUTS
@@ -250,3 +310,107 @@ def test_time_out_while_counting():
     assert found == pytest.approx(expected)
     problems, _ = logic.judge(case, time, osc, step(time, finish), failed, round(expected) - 52, LIMITS)
     assert any("to the time-out" in problem for problem in problems)
+
+
+# EXACT COUNTS IN ICARUS
+
+def exact_record(count, verdict, **changes):
+    values = {"count": count, "done": 1, "busy": 0, "pass": int(verdict == "pass"), "fail": int(verdict == "fail"),
+              "done_rises": 1, "unknowns": 0, "done_delay_cycles": 2}
+    values.update(changes)
+    return values
+
+
+def exact_cases(limits=LIMITS):
+    return logic.read_cases(os.path.join(CASES, "logic_cases.txt"), limits)[1]
+
+
+def test_exact_cases_sit_on_and_beside_the_limits():
+    found = [(case.name, case.verdict, case.count) for case in exact_cases()]
+    assert found == [("below_low", "fail", 2499), ("at_low", "pass", 2500),
+                     ("at_high", "pass", 4400), ("above_high", "fail", 4401)]
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_exact_right_verdict_passes(index):
+    case = exact_cases()[index]
+    assert logic.judge_exact(case, exact_record(case.count, case.verdict), LIMITS) == []
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_exact_wrong_verdict_fails(index):
+    # Exclusive limits fail at_low and at_high, and a verdict one count early fails at_low or above_high
+    case = exact_cases()[index]
+    wrong = "pass" if case.verdict == "fail" else "fail"
+    problems = logic.judge_exact(case, exact_record(case.count, wrong), LIMITS)
+    assert problems == [f"{wrong} where {case.verdict} is expected"]
+
+
+@pytest.mark.parametrize("offset", [-1, 1])
+def test_exact_count_one_off_fails(offset):
+    case = exact_cases()[1]
+    problems = logic.judge_exact(case, exact_record(case.count + offset, "pass"), LIMITS)
+    assert len(problems) == 1 and "count" in problems[0]
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"pass": 1, "fail": 1}, "pass 1 and fail 1"),
+    ({"pass": 0, "fail": 0}, "pass 0 and fail 0"),
+    ({"done_rises": 2}, "rose 2 times"),
+    ({"done": 0, "done_rises": 0}, "rose 0 times"),
+    ({"unknowns": 3}, "unknown"),
+    ({"busy": 1}, "busy"),
+    ({"done_delay_cycles": 9}, "cycles after"),
+    ({"done_delay_cycles": -37}, "cycles after"),
+])
+def test_exact_broken_outputs_fail(changes, words):
+    case = exact_cases()[2]
+    problems = logic.judge_exact(case, exact_record(case.count, "pass", **changes), LIMITS)
+    assert any(words in problem for problem in problems)
+
+
+def test_exact_case_beside_its_limit_fails():
+    # A case meant to sit on the lower limit that lies one count below it tests nothing
+    case = logic.ExactCase("at_low", "pass", 2499)
+    problems = logic.judge_exact(case, exact_record(2499, "pass"), LIMITS)
+    assert any("does not give pass" in problem for problem in problems)
+
+
+EXACT_OUTPUT = open(os.path.join(CASES, "exact_count_output.txt")).read()
+
+
+def test_read_exact_known_answer():
+    values = logic.read_exact(EXACT_OUTPUT)
+    assert values["count"] == 3264 and values["pass"] == 1 and values["fail"] == 0
+    assert values["done_delay_cycles"] == 2
+
+
+@pytest.mark.parametrize("text", [
+    EXACT_OUTPUT.replace("count = 3264\n", ""),
+    EXACT_OUTPUT.replace("pass = 1", "pass = x"),
+    EXACT_OUTPUT + "count = 3265\n",
+    EXACT_OUTPUT + "VCD info: dumpfile\n",
+    "",
+])
+def test_read_exact_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        logic.read_exact(text)
+
+
+def test_exact_bench_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        logic.run_exact(exact_cases()[0], LIMITS, str(tmp_path))
+
+
+@pytest.mark.parametrize("limits, verdict", [((3264, 3264), "pass"), ((3265, 4000), "fail"), ((3000, 3263), "fail")])
+def test_exact_bench_in_icarus(tmp_path, limits, verdict):
+    # 64 periods of 51 cycles
+    root = os.path.join(os.path.dirname(__file__), "..")
+    target = tmp_path / logic.EXACT_VVP
+    target.parent.mkdir(parents=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), os.path.join(root, "rtl", "obt_counter.sv"),
+                    os.path.join(root, "logic", "exact_count_bench.sv")], check=True)
+    case = logic.ExactCase("periods_of_51", verdict, 3264)
+    values = logic.run_exact(case, limits, str(tmp_path))
+    assert values["count"] == 3264
+    assert logic.judge_exact(case, values, limits) == []

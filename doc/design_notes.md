@@ -192,6 +192,14 @@ areas, as the schematic draws them, and keeps every extracted capacitor. The sam
 48 s, and the ac bench at tt gives the same -3 dB corner to 1 Hz with either netlist. signoff
 simulates the merged netlist as the project's own extraction.
 
+The first merge added every finger's ad and pd to the group's drain as Magic wrote them. Magic
+writes the terminals of each finger in turn, so half the fingers of every multi-finger device came
+with drain and source the other way round. Where a device's drain and source junctions differ (the
+input pair, the folding cascodes and the NMOS cascodes), source junctions landed on the drain net
+(xp and xn +17.9%, tail +7.0%, fp and fn -5.4%, sp and sn -9.3% of junction area). The merge now swaps such a finger's junctions before summing them, and it
+fails unless every net keeps the junction area and perimeter that Magic's netlist gives it. The
+phase margins at tt moved by 0.03 deg or less.
+
 ## Runt on OSC
 
 A mismatch sample at tt put a 1 ns runt on OSC one CLK cycle before a true falling transition. The
@@ -351,3 +359,86 @@ and ss_cold, where the measured phase up to a tenth of unity gain runs ahead of 
 one pole (A0 and GBW), fp2 is held at 1 THz, and the bench prints the phase that one pole leaves
 out at 1 MHz: +0.006, +0.018 and -0.024 deg at tt, ss_cold and ff_hot. model_fosc moved by at most
 0.001 points.
+
+## Unknown outputs in the exact-count bench
+
+The first exact-count bench counted an unknown output in every cycle, though each bit printed as 0
+or 1. Once `$value$plusargs` has run, Icarus 13 can answer 1 to `$isunknown` of a concatenation of
+known bits, which a module of a few lines shows. The bench reads its limits and count as plusargs,
+so it finds an unknown bit by the reduction `^{...} === 1'bx` instead. The reset test reads no
+plusargs and keeps `$isunknown`.
+
+## MIM overlap in the extraction
+
+The OTA's extraction put 87.4 fF between the plates of each 32 x 32 um Miller capacitor, 4% of Cc,
+on top of the MIM device itself, and 95.6 fF from SENSE to VSS, of which 75.6 fF lie under CS. It
+is metal4 over metal3 at the kit's 84.03 aF/um2 over the whole plate. In the kit's Magic technology
+the plate's layer sits on a plane ordered after metal5, and Magic takes only layers on the planes
+between two metals as a shield, so the top plate never screens metal3 from metal4. A 32 x 32 um MIM
+drawn alone reads 87.3 fF between its plates with the kit's file and 3.4 fF with the plate's plane
+moved between metal3 and metal4 in a copy of it.
+
+We do not edit the kit. After extraction, layout/mim_overlap.py takes each plate's area times the
+kit's coefficient off the capacitor between the MIM's nets, and the benches of both configurations
+simulate that netlist. A Magic extraction of the whole OTA with the plane moved agrees with it
+within 0.33 fF on every MIM and 0.17 fF elsewhere. Without the overlap, ota_pm at tt fell from 78.60
+to 77.19 deg and cmfb_pm from 61.36 to 60.21 deg, because the compensation lost 4% of Cc.
+
+## Fold cascode headroom
+
+At ff_hot the NMOS fold cascodes had 0.196 V from drain to source against a Vdsat of 0.195 V. The
+diode XMNC (W/L = 1/3 um at the 10 uA cascode bias) sets NC, and its overdrive grows with the
+bias current and the temperature, so NC went from 1.016 V at ss_cold to 1.278 V at ff_hot, while
+the drain (the second stage's gate) fell to 0.653 V. A wider diode lowers NC most where its
+overdrive is largest. Runs of the stab deck with the schematic OTA gave these margins (VDS minus
+Vdsat):
+
+| XMNC W (um) | cascode, ff_hot (mV) | sink, ss_cold (mV) |
+|---|---|---|
+| 1.00 | 2 | 83 |
+| 1.10 | 38 | 64 |
+| 1.15 | 54 | 55 |
+| 1.20 | 69 | 47 |
+| 1.40 | 121 | 18 |
+
+We took 1.15 um, where the two worst margins are equal. A replica bias that tracked the sink's
+Vdsat would keep more at both ends, at the cost of a new branch in the cell. The own row
+fold_cascode_headroom holds the cascodes' drain-source voltage in the extracted OTA to 0.20 V, the
+largest Vdsat over the corners, because Vdsat itself can be probed only in the schematic. The
+output common mode at the stab bench's operating point moved from 9.4 to 10.7 mV off VDD/2 at tt,
+and the OTA's DC gain from 83.1 to 82.5 dB. At the crossing ff, 1.62 V, 125 C the ac bench's
+operating point now sits 20.9 to 22.1 mV off VDD/2 over the three input common modes, against
+20.1 mV before, which stays on the pending list with the CMFB's systematic offset.
+
+## Resistor widths in the OTA
+
+The nulling resistors are now 1.41 um wide, a width that the kit characterises, and 3.27 um long
+for the same 1013 Ohm at tt. Magic extracts a 1.41 um body as the kit's own 1.41 um device, whose
+model holds the voltage coefficient that the generic one lacks. The heads keep their contact cuts
+0.2 um in from the edge, or Magic's cut array reaches the edge of the metal1 and fails met1.5.
+
+The averaging resistors stay 1 um wide. For the same 127 kOhm each, twenty 1.41 um segments under
+CS need twice the area, and the array would grow into the core and the compensation resistors,
+so the change waits for a new floorplan of the cell.
+
+## Extraction of the OTA and its own netlist
+
+signoff/ota.toml names the merged netlist as the OTA's extraction, so that ota_gain simulates the
+same netlist as the macro's benches. signoff extract checks that netlist before it writes the raw
+one, and refused a stale one after a layout change, so the Makefile runs it with
+`-D own_extraction=`, which leaves the raw extraction alone.
+
+## Stable or latched common-mode loop
+
+OTA2's common-mode return ratio starts near -127 at DC, because it has an open-loop pole in the
+right half plane near 11 kHz, and it is stable because its Nyquist plot circles -1 once
+counter-clockwise. The margin that the stab bench reads at the unity crossing would be the same
+for a latched loop whose plot circles the other way, so the margin alone proves nothing here. We
+added a closed-loop test instead of an encirclement count, which would need the number of
+open-loop right-half-plane poles as well: the stab deck kicks each sense node from the operating
+point and the post script reads how much of the output common mode's excursion is left at the end.
+The transient adds about 3 s to a run of the deck.
+
+With the wider cascode diode the stab deck reaches its operating point at tt by source stepping
+where gmin stepping used to finish, and never by the transient fallback; the operating point rows
+read the same supply current as before.
