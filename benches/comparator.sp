@@ -104,6 +104,6 @@ let offset_mv = $estimate_value * 1e3
 let step_uv = 2 * 20 / 40
 echo "offset_mv = $&offset_mv"
 echo "ramp_step_uv = $&step_uv"
-wrdata comparator_wave.txt v(osc) v(vdd) vdiff
+wrdata comparator_wave.txt v(osc) v(vdd) vdiff v(clk_cmp)
 .endc
 .end

@@ -9,18 +9,39 @@ from postrun import MeasurementError
 LOW_BAND = 0.2   # of VDD, a logic input sees anything above as a rising excursion
 HIGH_BAND = 0.8  # of VDD, and anything below as a falling one
 
+# OSC changes only after a CLK falling edge, so a clean pulse lasts whole CLK periods. Its rising
+# and falling delays differ by about 0.05 ns, so a pulse counts as short only when it falls more
+# than 0.5 ns short of a period.
+EDGE_SKEW = 0.5e-9
+
 
 def read_wave(path):
-    """Time, OSC, VDD and the differential input, as the comparator bench writes them."""
+    """Time, OSC, VDD, the differential input and CLK_CMP, as the comparator bench writes them."""
     table = postrun.load_table(path)
-    if table.shape[1] != 4 or table.shape[0] < 100:
-        raise MeasurementError(f"{path}: expected four columns and many rows, got {table.shape}")
-    time, osc, supply, vdiff = table.T
+    if table.shape[1] != 5 or table.shape[0] < 100:
+        raise MeasurementError(f"{path}: expected five columns and many rows, got {table.shape}")
+    time, osc, supply, vdiff, clock = table.T
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     if np.any(supply < 1.0):
         raise MeasurementError(f"{path}: supply below 1 V")
-    return time, osc, supply, vdiff
+    return time, osc, supply, vdiff, clock
+
+
+def crossing_times(time, wave, level):
+    """Interpolated times at which wave passes level, either way."""
+    above = wave > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    share = (level[index] - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def clock_period(time, clock, supply):
+    half = supply / 2
+    rising = np.flatnonzero((clock[1:] > half[1:]) & (clock[:-1] <= half[:-1]))
+    if len(rising) < 10:
+        raise MeasurementError(f"CLK_CMP rises {len(rising)} times, too few to give its period")
+    return float(np.median(np.diff(time[rising])))
 
 
 def top_of_ramp(time, vdiff):
@@ -43,45 +64,79 @@ def band(level, supply):
     return "middle"
 
 
-def transitions(osc, supply):
-    """OSC transitions in one stretch: the larger of its excursions out of a rail band and its
-    crossings of VDD/2, so that a runt that never reaches VDD/2 and a wobble about VDD/2 that never
-    reaches a rail band both count."""
+def excursions(time, osc, supply):
+    """Every stay outside the rail bands, from leaving one to reaching one: its start time, the bands
+    that it leaves and reaches, and its VDD/2 crossing times."""
+    found = []
     state = band(osc[0], supply[0])
-    excursions = 0
-    for level, rail in zip(osc[1:], supply[1:]):
-        now = band(level, rail)
-        if now != state:
+    origin = start = None
+    for k in range(1, len(osc)):
+        now = band(osc[k], supply[k])
+        if now == state:
+            continue
+        if now == "middle":
+            origin, start = state, k - 1
+        else:
             if state != "middle":
-                excursions += 1
-            state = now
-    above = osc > supply / 2
-    crossings = int(np.count_nonzero(above[1:] != above[:-1]))
-    return max(excursions, crossings)
+                origin, start = state, k - 1
+            if origin is not None:
+                stretch = slice(start, k + 1)
+                crossings = crossing_times(time[stretch], osc[stretch], supply[stretch] / 2)
+                found.append((time[start], origin, now, crossings))
+        state = now
+    return found
 
 
-def count(time, osc, supply, vdiff):
-    """Extra OSC transitions on the rising ramp and on the falling ramp, where exactly one rising
-    and exactly one falling edge are expected."""
-    split = np.searchsorted(time, top_of_ramp(time, vdiff))
-    runts = {}
-    for name, part, first, last in [("rising", slice(0, split), "low", "high"),
-                                    ("falling", slice(split, None), "high", "low")]:
-        stretch_osc, stretch_supply = osc[part], supply[part]
-        start = band(stretch_osc[0], stretch_supply[0])
-        end = band(stretch_osc[-1], stretch_supply[-1])
+def count(time, osc, supply, vdiff, clock):
+    """Runts, full transitions and the span of input over which OSC transitions, on each ramp."""
+    period = clock_period(time, clock, supply)
+    split = top_of_ramp(time, vdiff)
+    ramps = {"rising": (time < split, "low", "high"), "falling": (time >= split, "high", "low")}
+    for name, (part, first, last) in ramps.items():
+        start = band(osc[part][0], supply[part][0])
+        end = band(osc[part][-1], supply[part][-1])
         if start != first or end != last:
             raise MeasurementError(f"OSC goes from {start} to {end} on the {name} ramp, "
                                    f"where it must go from {first} to {last}")
-        runts[name] = transitions(stretch_osc, stretch_supply) - 1
-    return runts
+
+    # EXCURSIONS AND WOBBLES
+    runts = {"rising": 0, "falling": 0}
+    edges = {"rising": [], "falling": []}
+    for begin, origin, target, crossings in excursions(time, osc, supply):
+        ramp = "rising" if begin < split else "falling"
+        if origin == target:
+            runts[ramp] += max(1, len(crossings) // 2)
+            continue
+        if len(crossings) == 0:
+            raise MeasurementError(f"OSC moves from {origin} to {target} at {begin:.4e} s without "
+                                   "crossing VDD/2")
+        runts[ramp] += (len(crossings) - 1) // 2
+        edges[ramp].append(crossings[-1])
+
+    # PULSES SHORTER THAN A CLK PERIOD
+    times = sorted(edges["rising"] + edges["falling"])
+    for earlier, later in zip(times[:-1], times[1:]):
+        if later - earlier < period - EDGE_SKEW:
+            runts["rising" if earlier < split else "falling"] += 1
+
+    # NON-MONOTONIC BAND
+    spans = {}
+    for ramp, crossings in edges.items():
+        levels = np.interp(crossings, time, vdiff)
+        spans[ramp] = float(levels.max() - levels.min()) if len(levels) > 1 else 0.0
+    transitions = len(edges["rising"]) + len(edges["falling"])
+    return runts, transitions, spans
 
 
 def measure(folder):
-    runts = count(*read_wave(os.path.join(folder, "comparator_wave.txt")))
+    runts, transitions, spans = count(*read_wave(os.path.join(folder, "comparator_wave.txt")))
     return [f"osc_runts = {runts['rising'] + runts['falling']}",
             f"osc_runts_rising = {runts['rising']}",
-            f"osc_runts_falling = {runts['falling']}"]
+            f"osc_runts_falling = {runts['falling']}",
+            f"osc_transitions = {transitions}",
+            f"osc_band_uv = {max(spans.values()) * 1e6:.3f}",
+            f"osc_band_rising_uv = {spans['rising'] * 1e6:.3f}",
+            f"osc_band_falling_uv = {spans['falling'] * 1e6:.3f}"]
 
 
 def main(argv):

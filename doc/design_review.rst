@@ -155,8 +155,8 @@ Cases from the review of the first circuit
        ngspice (design notes); the retiming holds either way.
      - Own rows osc_runts at every corner and osc_runts_mismatch over 16 samples: the comparator
        bench ramps the input through the offset at 1 uV a sample, up and down, and counts OSC
-       transitions beyond the expected one. 0 at tt, ss_cold and ff_hot and in every sample of the
-       CI run. The planted fault master_from_q fails osc_runts at ff_hot in the CI run.
+       pulses shorter than a CLK period and excursions that miss a rail band (case R19). The
+       planted fault output_from_setb fails osc_runts at every corner.
    * - R11
      - A 0.5 mV kickback bump at +50 mV on a falling slope was counted as a rising crossing, and
        osc_error read +3.7% where the waveform gives -3.2%.
@@ -425,6 +425,78 @@ passed:
 The spread of osc_error over these four seeds (0.5 to 0.6 points within a seed) is narrower than
 at the default seed of CI's run (-2.38 to -1.42%), whose spread feeds the count-limit study, so the
 study's mismatch is on the wide side of what was seen.
+
+The comparator's runt row
+-------------------------
+
+Case R19 comes from the review of milestones 2 and 3. Figures are from ``signoff sim
+signoff/biquad.toml comparator|comparator_noise --corner X``, 16 samples at tt with ``--samples 16
+--seed N -j 2`` for the mismatch runs, on the comparator, jb_control and the output load as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - osc_runts counted every OSC transition beyond the expected one. At seeds 101 and 4242 one
+       sample in each read 4 and 2, from clean full-swing pulses of one or two CLK periods where
+       the decision went high, low and high within about 2 uV of the offset. A counter can't see
+       that: the oscillation moves 31 mV per CLK cycle at its slowest zero crossing and the
+       comparator's noise floor is 79 uV or more.
+     - medium
+     - osc_runts now counts pulses more than 0.5 ns shorter than a CLK period and excursions that
+       do not reach the other rail band. The bench prints the total of transitions
+       (osc_transitions) and the span of input over which OSC transitions more than once
+       (osc_band_uv). Own rows osc_band and osc_band_mismatch hold that span to 7 uV, a tenth of
+       the noise floor at ss_cold, and comparator_noise_floor holds the floor at 70 uV or more at
+       every corner (design notes). The planted fault master_from_q gave a 2 uV band at ff_hot, as
+       good samples do, and fails no sound row, so it was replaced by output_from_setb.
+     - comparator bench at tt, ss_cold and ff_hot: osc_runts 0, osc_transitions 2, osc_band 0 at
+       each. comparator_noise_floor 98.1, 79.0 and 121.1 uV. output_from_setb: osc_runts 97, 85
+       and 77, osc_band 21.8, 18.8 and 16.8 uV. master_from_q at ff_hot: osc_runts 0, osc_band
+       2 uV (passes). Tests of runts.py with known records (tests/cases/runts.toml). Mismatch runs
+       in the table below, where the old row's reading is taken from the same waveforms. The
+       comparator bench was not run at the crossings outside CI with the new rows;
+       comparator_noise_floor reads 75.0 uV at fast_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, 16 samples at tt
+     - project's seed
+     - seed 101
+     - seed 4242
+   * - osc_runts_mismatch
+     - 0 in every sample
+     - 0 in every sample
+     - 0 in every sample
+   * - osc_band_mismatch (uV)
+     - 0 in 12, 2 in 3, 3 in 1
+     - 0 in 14, 2 in 2
+     - 0 in every sample
+   * - osc_transitions
+     - 2 in 12, 4 in 3, 6 in 1
+     - 2 in 14, 4 in 1, 6 in 1
+     - 2 in every sample
+   * - old osc_runts, same waveforms
+     - 2, 2, 2 and 4 in four samples
+     - 2 and 4 in two samples
+     - 0 in every sample
+   * - offset (mV)
+     - -6.76 to 13.24
+     - -13.73 to 6.24
+     - -9.34 to 9.54
+
+The samples that failed the old row at seeds 101 and 4242 in the review (offsets 5.538 and
+8.015 mV) are not in these runs. The draws have moved since, most likely with the setting 2 logic
+that jb_control gained ahead of the comparator in the bench.
 
 Counter against the transistors
 -------------------------------

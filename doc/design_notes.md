@@ -218,9 +218,59 @@ inverters on the clock and two on the data now isolate the flip-flop.
 ## Planted comparator fault
 
 The obvious slip, the output buffer fed from the SR latch and not from the flip-flop, is not caught
-by the comparator bench: with the 10 ps steps the old path gives no runt either. The planted fault
-is the master gate taken straight from q, which the comparator bench catches at ff_hot (osc_runts
-= 2) and not at tt or ss_cold, so it fails by one pulse at one corner.
+by the comparator bench: with the 10 ps steps the old path gives no runt either. The first planted
+fault was the master gate taken straight from q, which the bench caught at ff_hot alone, by one
+full-swing pulse of one CLK period. With the runt row as it now stands that fault fails no row (see
+the next note), so it was dropped. The planted fault is now the output buffer fed from setb, the
+SR latch's set input, in place of the slave node. OSC then pulses in every CLK cycle whose decision
+is high, and osc_runts reads 97, 85 and 77 at tt, ss_cold and ff_hot.
+
+## Non-monotonic decisions at the offset
+
+At seeds 101 and 4242 (16 samples each at tt, outside CI) one sample in each read osc_runts 4 and 2.
+Neither was a runt. OSC made clean full-swing pulses of one or two CLK periods, because the decision
+went high, low and high again as the input stepped by 1 uV within about 2 uV of the offset. The
+draws have moved since, most likely because the bench instantiates jb_control, which gained the
+setting 2 logic, ahead of the comparator. With the old row the same runs now read 2 and 4 in two
+samples at seed 101, nothing at seed 4242, and 2, 2, 2 and 4 in four samples at the project's own
+seed. The row was wrong, not the comparator. The oscillation moves 31 mV per CLK cycle at its
+slowest zero crossing, and the comparator's own noise is near 100 uV at least, so no counter can see
+a band of a few microvolts.
+
+- osc_runts now counts only what a counter can miscount: pulses more than 0.5 ns shorter than a
+  CLK period, excursions that leave a rail band and return without reaching the other, and extra
+  crossings of VDD/2 within one transition. The rising and falling delays of OSC differ by 0.007 to
+  0.044 ns at the three corners. The bench writes CLK_CMP beside OSC, so the period comes from the
+  same run.
+- The span of input over which OSC transitions more than once is its own figure (osc_band_uv) with
+  its own rows, at most 7 uV. The bound is a tenth of the smaller of the comparator's noise floor
+  and the oscillation's step per CLK cycle, both least at ss_cold.
+- The dropped fault gives a 2 uV band at ff_hot, the same as good samples at two seeds, so no sound
+  bound can catch it.
+
+The noise floor comes from the comparator_noise bench. A StrongARM integrates its pair's noise
+current on the drain and output nodes until the latch takes over, so the input-referred variance is
+4kT gamma / (gm T). With gm T = (gm/ID) C dV, where C is the capacitance of both nodes of a side and
+dV < VDD their fall before regeneration, shot noise and the weak-inversion limit gm/ID = 1/UT give a
+floor of sqrt(kT/C) sqrt(2 UT/VDD). The bench reads C from each node's admittance at 1 MHz in the
+reset state. For comparison it also gives the estimate at the pair's gm/ID as CLK rises, with the
+drain and output nodes held at VDD. These are estimates, because ngspice's devices are silent in a
+transient and a clocked circuit has no .noise.
+
+| Corner | C (fF) | gm/ID (1/V) | estimate (uV) | floor (uV) |
+|---|---|---|---|---|
+| tt | 12.36 | 5.88 | 291 | 98.1 |
+| ss_cold | 12.78 | 9.60 | 208 | 79.0 |
+| ff_hot | 12.98 | 4.07 | 374 | 121.1 |
+
+The floor is lowest cold at the high supply. At the fast_cold crossing outside CI (`signoff sim
+sweeps/crossings.toml comparator_noise`) it reads 75.0 uV, and 7 uV still lies below a tenth of it.
+
+The step comes from the osc and qratio benches at ss_cold, the slowest corner, with jb_ota
+extracted. Their waveforms were read once outside the benches, as the slope of the differential
+output over 20 ns about each zero crossing after settling. Setting 1 read at least 32.9 mV over 36
+crossings (0.676 Vppd, 0.784 MHz) and setting 2 at least 31.1 mV over 37 (1.013 Vppd, 0.540 MHz).
+A band below a tenth of that holds at most one sample of any zero crossing.
 
 ## Period count with the smaller oscillation
 
