@@ -12,6 +12,13 @@ clocked by CLK squares the output at OSC. The counter obt_counter counts CLK ove
 and compares the count with two limits, so a tester reads pass or fail instead of sweeping the
 response.
 
+With QT high as well the test mode takes its second setting, which reads Q. The damping resistor
+RQ stays in through its filter-mode switch, a crossed RY = 2 RQ halves the net damping, and a
+crossed RX2 = R with a second limiter at the second virtual ground keeps the oscillation going. The
+frequency is then w0 sqrt(1 - 1/Qd^2) with Qd = 2Q, so the ratio of the two settings' counts,
+about 1.45, reads Q while the process spread of w0 cancels. The tester's ratio limits and the
+counter's second count are not built yet.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -21,6 +28,7 @@ response.
 | OUTP, OUTN | analog out | low-pass output, common mode VDD/2, 2 pF each side |
 | PD | digital in | power-down, active high |
 | TEST | digital in | oscillation test mode, active high |
+| QT | digital in | second setting of the test mode (Q screen), active high, acts only with TEST high and PD low |
 | CLK | digital in | 50 MHz comparator clock |
 | OSC | digital out | squared oscillation, retimed on the CLK falling edge, low outside test mode |
 
@@ -40,15 +48,17 @@ The test counter obt_counter is a separate digital block on sky130hd, clocked by
 
 ## Modes
 
-| PD | TEST | Mode | Damping | Limiter | OSC |
-|---|---|---|---|---|---|
-| 0 | 0 | filter | RQ, same side | off | low |
-| 0 | 1 | test | RX = 10 RQ, crossed | on | clocked by CLK |
-| 1 | 0 | power-down | RQ, same side | off | low |
-| 1 | 1 | power-down | RX = 10 RQ, crossed | off | low |
+| PD | TEST | QT | Mode | Damping at VG1 | At VG2 | Limiter | OSC |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | x | filter | RQ, same side | | off | low |
+| 0 | 1 | 0 | test, setting 1 | RX = 10 RQ, crossed | | first, at VG1 | clocked by CLK |
+| 0 | 1 | 1 | test, setting 2 | RQ, and RY = 2 RQ crossed | RX2 = R, crossed | second, at VG2 | clocked by CLK |
+| 1 | 0 | x | power-down | RQ, same side | | off | low |
+| 1 | 1 | x | power-down | RX = 10 RQ, crossed | | off | low |
 
 In power-down the OTAs and the bias are off, and the network keeps a DC path to the input, so it
-rests at the input common mode. Wake-up from PD release takes at most 0.50 us at any corner.
+rests at the input common mode. QT acts only with TEST high and PD low, so power-down holds the
+network that TEST alone selects. Wake-up from PD release takes at most 0.50 us at any corner.
 
 ## Oscillation test
 

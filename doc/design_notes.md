@@ -229,7 +229,8 @@ The obvious slip, the output buffer fed from the SR latch and not from the flip-
 by the comparator bench: with the 10 ps steps the old path gives no runt either. The first planted
 fault was the master gate taken straight from q, which the bench caught at ff_hot alone, by one
 full-swing pulse of one CLK period. With the runt row as it now stands that fault fails no row (see
-the next note), so it was dropped. The planted fault is now the output buffer fed from setb, the
+the next note). Its patch stays in tests/faults as a miss listed in signoff/pending, without a
+fault entry. The planted fault is now the output buffer fed from setb, the
 SR latch's set input, in place of the slave node. OSC then pulses in every CLK cycle whose decision
 is high, and osc_runts reads 97, 85 and 77 at tt, ss_cold and ff_hot.
 
