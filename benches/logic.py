@@ -241,7 +241,7 @@ def deck(case, limits, root):
         "",
         "* MODEL AND LOADS",
         f".model biquad jb_biquad_model c1={c:.4e} c2={c:.4e}",
-        "nbiquad inp inn outp outn test osc_model vdd 0 biquad",
+        "nbiquad inp inn outp outn test 0 osc_model vdd 0 biquad",
         "cload_p outp 0 2p",
         "cload_n outn 0 2p",
         "cosc_model osc_model 0 5f",

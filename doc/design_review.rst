@@ -759,8 +759,12 @@ other leaves as schematics.
      - The model's 3 % agreement is too loose for a ratio that moves 0.8 to 1 % per 1 % of Q.
      - medium
      - Own row model_ratio within +-0.5 % at every corner, with the second limiter fitted over its
-       whole conducting range.
-     - model bench (see the model's rows).
+       whole conducting range, and model_fosc2 for setting 2's frequency within the +-3 % of
+       setting 1's row.
+     - model bench (``signoff sim signoff/biquad.toml model --corner X``, one run with QT rising
+       at 42 us): model_ratio 0.360, 0.390 and 0.267 % at tt, ss_cold and ff_hot, model_fosc2
+       -0.273, -0.425 and -0.143 %. The first attempt, with the second limiter's DC fit alone, read
+       0.715, 0.627 and 0.796 % (design notes, the limiters' lag).
    * - Q6
      - As first planned, setting 2 damps through RQ, RQ' and a new switch, never through the
        damping switch SQ of filter mode. A stuck-open SQ, which leaves the filter undamped, and the
@@ -798,8 +802,14 @@ other leaves as schematics.
      - The model's limiter has no phase lag and the node behind RL no capacitance, and both move
        the ratio by several tenths of a percent.
      - medium
-     - The model's second limiter is fitted from a block run behind RL (see the model's rows).
-     - model bench, model_ratio.
+     - Each limiter's current passes one pole in the model, fitted from a block run driven by a
+       sine at its setting's frequency and swing, the second limiter through RL, so the pole takes
+       in the node behind RL as well; that node has no capacitance of its own in the model. The
+       fitted lags are 5.6 to 7.0 ns on the second limiter and 5.5 to 9.1 ns on the first at the
+       three corners.
+     - model bench, model_ratio (figures under Q4); known-answer tests of the lag's fit
+       (tests/test_model_fit.py: a clipped sine through a 10 ns pole, no lag, a lead, a reversed
+       current, a short or garbled run).
    * - Q10
      - The ratio's response per 1 % of Q differs between elements (RQ 0.5, C1 0.8, R2 and R3 1.2
        in the first plan), so no pair of ratio limits matches the filter's Q window of +-10 %.

@@ -18,8 +18,11 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 F0 = 1e6  # capacitances and the OTA's input are read here, near the oscillation
 HYSTERESIS_V = oscillation.HYSTERESIS_V
-WINDOW_START = 22e-6
-STOP_TIME = 40e-6
+QT_ON = 42e-6  # setting 2 follows setting 1 in one run, as the qratio bench runs them
+STOP_TIME = 84e-6
+SETTLING = 20e-6  # each setting is counted from 20 us after its start to the next
+LAG_PERIODS = 4
+LEAD_TOLERANCE = 1e-3  # rad, the sampling's own error
 MINIMUM_PERIODS = 10
 LIMITER_SPAN_V = 0.35  # the OTA's swing about vcm, where the limiter works
 COMMON_MODE_LIMIT_V = 0.05
@@ -33,6 +36,9 @@ STRINGS = {
     "r3": ("xr3p_", "xr3n_"),
     "rq": ("xrqp_", "xrqn_"),
     "rx": ("xrxp_", "xrxn_"),
+    "ry": ("xryp_", "xryn_"),
+    "rx2": ("xrx2p_", "xrx2n_"),
+    "rl": ("xrlp_", "xrln_"),
 }
 CAPACITORS = {"c1": ("xc1p_", "xc1n_"), "c2": ("xc2p_", "xc2n_")}
 
@@ -149,19 +155,29 @@ def fit_limiter(vout, current, vground, vcm, vt):
             "lim_in": float(np.exp(p[3])), "lim_vl": float(p[4]), "lim_nn": float(np.exp(p[5]))}
 
 
-def oscillation_frequency(time, differential, start):
-    """Frequency of the periods counted with hysteresis after start."""
+def oscillation_frequency(time, differential, start, stop=math.inf):
+    """Frequency of the periods counted with hysteresis between start and stop."""
     time = np.asarray(time, dtype=float)
     differential = np.asarray(differential, dtype=float)
     if time.shape != differential.shape or len(time) < 100:
         raise MeasurementError("oscillation: expected matching time and output vectors")
     edges = oscillation.rising_edges(time, differential, 0.0, HYSTERESIS_V)
-    edges = edges[edges > start]
+    edges = edges[(edges > start) & (edges < stop)]
     if len(edges) < MINIMUM_PERIODS + 1:
         raise MeasurementError(f"only {len(edges)} rising edges after {start * 1e6:.1f} us, "
                                f"{MINIMUM_PERIODS + 1} needed")
-    inside = time >= edges[0]
+    inside = (time >= edges[0]) & (time <= edges[-1])
     return (len(edges) - 1) / (edges[-1] - edges[0]), float(np.ptp(differential[inside]))
+
+
+def both_settings(time, differential):
+    """Frequency and swing of setting 1, before QT_ON, and of setting 2, after it."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    first = time < QT_ON
+    setting_1 = oscillation_frequency(time[first], differential[first], 2e-6 + SETTLING)
+    setting_2 = oscillation_frequency(time, differential, QT_ON + SETTLING)
+    return setting_1 + setting_2
 
 
 def value_at(freq, values, target):
@@ -346,6 +362,16 @@ xb vdd 0 test_low test_high mid mid mid mid """ + " ".join(f"b_{e}" for e in end
     for mode in "ab":
         lines += [f"vforce_{mode}_{e} {mode}_{e} force 0\n" for e in ends]
         lines += [f"rrest_{mode}_{e} {mode}_{e} mid 1meg\n" for e in ("ryp", "ryn", "rx2p", "rx2n")]
+    # RY's switch runs from RY's end to RQ's, which the damping switch holds at the virtual ground.
+    lines.append("""
+* ON-RESISTANCE, SETTING 2 (s), RQ'S END AT VDD/2
+xs vdd 0 test_low test_high mid mid mid mid """ + " ".join(f"s_{e}" for e in ends) + """
++ test_high test_low s_ryp s_ryn s_rx2p s_rx2n jb_testsw
+vhold_s_rqp s_rqp mid 0
+vhold_s_rqn s_rqn mid 0
+""")
+    lines += [f"rrest_s_{e} s_{e} mid 1meg\n" for e in ends if e not in ("rqp", "rqn")]
+    lines += [f"vforce_s_{e} s_{e} force 0\n" for e in ("ryp", "ryn", "rx2p", "rx2n")]
     lines.append("""
 * CAPACITANCE AT THE VIRTUAL GROUNDS IN TEST MODE, BRANCH ENDS HELD AT DC ONLY
 xc vdd 0 test_high test_low c_vg1p c_vg1n c_vg2p c_vg2n """ + " ".join(f"c_{e}" for e in ends) + """
@@ -371,6 +397,11 @@ let ron_1n = 0.01 / -i(vforce_a_r1n)
 let ron_2n = 0.01 / -i(vforce_a_r2n)
 let ron_3n = 0.01 / -i(vforce_a_r3n)
 wrdata switches.txt ron_q ron_x ron_1 ron_2 ron_3 ron_qn ron_xn ron_1n ron_2n ron_3n
+let ron_y = 0.01 / -i(vforce_s_ryp)
+let ron_yn = 0.01 / -i(vforce_s_ryn)
+let ron_x2 = 0.01 / -i(vforce_s_rx2p)
+let ron_x2n = 0.01 / -i(vforce_s_rx2n)
+wrdata switches2.txt ron_y ron_yn ron_x2 ron_x2n
 ac lin 1 {F0:g} {F0:g}
 let cap_vg1 = imag(-i(vc_vg1p)) / (2 * pi * {F0:g})
 let cap_vg2 = imag(-i(vc_vg2p)) / (2 * pi * {F0:g})
@@ -381,9 +412,32 @@ wrdata switch_caps.txt cap_vg1 cap_vg2
     return deck_head("switch on-resistance and virtual-ground capacitance", environment) + "".join(lines)
 
 
-def limiter_deck(environment, vdd):
-    low, high = vdd / 2 - 0.45, vdd / 2 + 0.45
-    return deck_head("limiter I-V in test mode", environment) + f"""
+def limiter_deck(environment, vdd, setting=1, drive=None):
+    """One limiter side in its own test setting, fed from the bias output that feeds it in the macro.
+
+    Without a drive, the DC I-V and the capacitance at VG; with drive = (amplitude, frequency,
+    series resistance), the current into VG under a sine at OUT through that resistance.
+    """
+    qt, enable, current, spare = ("0", "en1 en1_b", "iref", "iref2") if setting == 1 \
+        else ("vdd", "set2 set2_b", "iref2", "iref")
+    if drive is None:
+        low, high = vdd / 2 - 0.45, vdd / 2 + 0.45
+        source = "vout out 0 {vdd/2}"
+        control = f"""dc vout {low:.4f} {high:.4f} 1m
+let current = -i(vout)
+wrdata limiter_iv.txt current
+op
+ac lin 1 {F0:g} {F0:g}
+let cap_vg = imag(-i(vvg)) / (2 * pi * {F0:g})
+wrdata limiter_cap.txt cap_vg"""
+    else:
+        amplitude, frequency, series = drive
+        source = (f"vout drive 0 dc {{vdd/2}} sin({{vdd/2}} {amplitude:.4f} {frequency:.6g})\n"
+                  f"rseries drive out {max(series, 1e-3):.6g}")
+        control = f"""tran 1n {LAG_PERIODS / frequency:.6g} 0 1n
+let current = i(vvg)
+wrdata limiter_lag.txt current"""
+    return deck_head(f"limiter in test setting {setting}", environment) + f"""
 .param rsource=100
 
 * SUPPLY AND CONTROLS, TEST MODE
@@ -392,35 +446,56 @@ vpd pd_drive 0 0
 vtest test_drive 0 {{vdd}}
 rpd pd_drive pd 100
 rtest test_drive test 100
-xcontrol vdd 0 pd test 0 pd_i pd_b test_i test_b en en_b clk 0 set2 set2_b cross cross_b en1 en1_b
+xcontrol vdd 0 pd test 0 pd_i pd_b test_i test_b en en_b clk {qt} set2 set2_b cross cross_b en1 en1_b
 + jb_control
 xbias vdd 0 pd_i pd_b ib1 ib2 vcm iref iref2 jb_bias
 rib1 vdd ib1 10k
 rib2 vdd ib2 10k
-riref2 vdd iref2 10k
+rspare vdd {spare} 10k
 
-* OUTP SWEPT, VGP AT VDD/2, THE OTHER SIDE AT REST
-xlimiter vdd 0 out rest vg rest en1 en1_b iref jb_limiter
-vout out 0 {{vdd/2}}
+* OUT DRIVEN, VG AT VDD/2, THE OTHER SIDE AT REST
+xlimiter vdd 0 out rest vg rest {enable} {current} jb_limiter
+{source}
 vvg vg 0 dc {{vdd/2}} ac 1
 vrest rest 0 {{vdd/2}}
 
 .control
 set num_threads=1
-dc vout {low:.4f} {high:.4f} 1m
-let current = -i(vout)
-wrdata limiter_iv.txt current
-op
-ac lin 1 {F0:g} {F0:g}
-let cap_vg = imag(-i(vvg)) / (2 * pi * {F0:g})
-wrdata limiter_cap.txt cap_vg
+{control}
 .endc
 .end
 """
 
 
+def limiter_lag(time, current, frequency):
+    """Lag of the current's fundamental behind a sine drive, as the time constant of one pole.
+
+    The last LAG_PERIODS - 1 periods are taken, so the start-up is left out.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 200 or not np.all(np.isfinite(current)):
+        raise MeasurementError("limiter drive: expected matching time and current vectors")
+    period = 1 / frequency
+    if time[-1] < LAG_PERIODS * period * 0.999:
+        raise MeasurementError(f"limiter drive ends at {time[-1] * 1e6:.2f} us, before {LAG_PERIODS} periods")
+    grid = np.linspace(time[-1] - (LAG_PERIODS - 1) * period, time[-1], 20000 * (LAG_PERIODS - 1),
+                       endpoint=False)
+    sampled = np.interp(grid, time, current)
+    phase = 2 * np.pi * frequency * grid
+    in_phase = 2 * np.mean(sampled * np.sin(phase))
+    quadrature = 2 * np.mean(sampled * np.cos(phase))
+    if in_phase <= 0:
+        raise MeasurementError(f"limiter drive: no current in phase with the drive ({in_phase:.3g} A)")
+    lag = -np.arctan2(quadrature, in_phase)
+    if lag < -LEAD_TOLERANCE:
+        raise MeasurementError(f"limiter current leads its drive by {-lag:.4f} rad")
+    return float(np.tan(max(lag, 0.0)) / (2 * np.pi * frequency))
+
+
 def stimulus(vdd):
-    """Sources of the test-mode runs: TEST rises at 2 us with a 10 mV differential kick, CLK idle."""
+    """Sources of the test-mode runs: TEST rises at 2 us with a 10 mV differential kick and QT at
+    QT_ON, CLK idle."""
     half = vdd / 2
     return f"""
 .param rsource=200
@@ -428,6 +503,8 @@ def stimulus(vdd):
 vdd vdd 0 {vdd:.4f}
 vtest test_drive 0 pwl(0 0 2u 0 2.0002u {vdd:.4f})
 rtest test_drive test 100
+vqt qt_drive 0 pwl(0 0 {QT_ON:g} 0 {QT_ON + 0.2e-9:g} {vdd:.4f})
+rqt qt_drive qt 100
 vinp inp_drive 0 pwl(0 {half:.4f} 2u {half:.4f} 2.001u {half + 0.005:.4f})
 vinn inn_drive 0 pwl(0 {half:.4f} 2u {half:.4f} 2.001u {half - 0.005:.4f})
 rinp inp_drive inp {{rsource}}
@@ -457,7 +534,7 @@ vpd pd_drive 0 0
 vclk clk_drive 0 0
 rpd pd_drive pd 100
 rclk clk_drive clk 100
-x1 vdd 0 inp inn outp outn pd test 0 clk osc jb_biquad
+x1 vdd 0 inp inn outp outn pd test qt clk osc jb_biquad
 """ + oscillation_control("transistors.txt")
 
 
@@ -466,12 +543,12 @@ def model_card(parameters, temp):
     return f".temp {temp:g}\n.model fitted jb_biquad_model\n{card}\n"
 
 
-def model_deck(parameters, temp, vdd, osdi):
+def model_deck(parameters, temp, vdd, osdi, name="model.txt"):
     return "* jasper-biquad model fit: test-mode oscillation of the fitted model\n" + model_card(parameters, temp) \
         + stimulus(vdd) + """
-nmodel inp inn outp outn test osc vdd 0 fitted
+nmodel inp inn outp outn test qt osc vdd 0 fitted
 rosc osc 0 1meg
-""" + oscillation_control("model.txt").replace("set num_threads=1", f"set num_threads=1\npre_osdi {osdi}")
+""" + oscillation_control(name).replace("set num_threads=1", f"set num_threads=1\npre_osdi {osdi}")
 
 
 # FILTER MODE, AS THE AC BENCH RUNS IT AT VDD/2
@@ -481,6 +558,7 @@ def response_sources(vdd):
 vdd vdd 0 {vdd:.4f}
 vtest test_drive 0 0
 rtest test_drive test 100
+vqt qt 0 0
 vinp inp_drive 0 dc {vdd / 2:.4f} ac 0.5
 vinn inn_drive 0 dc {vdd / 2:.4f} ac 0.5 180
 rinp inp_drive inp {{rsource}}
@@ -512,14 +590,14 @@ vpd pd_drive 0 0
 vclk clk_drive 0 0
 rpd pd_drive pd 100
 rclk clk_drive clk 100
-x1 vdd 0 inp inn outp outn pd test clk osc jb_biquad
+x1 vdd 0 inp inn outp outn pd test qt clk osc jb_biquad
 """ + response_control("transistors_ac.txt")
 
 
 def model_response_deck(parameters, temp, vdd, osdi):
     return "* jasper-biquad model fit: filter-mode response of the fitted model\n" \
         + model_card(parameters, temp) + response_sources(vdd) + """
-nmodel inp inn outp outn test osc vdd 0 fitted
+nmodel inp inn outp outn test qt osc vdd 0 fitted
 rosc osc 0 1meg
 """ + response_control("model_ac.txt", f"pre_osdi {osdi}\n")
 
@@ -590,6 +668,9 @@ def fit_blocks(folder, environment, vdd, temp):
     parameters["rsw"] = float(np.mean(ron[[2, 3, 4, 7, 8, 9]]))
     parameters["rsw_q"] = float(np.mean(ron[[0, 5]]))
     parameters["rsw_x"] = float(np.mean(ron[[1, 6]]))
+    _, ron2 = load(folder, "switches2.txt", 4, rows=1)
+    parameters["rsw_y"] = float(np.mean(ron2[0, [0, 1]]))
+    parameters["rsw_x2"] = float(np.mean(ron2[0, [2, 3]]))
     _, switch_caps = load(folder, "switch_caps.txt", 2, rows=1)
 
     simulate(folder, "ota", ota_deck(environment))
@@ -610,14 +691,37 @@ def fit_blocks(folder, environment, vdd, temp):
     vout, current = load(folder, "limiter_iv.txt", 1)
     _, limiter_cap = load(folder, "limiter_cap.txt", 1, rows=1)
     parameters.update(fit_limiter(vout, current[:, 0], vdd / 2, parameters["vcm"], thermal_voltage(temp)))
+    simulate(folder, "limiter2", limiter_deck(environment, vdd, setting=2))
+    vout, current = load(folder, "limiter_iv.txt", 1)
+    second = fit_limiter(vout, current[:, 0], vdd / 2, parameters["vcm"], thermal_voltage(temp))
+    parameters.update({name.replace("lim_", "lim2_"): value for name, value in second.items()})
 
     parameters["cvg"] = (input_caps[0] + switch_caps[0, 0] + limiter_cap[0, 0]
                          + wire_capacitance(network, "VG1P"))
     parameters["cvg_2"] = input_caps[1] + switch_caps[0, 1] + wire_capacitance(network, "VG2P")
     for name, value in parameters.items():
-        if not math.isfinite(value) or (value <= 0 and name not in ("lim_vl",)):
+        if not math.isfinite(value) or (value <= 0 and name not in ("lim_vl", "lim2_vl")):
             raise MeasurementError(f"fitted {name} = {value:g} is not a positive number")
     return parameters, figures
+
+
+def fit_lags(folder, environment, vdd, parameters, static):
+    """Each limiter's lag under a sine at its own setting's frequency and OTA output swing.
+
+    The first limiter sits on OUT1, whose swing is that of the output times 2 pi f R3 C2; the second
+    is driven through RL from OUT2.
+    """
+    hz_1, vppd_1, hz_2, vppd_2 = static
+    drives = {
+        "lim_tau": (1, (vppd_1 / 4 * 2 * np.pi * hz_1 * parameters["r3"] * parameters["c2"], hz_1, 0.0)),
+        "lim2_tau": (2, (vppd_2 / 4, hz_2, parameters["rl"])),
+    }
+    lags = {}
+    for name, (setting, drive) in drives.items():
+        simulate(folder, f"limiter{setting}_lag", limiter_deck(environment, vdd, setting, drive))
+        time, current = load(folder, "limiter_lag.txt", 1)
+        lags[name] = limiter_lag(time, current[:, 0], drive[1])
+    return lags
 
 
 def main():
@@ -643,8 +747,12 @@ def main():
         transistors = start(folder, "transistors", transistor_deck(environment, vdd))
         try:
             parameters, figures = fit_blocks(folder, environment, vdd, temp)
+            # The limiters' lags are taken at the swing and frequency of the model without them.
+            simulate(folder, "model_static", model_deck(parameters, temp, vdd, osdi, "model_static.txt"))
+            parameters.update(fit_lags(folder, environment, vdd, parameters,
+                                       both_settings(*read_waveform(folder, "model_static.txt"))))
             simulate(folder, "model", model_deck(parameters, temp, vdd, osdi))
-            model_hz, model_vppd = oscillation_frequency(*read_waveform(folder, "model.txt"), WINDOW_START)
+            model_hz, model_vppd, model2_hz, model2_vppd = both_settings(*read_waveform(folder, "model.txt"))
             simulate(folder, "model_ac", model_response_deck(parameters, temp, vdd, osdi))
             model_corner = corner_frequency(*read_response(folder, "model_ac.txt"))
             simulate(folder, "transistors_ac", transistor_response_deck(environment, vdd))
@@ -653,17 +761,27 @@ def main():
             transistors[0].kill()
             raise
         finish(folder, "transistors", *transistors)
-        transistor_hz, transistor_vppd = oscillation_frequency(*read_waveform(folder, "transistors.txt"),
-                                                               WINDOW_START)
+        transistor_hz, transistor_vppd, transistor2_hz, transistor2_vppd = \
+            both_settings(*read_waveform(folder, "transistors.txt"))
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # The count ratio of the Q screen: periods of setting 2 against setting 1.
+    model_ratio, transistor_ratio = model_hz / model2_hz, transistor_hz / transistor2_hz
     lines = [f"fosc_error_pct = {100 * (model_hz - transistor_hz) / transistor_hz:.3f}",
              f"fosc_model_mhz = {model_hz / 1e6:.5f}",
              f"fosc_transistor_mhz = {transistor_hz / 1e6:.5f}",
              f"vppd_model = {model_vppd:.4f}",
              f"vppd_transistor = {transistor_vppd:.4f}",
+             f"fosc2_error_pct = {100 * (model2_hz - transistor2_hz) / transistor2_hz:.3f}",
+             f"fosc2_model_mhz = {model2_hz / 1e6:.5f}",
+             f"fosc2_transistor_mhz = {transistor2_hz / 1e6:.5f}",
+             f"vppd2_model = {model2_vppd:.4f}",
+             f"vppd2_transistor = {transistor2_vppd:.4f}",
+             f"ratio_error_pct = {100 * (model_ratio - transistor_ratio) / transistor_ratio:.3f}",
+             f"ratio_model = {model_ratio:.5f}",
+             f"ratio_transistor = {transistor_ratio:.5f}",
              f"f3db_error_pct = {100 * (model_corner - transistor_corner) / transistor_corner:.3f}",
              f"f3db_model_mhz = {model_corner / 1e6:.5f}",
              f"f3db_transistor_mhz = {transistor_corner / 1e6:.5f}"]

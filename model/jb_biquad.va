@@ -3,11 +3,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
-    inout inp, inn, outp, outn, test, osc, vdd, vss;
-    electrical inp, inn, outp, outn, test, osc, vdd, vss;
+module jb_biquad_model(inp, inn, outp, outn, test, qt, osc, vdd, vss);
+    inout inp, inn, outp, outn, test, qt, osc, vdd, vss;
+    electrical inp, inn, outp, outn, test, qt, osc, vdd, vss;
 
     electrical vg1p, vg1n, out1p, out1n, vg2p, vg2n;
+    electrical rqp, rqn, limp, limn;
+    electrical lag1p, lag1n, lag2p, lag2n;
     electrical pole1_1, pole2_1, pole1_2, pole2_2;
 
     // Defaults are the drawn sizes and design values, and the model bench fits every parameter
@@ -19,6 +21,9 @@ module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
     parameter real r3 = 20e3 from (0:inf);
     parameter real rq = 14e3 from (0:inf);     // seven of the ten R units
     parameter real rx = 140e3 from (0:inf);    // 10 rq, crossed
+    parameter real ry = 28e3 from (0:inf);     // 2 rq, crossed, setting 2
+    parameter real rx2 = 20e3 from (0:inf);    // R, crossed at VG2, setting 2
+    parameter real rl = 10e3 from (0:inf);     // R/2, second limiter's series resistor
     parameter real c1 = 8e-12 from (0:inf);
     parameter real c2 = 8e-12 from (0:inf);
     parameter real cvg = 50e-15 from [0:inf);  // each of VG1P and VG1N, wire estimate alone
@@ -26,8 +31,10 @@ module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
 
     // SWITCHES, ON-RESISTANCE AT THE VIRTUAL-GROUND END
     parameter real rsw = 100 from [0:inf);     // replicas in the R1, R2 and R3 branches
-    parameter real rsw_q = 70 from [0:inf);
+    parameter real rsw_q = 70 from (0:inf);    // a node of its own, so never zero
     parameter real rsw_x = 420 from [0:inf);
+    parameter real rsw_y = 100 from [0:inf);   // from RY's end to RQ's, setting 2
+    parameter real rsw_x2 = 400 from [0:inf);
 
     // OTAS, LOADED AS IN THE FILTER
     parameter real a0_1 = 3162 from (1:inf);
@@ -46,6 +53,16 @@ module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
     parameter real lim_in = 2e-6 from (0:inf);
     parameter real lim_vl = -0.15;             // below vcm
     parameter real lim_nn = 1.3 from (0:inf);
+    parameter real lim_tau = 0 from [0:inf);   // lag of the current at VG1, fitted from a sine drive
+
+    // SECOND LIMITER, SETTING 2, EACH SIDE FROM OUT2 THROUGH RL TO VG2
+    parameter real lim2_ip = 2e-6 from (0:inf);
+    parameter real lim2_vh = 0.15;
+    parameter real lim2_np = 1.3 from (0:inf);
+    parameter real lim2_in = 2e-6 from (0:inf);
+    parameter real lim2_vl = -0.15;
+    parameter real lim2_nn = 1.3 from (0:inf);
+    parameter real lim2_tau = 0 from [0:inf);
 
     // COMPARATOR AND TEST INPUT
     parameter real cmp_vos = 0;
@@ -53,10 +70,10 @@ module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
     parameter real cmp_rout = 100 from (0:inf);
     parameter real test_vs = 0.02 from (0:inf);
 
-    real supply, test_on, filter_on;
-    real gq, gx;
+    real supply, test_on, qt_on, setting_1, setting_2;
+    real gq, gx, gy, gx2;
     real error_1, error_2;
-    real limit_p, limit_n;
+    real limit_p, limit_n, limit2_p, limit2_n;
     real decision;
 
     // EKV interpolation, exponential below the knee and square law above it
@@ -85,7 +102,9 @@ module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
     analog begin
         supply = V(vdd, vss);
         test_on = 1 / (1 + limexp(-(V(test, vss) - supply / 2) / test_vs));
-        filter_on = 1 - test_on;
+        qt_on = 1 / (1 + limexp(-(V(qt, vss) - supply / 2) / test_vs));
+        setting_2 = test_on * qt_on;
+        setting_1 = test_on - setting_2;
 
         // INPUT AND FEEDBACK BRANCHES
         I(inp, vg1p) <+ V(inp, vg1p) / (r1 + rsw);
@@ -95,13 +114,26 @@ module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
         I(out1p, vg2p) <+ V(out1p, vg2p) / (r3 + rsw);
         I(out1n, vg2n) <+ V(out1n, vg2n) / (r3 + rsw);
 
-        // DAMPING IN FILTER MODE, CROSSED RESISTOR IN TEST MODE
-        gq = filter_on / (rq + rsw_q);
-        gx = test_on / (rx + rsw_x);
-        I(out1p, vg1p) <+ gq * V(out1p, vg1p);
-        I(out1n, vg1n) <+ gq * V(out1n, vg1n);
+        // DAMPING, SWITCHED IN FILTER MODE AND SETTING 2
+        // RY meets RQ at RQ's end, so both currents cross the one damping switch.
+        I(out1p, rqp) <+ V(out1p, rqp) / rq;
+        I(out1n, rqn) <+ V(out1n, rqn) / rq;
+        gq = (1 - setting_1) / rsw_q;
+        I(rqp, vg1p) <+ gq * V(rqp, vg1p);
+        I(rqn, vg1n) <+ gq * V(rqn, vg1n);
+
+        // CROSSED DAMPING, SETTING 2
+        gy = setting_2 / (ry + rsw_y);
+        I(out1n, rqp) <+ gy * V(out1n, rqp);
+        I(out1p, rqn) <+ gy * V(out1p, rqn);
+
+        // CROSSED RESISTORS, RX IN SETTING 1 AND RX2 IN SETTING 2
+        gx = setting_1 / (rx + rsw_x);
         I(out1n, vg1p) <+ gx * V(out1n, vg1p);
         I(out1p, vg1n) <+ gx * V(out1p, vg1n);
+        gx2 = setting_2 / (rx2 + rsw_x2);
+        I(outn, vg2p) <+ gx2 * V(outn, vg2p);
+        I(outp, vg2n) <+ gx2 * V(outp, vg2n);
 
         // INTEGRATING AND VIRTUAL-GROUND CAPACITORS
         I(vg1p, out1p) <+ c1 * ddt(V(vg1p, out1p));
@@ -113,13 +145,27 @@ module jb_biquad_model(inp, inn, outp, outn, test, osc, vdd, vss);
         I(vg2p, vss) <+ cvg_2 * ddt(V(vg2p, vss));
         I(vg2n, vss) <+ cvg_2 * ddt(V(vg2n, vss));
 
-        // LIMITER
-        limit_p = test_on * limiter(V(out1p, vss), V(vg1p, vss), vcm, lim_ip, lim_vh, lim_np,
+        // LIMITERS
+        limit_p = setting_1 * limiter(V(out1p, vss), V(vg1p, vss), vcm, lim_ip, lim_vh, lim_np,
                                     lim_in, lim_vl, lim_nn, $vt);
-        limit_n = test_on * limiter(V(out1n, vss), V(vg1n, vss), vcm, lim_ip, lim_vh, lim_np,
+        limit_n = setting_1 * limiter(V(out1n, vss), V(vg1n, vss), vcm, lim_ip, lim_vh, lim_np,
                                     lim_in, lim_vl, lim_nn, $vt);
-        I(out1p, vg1p) <+ limit_p;
-        I(out1n, vg1n) <+ limit_n;
+        // The limiters' internal nodes slew as they turn on, so their currents lag; each lag node
+        // carries its current in units of 10 uA per volt.
+        I(lag1p) <+ V(lag1p) - 1e5 * limit_p + lim_tau * ddt(V(lag1p));
+        I(lag1n) <+ V(lag1n) - 1e5 * limit_n + lim_tau * ddt(V(lag1n));
+        I(out1p, vg1p) <+ 1e-5 * V(lag1p);
+        I(out1n, vg1n) <+ 1e-5 * V(lag1n);
+        I(outp, limp) <+ V(outp, limp) / rl;
+        I(outn, limn) <+ V(outn, limn) / rl;
+        limit2_p = setting_2 * limiter(V(limp, vss), V(vg2p, vss), vcm, lim2_ip, lim2_vh, lim2_np,
+                                       lim2_in, lim2_vl, lim2_nn, $vt);
+        limit2_n = setting_2 * limiter(V(limn, vss), V(vg2n, vss), vcm, lim2_ip, lim2_vh, lim2_np,
+                                       lim2_in, lim2_vl, lim2_nn, $vt);
+        I(lag2p) <+ V(lag2p) - 1e5 * limit2_p + lim2_tau * ddt(V(lag2p));
+        I(lag2n) <+ V(lag2n) - 1e5 * limit2_n + lim2_tau * ddt(V(lag2n));
+        I(limp, vg2p) <+ 1e-5 * V(lag2p);
+        I(limn, vg2n) <+ 1e-5 * V(lag2n);
 
         // OTAS, TWO POLES EACH
         // The state nodes carry the differential output in volts, so they are scaled by a

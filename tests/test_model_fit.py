@@ -262,3 +262,73 @@ def test_transient_fallback_fails():
     assert fit.FAILURES.match("doAnalyses: TRAN:  Timestep too small")
     assert not fit.FAILURES.match("Note: Source stepping completed")
     assert not fit.FAILURES.match("Initial Transient Solution")
+
+
+# LIMITER LAG
+def lagged_clipped_sine(tau, frequency=0.7e6, periods=fit.LAG_PERIODS):
+    """A sine clipped below its knee, then through one pole of time constant tau."""
+    time = np.linspace(0, periods / frequency, 40000 * periods)
+    drive = np.sin(2 * np.pi * frequency * time)
+    current = 1e-5 * np.maximum(np.abs(drive) - 0.6, 0) * np.sign(drive)
+    lagged = np.zeros_like(current)
+    step = time[1] - time[0]
+    for k in range(1, len(time)):
+        lagged[k] = lagged[k - 1] + step / (tau + step) * (current[k] - lagged[k - 1])
+    return time, lagged
+
+
+def test_limiter_lag_recovered():
+    # The fundamental of a clipped sine is in phase with it, so one pole lags it by atan(w tau).
+    time, current = lagged_clipped_sine(10e-9)
+    assert fit.limiter_lag(time, current, 0.7e6) == pytest.approx(10e-9, rel=0.03)
+
+
+def test_limiter_without_lag():
+    time, current = lagged_clipped_sine(0.0)
+    assert abs(fit.limiter_lag(time, current, 0.7e6)) < 0.2e-9
+
+
+def test_limiter_lead_fails():
+    # The unlagged current moved 20 ns early leads the drive by 0.088 rad.
+    time, current = lagged_clipped_sine(0.0)
+    early = int(round(20e-9 / (time[1] - time[0])))
+    with pytest.raises(MeasurementError):
+        fit.limiter_lag(time, np.roll(current, -early), 0.7e6)
+
+
+def test_limiter_current_against_its_drive_fails():
+    time, current = lagged_clipped_sine(10e-9)
+    with pytest.raises(MeasurementError):
+        fit.limiter_lag(time, -current, 0.7e6)
+
+
+def test_limiter_drive_too_short_fails():
+    time, current = lagged_clipped_sine(10e-9, periods=2)
+    with pytest.raises(MeasurementError):
+        fit.limiter_lag(time, current, 0.7e6)
+
+
+def test_limiter_drive_with_nan_fails():
+    time, current = lagged_clipped_sine(10e-9)
+    current[500] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.limiter_lag(time, current, 0.7e6)
+
+
+# BOTH SETTINGS IN ONE RUN
+def test_both_settings_split_at_qt():
+    time = np.linspace(0, fit.STOP_TIME, 200000)
+    wave = np.where(time < fit.QT_ON, 0.35 * np.sin(2 * np.pi * 1.0e6 * time),
+                    0.55 * np.sin(2 * np.pi * 0.7e6 * (time - fit.QT_ON)))
+    hz_1, vppd_1, hz_2, vppd_2 = fit.both_settings(time, wave)
+    assert hz_1 == pytest.approx(1.0e6, rel=1e-3)
+    assert hz_2 == pytest.approx(0.7e6, rel=1e-3)
+    assert vppd_1 == pytest.approx(0.7, rel=0.01)
+    assert vppd_2 == pytest.approx(1.1, rel=0.01)
+
+
+def test_setting_2_dead_fails():
+    time = np.linspace(0, fit.STOP_TIME, 200000)
+    wave = np.where(time < fit.QT_ON, 0.35 * np.sin(2 * np.pi * 1.0e6 * time), 0.0)
+    with pytest.raises(MeasurementError):
+        fit.both_settings(time, wave)

@@ -13,16 +13,19 @@ import fit  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "jb_biquad.osdi")
 
-# Ideal OTAs, no switch resistance and no virtual-ground load leave the textbook Tow-Thomas.
-IDEAL = "a0_1=1e9 gbw_1=1e15 fp2_1=1e16 a0_2=1e9 gbw_2=1e15 fp2_2=1e16 rsw=0 rsw_q=0 rsw_x=0 cvg=0 cvg_2=0"
+# Ideal OTAs, no switch resistance and no virtual-ground load leave the textbook Tow-Thomas. The
+# damping switch joins a node of its own to VG1, so it keeps 1 Ohm.
+IDEAL = ("a0_1=1e9 gbw_1=1e15 fp2_1=1e16 a0_2=1e9 gbw_2=1e15 fp2_2=1e16 rsw=0 rsw_q=1 rsw_x=0 rsw_y=0 rsw_x2=0 "
+         "cvg=0 cvg_2=0")
 
 DECK = """* model test
 .model dut jb_biquad_model {parameters}
 vdd vdd 0 1.8
 vtest test 0 {test}
+vqt qt 0 {qt}
 vinp inp 0 dc 0.9 ac 0.5 pwl(0 0.9 2u 0.9 2.001u 0.905)
 vinn inn 0 dc 0.9 ac 0.5 180 pwl(0 0.9 2u 0.9 2.001u 0.895)
-ndut inp inn outp outn test osc vdd 0 dut
+ndut inp inn outp outn test qt osc vdd 0 dut
 cload_p outp 0 2p
 cload_n outn 0 2p
 .control
@@ -34,11 +37,11 @@ set num_threads=1
 """
 
 
-def run(tmp_path, parameters, test, analysis):
+def run(tmp_path, parameters, test, analysis, qt="0"):
     if not os.path.isfile(OSDI):
         pytest.fail(f"missing {OSDI}: run make model first")
     deck = tmp_path / "model.sp"
-    deck.write_text(DECK.format(parameters=parameters, test=test, osdi=OSDI, analysis=analysis))
+    deck.write_text(DECK.format(parameters=parameters, test=test, qt=qt, osdi=OSDI, analysis=analysis))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
@@ -86,3 +89,40 @@ def test_finite_gbw_lowers_the_oscillation(tmp_path):
     f0 = 1 / (2 * math.pi * 20e3 * 8e-12)
     # The pole frequency of this network falls by 1.5 to 2.4 f0/GBW, 3 to 5% at 50 MHz.
     assert 0.95 * f0 < hertz < 0.97 * f0
+
+
+# SETTING 2
+def setting_2_ratio(tmp_path, parameters):
+    """Frequency of setting 1 over that of setting 2, QT rising at 42 us."""
+    run(tmp_path, parameters, "pwl(0 0 2u 0 2.0002u 1.8)", "tran 1n 84u 0 5n\n"
+        "let differential = v(outp) - v(outn)\nwrdata wave.txt differential", qt="pwl(0 0 42u 0 42.0002u 1.8)")
+    time, values = fit.load(str(tmp_path), "wave.txt", 1)
+    first = time < 42e-6
+    setting_1, _ = fit.oscillation_frequency(time[first], values[first, 0], 22e-6)
+    setting_2, vppd = fit.oscillation_frequency(time, values[:, 0], 62e-6)
+    return setting_1 / setting_2, vppd
+
+
+def test_setting_2_reads_q(tmp_path):
+    # Damping of 2 RQ at VG1 alone: w2 = w0 sqrt(1 - 1/(4 Q^2)) with Q = 0.7, a ratio of 1.4289; the second
+    # limiter's current pulses raise it by about 2%.
+    ratio, vppd = setting_2_ratio(tmp_path, IDEAL)
+    assert 1.4289 < ratio < 1.4289 * 1.035
+    assert 0.3 < vppd < 1.5
+
+
+def test_setting_2_ratio_falls_with_higher_q(tmp_path):
+    # RQ and RY up by 10%: Q = 0.77, 1 / sqrt(1 - 1/(4 Q^2)) = 1.3218, well below the nominal ratio.
+    ratio, _ = setting_2_ratio(tmp_path, IDEAL + " rq=15.4e3 ry=30.8e3")
+    assert 1.3218 < ratio < 1.3218 * 1.035
+
+
+def test_qt_alone_leaves_filter_mode(tmp_path):
+    run(tmp_path, IDEAL, "0", "ac dec 400 1k 10meg\n"
+        "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))\n"
+        "let gain_re = real(gain)\nlet gain_im = imag(gain)\nwrdata gain.txt gain_re gain_im", qt="1.8")
+    freq, values = fit.load(str(tmp_path), "gain.txt", 2)
+    gain = np.abs(values[:, 0] + 1j * values[:, 1])
+    f0 = 1 / (2 * math.pi * 20e3 * 8e-12)
+    corner = freq[np.nonzero(gain < gain[0] / math.sqrt(2))[0][0]]
+    assert corner == pytest.approx(0.98985 * f0, rel=0.01)

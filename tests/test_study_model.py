@@ -25,7 +25,7 @@ vdd vdd 0 1.8
 vtest test 0 1.8
 vinp inp 0 dc {vcm} ac 0.5 pwl(0 {vcm} 100n {vcm} 101n {{vcm+5m}} 300n {{vcm+5m}} 301n {vcm})
 vinn inn 0 dc {vcm} ac 0.5 180 pwl(0 {vcm} 100n {vcm} 101n {{vcm-5m}} 300n {{vcm-5m}} 301n {vcm})
-n1 inp inn outp outn test osc vdd 0 biquad
+n1 inp inn outp outn test 0 osc vdd 0 biquad
 .model biquad jb_biquad_model {parameters}
 .temp 27
 .control

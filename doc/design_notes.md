@@ -493,3 +493,32 @@ The transient adds about 3 s to a run of the deck.
 With the wider cascode diode the stab deck reaches its operating point at tt by source stepping
 where gmin stepping used to finish, and never by the transient fallback; the operating point rows
 read the same supply current as before.
+
+## Model bench after the QT pin
+
+After QT was added to jb_biquad, CI's run failed: the model bench's transistor decks still
+instantiated the macro with its old ports, so ngspice stopped on "too few parameters", every model
+row was unmeasured, and the planted fault damping_switch_standard_vt could not be judged. The bench
+had not been run since the pin change. Its decks now drive QT, and the model has a QT pin of its
+own (tied low in the logic bench and in the study's tests).
+
+## Model of setting 2: the limiters' lag
+
+The first model of setting 2 fitted the second limiter's DC I-V, like the first one's. Against the
+transistors (model bench at tt, ss_cold, ff_hot) it read setting 2's frequency 0.98, 1.03 and 1.01 %
+low and its swing about 2 % low, so the count ratio missed model_ratio's +-0.5 % by reading 0.715,
+0.627 and 0.796 % high. Setting 1 read within 0.27 %.
+
+- Cause: the limiter's current lags its drive as it turns on. A sine of 0.28 V at 0.7 MHz on one
+  side, with the virtual ground held, gives a fundamental current 0.046 rad behind the drive, a
+  one-pole lag of about 10 ns, where the small-signal phase in conduction gives 2 to 3 ns. Setting 2
+  runs at a loaded Q near 1.4, where the phase of the limiter's current moves the frequency several
+  times more than in setting 1. In the model, a 10 ns lag on the second limiter alone raised setting
+  2's frequency 1.2 % and its swing 1.6 %, the direction of the miss; the virtual-ground
+  capacitance, RL and the OTAs' GBW each moved it by less than 0.2 % for a 10 to 30 % change.
+- Fix: each limiter's current passes through one pole in the model (lim_tau, lim2_tau). The model
+  bench runs the model once without them, then drives each limiter block with a sine at that run's
+  frequency and OTA swing (the second through RL) and fits the pole to the fundamental's phase,
+  then runs the model again.
+- Result: model_ratio 0.360, 0.390 and 0.267 % at tt, ss_cold and ff_hot, with lags of 6.0, 7.0 and
+  5.6 ns on the second limiter and 5.5 to 9.1 ns on the first; setting 1 now reads within 0.13 %.
