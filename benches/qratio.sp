@@ -4,7 +4,7 @@
 
 .param rsource=200
 .param test_on=2u
-.param qt_on=42u
+.param qt_on=48u
 
 * Gear integration, as in the osc bench, so that the comparator's latch does not ring.
 .options method=gear
@@ -39,21 +39,21 @@ xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vdd) v(test) v(qt) v(outp) v(outn) v(x1.out1p) v(x1.out1n)
-tran 1n 84u 0 5n
+tran 1n 90u 0 5n
 
 * PERIODS OF BOTH SETTINGS, IN THE POST SCRIPT
 let differential = v(outp) - v(outn)
 wrdata qratio_wave.txt differential v(vdd) v(test) v(qt)
 
 * HEADROOM OF BOTH OTAS IN SETTING 2, BOTH SIDES
-meas tran high1p max v(x1.out1p) from=44u to=84u
-meas tran low1p min v(x1.out1p) from=44u to=84u
-meas tran high1n max v(x1.out1n) from=44u to=84u
-meas tran low1n min v(x1.out1n) from=44u to=84u
-meas tran high2p max v(outp) from=44u to=84u
-meas tran low2p min v(outp) from=44u to=84u
-meas tran high2n max v(outn) from=44u to=84u
-meas tran low2n min v(outn) from=44u to=84u
+meas tran high1p max v(x1.out1p) from=50u to=90u
+meas tran low1p min v(x1.out1p) from=50u to=90u
+meas tran high1n max v(x1.out1n) from=50u to=90u
+meas tran low1n min v(x1.out1n) from=50u to=90u
+meas tran high2p max v(outp) from=50u to=90u
+meas tran low2p min v(outp) from=50u to=90u
+meas tran high2n max v(outn) from=50u to=90u
+meas tran low2n min v(outn) from=50u to=90u
 let supply = v(vdd)[length(v(vdd)) - 1]
 let lowest = min(min(low1p, low1n), min(low2p, low2n))
 let highest = max(max(high1p, high1n), max(high2p, high2n))

@@ -351,7 +351,27 @@ listed in signoff/pending.
      - -0.274
      - -0.454
      - -0.054
+   * - q_ratio; q_settle (us); q_rail_margin (V), qratio bench
+     - 1.4366; 3.81; 0.54
+     - 1.4326; 2.22; 0.54
+     - 1.4523; 2.76; 0.67
+     - 1.4456; 2.66; 0.53
+     - 1.4435; 2.95; 0.68
+   * - model_ratio; model_fosc2; model_f3db (%), model bench with the QT pin
+     - 0.281; -0.204; -0.323
+     - 0.260; -0.183; -0.330
+     - 0.417; -0.339; -0.321
+     - 0.425; -0.496; -0.468
+     - 0.270; -0.155; -0.298
 
+- The qratio and model benches of the second damping setting were run at the crossings after it
+  was built (``make -k -j4`` of their crossings targets), and the model's rows of setting 2 read
+  within their bounds at every crossing. The first qratio run at ss, 1.62 V, 125 C gave no figure:
+  setting 1 settled 18.3 us after TEST there, which left 15 of its 16 periods before QT at 42 us.
+  QT now rises at 48 us and the run stops at 90 us; the figures above, at that crossing, come from
+  the bench so changed (``signoff sim sweeps/crossings.toml qratio --corner slow_hot``), and at
+  tt it reads 1.4459 both ways. The other four crossings' qratio figures come from the bench with
+  QT at 42 us.
 - The model bench row was run at the crossings separately (``signoff sim sweeps/crossings.toml model
   --corner X --samples 0``, after the change of its OTA fit, see the design notes). Its first run
   stopped at ff, 1.98 V, 125 C with the passives high, where the two-pole OTA fit missed the sweep.
@@ -425,6 +445,38 @@ passed:
 The spread of osc_error over these four seeds (0.5 to 0.6 points within a seed) is narrower than
 at the default seed of CI's run (-2.38 to -1.42%), whose spread feeds the count-limit study, so the
 study's mismatch is on the wide side of what was seen.
+
+With the second damping setting built, its mismatch bench (qratio, setting 1 from TEST and then
+setting 2 from QT in one run, CLK held low) was run at seeds 57 and 89, 16 samples each at tt,
+outside CI (``signoff sim signoff/biquad.toml qratio --corner tt --samples 16 --seed N -j 3``,
+jb_ota extracted, the other leaves as schematics), with QT at 42 us before the bench moved it to
+48 us (crossings above). Every sample passed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row or figure
+     - seed 57
+     - seed 89
+   * - q_ratio_mismatch, sigma/mean (at most 1.08 %)
+     - 0.170 %
+     - 0.151 %
+   * - q_ratio_samples (1.42 to 1.48)
+     - 1.4409 to 1.4490
+     - 1.4416 to 1.4492
+   * - setting 2 over the samples
+     - 0.6720 to 0.6766 MHz, 1.058 to 1.108 Vppd
+     - 0.6698 to 0.6752 MHz, 1.056 to 1.136 Vppd
+   * - q_settle over the samples
+     - 3.48 to 3.52 us
+     - 3.47 to 3.55 us
+   * - q_rail_margin over the samples
+     - 0.582 to 0.617 V
+     - 0.588 to 0.609 V
+
+The ratio's spread at these seeds is about a sixth of the row's bound, and half of the 0.31 % of
+the project's own seed in CI's run.
 
 The comparator's runt row
 -------------------------

@@ -522,3 +522,11 @@ low and its swing about 2 % low, so the count ratio missed model_ratio's +-0.5 %
   then runs the model again.
 - Result: model_ratio 0.360, 0.390 and 0.267 % at tt, ss_cold and ff_hot, with lags of 6.0, 7.0 and
   5.6 ns on the second limiter and 5.5 to 9.1 ns on the first; setting 1 now reads within 0.13 %.
+
+## Setting 1's window in the qratio bench
+
+At ss, 1.62 V, 125 C with the passives high, outside CI, the qratio bench gave no figure: setting 1
+settled 18.3 us after TEST, at 0.72 MHz, which left 15 of its 16 periods before QT rose at 42 us.
+The limiter's conductance at rest is highest at the hot crossings, so setting 1 grows slowest
+there. QT now rises at 48 us and the run stops at 90 us, which adds about a second to a run; at
+that crossing q_ratio reads 1.4366, and at tt 1.4459 as before.
