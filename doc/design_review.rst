@@ -594,9 +594,10 @@ Cases from the review of milestones 2 and 3 that concern the count-limit study a
 Figures come from ``make study_inputs`` (sweeps/study.toml: the model bench at ss and ff at 27 C and
 1.8 V with typical passives, at tt over -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, and at tt,
 ss_cold and ff_hot; the resistor_unit bench; the osc bench's 16-sample run) and ``make study``, with
-jb_ota extracted and the other leaves as schematics. Those runs simulated the network as it stands,
-with units of W = 2 um, L = 11.1 um, while the study takes the units of W = 2.85 um, L = 16.32 um
-that the network will use. The inputs must be made again when the network changes.
+jb_ota extracted and the other leaves as schematics. The inputs were made again on the network as
+built for the second damping setting (units of W = 2.85 um, L = 16.32 um, RY, RX2 and the second
+limiter in place) and with the model's limiter lag, after the OTA's repairs. They must be made again
+when the network changes.
 
 .. list-table::
    :header-rows: 1
@@ -619,11 +620,11 @@ that the network will use. The inputs must be made again when the network change
        over the lowest corner of each part. The study's figures are scaled to the transistors'
        by each run's transistors-to-model ratio. The OTA's second pole, which sat at its bound,
        is dropped (design notes).
-     - study/report.md: limits 2607..4053, test escape 0 (at most 30 ppm), yield loss 16 parts,
-       160 ppm (at most 243 ppm), every loss listed. With the window at 27 C alone the same
-       population gives 2536..4291 and 14 escapes (140 ppm). The ss_cold and ff_hot corners
-       rebuilt from the process and drift runs read 0.8003 and 1.2311 MHz against the transistors'
-       0.7991 and 1.2322 MHz. Known-answer tests of the good-part rule (tests/cases/good_parts.csv:
+     - study/report.md: limits 2593..4067, test escape 0 (at most 30 ppm), yield loss 13 parts,
+       130 ppm (at most 206.7 ppm), every loss listed. With the window at 27 C alone the same
+       population gives 2522..4306 and 14 escapes (140 ppm). The ss_cold and ff_hot corners
+       rebuilt from the process and drift runs read 0.7997 and 1.2342 MHz against the transistors'
+       0.7989 and 1.2343 MHz. Known-answer tests of the good-part rule (tests/cases/good_parts.csv:
        good at 27 C and bad at 125 C, bad only at -40 C, bad only at 1.62 V, conditions in both
        orders) and of the limits from unequal ratios in both orders.
    * - R15
@@ -633,9 +634,10 @@ that the network will use. The inputs must be made again when the network change
      - The model bench runs the fitted model's and the transistors' filter-mode ac with the input
        common mode at VDD/2, as the ac bench does, and prints f3db_error_pct. Own row model_f3db
        within -1 to +1 % at every corner.
-     - model bench (``signoff sim signoff/biquad.toml model``): model_f3db -0.239, -0.311 and
-       -0.223 % at tt, ss_cold and ff_hot, and -0.287 to -0.212 % at the ten runs of
-       sweeps/study.toml. model_fosc -0.172, -0.309 and -0.138 %. Tests of the corner's measure
+     - model bench in the runs of ``make study_inputs`` (sweeps/study.toml, with the model's QT pin
+       and limiter lag): model_f3db -0.328, -0.416 and -0.303 % at tt, ss_cold and ff_hot, and
+       -0.380 to -0.302 % at the ten other runs; model_fosc 0.086, -0.037 and 0.124 %
+       (study/inputs/runs.md). Tests of the corner's measure
        with Butterworth, Q = 1 and one-pole responses.
    * - Q5
      - tc1 alone maps temperature wrongly, so the window at 27 C was set from the wrong drift.

@@ -108,15 +108,17 @@ def loop_figure(params, frequency):
     u = np.zeros(m.shape[:-1], dtype=complex)
     u[..., VG1] = 1.0
     x = np.linalg.solve(m, u[..., None])[..., 0]
-    return x[..., OUT1] - x[..., VG1]
+    # The limiter's current lags its voltage by one pole, so its conductance is g / (1 + s tau).
+    lag = 1 + s * np.asarray(params.get("lim_tau", 0.0))
+    return (x[..., OUT1] - x[..., VG1]) / lag
 
 
 def fosc(params, grid=241):
     """Test-mode oscillation frequency and the limiter conductance that holds it there.
 
-    The limiter is memoryless, so its fundamental current is in phase with its voltage. The
-    oscillation settles where a real conductance g from OUT1 to VG1 puts a pair of poles on the
-    imaginary axis: 1 + g v'M^-1 u = 0 with v'M^-1 u real.
+    The limiter's fundamental current follows its voltage through one pole of lim_tau. The
+    oscillation settles where a real conductance g from OUT1 to VG1, behind that pole, puts a pair
+    of poles on the imaginary axis: 1 + g v'M^-1 u / (1 + s tau) = 0 with the product real.
     """
     f0 = nominal_f0(params)
     f0 = np.broadcast_to(f0, np.broadcast(f0).shape)
@@ -147,7 +149,7 @@ CHARGE = 1.602176634e-19
 
 LIMITER = ("lim_ip", "lim_vh", "lim_np", "lim_in", "lim_vl", "lim_nn")
 PARAMETERS = NETWORK + ("cvg", "cvg_2", "rsw", "rsw_q", "rsw_x", "a0_1", "gbw_1", "fp2_1", "a0_2", "gbw_2",
-                        "fp2_2", "vcm") + LIMITER
+                        "fp2_2", "vcm") + LIMITER + ("lim_tau",)
 
 
 def thermal_voltage(celsius):
@@ -180,9 +182,10 @@ def _derivatives(p, vt):
     pole1 = 2 * np.pi * p["fp2_1"]
     pole2 = 2 * np.pi * p["fp2_2"]
     vin = p["vcm"]
+    tau = p["lim_tau"]
 
     def derivatives(_, y):
-        vg1p, vg1n, vg2p, vg2n, x1, o1, x2, o2 = y
+        vg1p, vg1n, vg2p, vg2n, x1, o1, x2, o2, limit_p, limit_n = y
         out1p, out1n = p["vcm"] + o1 / 2, p["vcm"] - o1 / 2
         outp, outn = p["vcm"] + o2 / 2, p["vcm"] - o2 / 2
 
@@ -192,17 +195,23 @@ def _derivatives(p, vt):
         dx2 = rate2 * (p["a0_2"] * (vg2n - vg2p) - x2)
         do2 = pole2 * (x2 - o2)
 
+        # LIMITER, ITS CURRENT BEHIND ONE POLE
+        static_p = limiter_current(out1p, vg1p, p, vt)
+        static_n = limiter_current(out1n, vg1n, p, vt)
+        if tau > 0:
+            dlimit_p, dlimit_n = (static_p - limit_p) / tau, (static_n - limit_n) / tau
+        else:
+            limit_p, limit_n, dlimit_p, dlimit_n = static_p, static_n, 0.0, 0.0
+
         # VIRTUAL GROUNDS
-        into1p = (g1 * (vin - vg1p) + g2 * (outn - vg1p) + gx * (out1n - vg1p)
-                  + limiter_current(out1p, vg1p, p, vt))
-        into1n = (g1 * (vin - vg1n) + g2 * (outp - vg1n) + gx * (out1p - vg1n)
-                  + limiter_current(out1n, vg1n, p, vt))
+        into1p = g1 * (vin - vg1p) + g2 * (outn - vg1p) + gx * (out1n - vg1p) + limit_p
+        into1n = g1 * (vin - vg1n) + g2 * (outp - vg1n) + gx * (out1p - vg1n) + limit_n
         c1, c2, cvg, cvg_2 = p["c1"], p["c2"], p["cvg"], p["cvg_2"]
         dvg1p = (into1p + c1 * do1 / 2) / (c1 + cvg)
         dvg1n = (into1n - c1 * do1 / 2) / (c1 + cvg)
         dvg2p = (g3 * (out1p - vg2p) + c2 * do2 / 2) / (c2 + cvg_2)
         dvg2n = (g3 * (out1n - vg2n) - c2 * do2 / 2) / (c2 + cvg_2)
-        return [dvg1p, dvg1n, dvg2p, dvg2n, dx1, do1, dx2, do2]
+        return [dvg1p, dvg1n, dvg2p, dvg2n, dx1, do1, dx2, do2, dlimit_p, dlimit_n]
 
     return derivatives
 
@@ -225,7 +234,7 @@ def fosc_transient(p, celsius=27.0, periods=40, measured=12, kick=0.01):
     vt = thermal_voltage(celsius)
     f0 = float(nominal_f0(p))
     end = periods / f0
-    start = [p["vcm"]] * 4 + [0.0, kick, 0.0, 0.0]
+    start = [p["vcm"]] * 4 + [0.0, kick, 0.0, 0.0, 0.0, 0.0]
     solution = solve_ivp(_derivatives(p, vt), (0.0, end), start, method="LSODA", rtol=1e-9,
                          atol=1e-12, max_step=1 / (200 * f0), dense_output=True)
     if not solution.success:

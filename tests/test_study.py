@@ -36,7 +36,7 @@ def ideal(q=1 / math.sqrt(2)):
         "rsw": 0.0, "rsw_q": 0.0, "rsw_x": 0.0,
         "a0_1": 1e9, "gbw_1": 1e15, "fp2_1": 1e15, "a0_2": 1e9, "gbw_2": 1e15, "fp2_2": 1e15,
         "vcm": 0.9, "lim_ip": 2e-6, "lim_vh": 0.15, "lim_np": 1.3, "lim_in": 2e-6, "lim_vl": -0.15,
-        "lim_nn": 1.3,
+        "lim_nn": 1.3, "lim_tau": 0.0,
     }
 
 
@@ -98,6 +98,24 @@ def test_time_integration_settles_near_the_linear_frequency():
     timed, swing = twin.fosc_transient(params, periods=30)
     assert timed == pytest.approx(linear, rel=3e-3)
     assert timed < linear
+    assert 0.3 < swing < 1.5
+
+
+def test_limiter_lag_acts_as_negative_capacitance_across_c1():
+    # g / (1 + s tau) is g - s g tau to first order: -g tau in parallel with C1, with g = 1/RX.
+    params = dict(ideal(), lim_tau=10e-9)
+    frequency, _ = twin.fosc(params)
+    expected = F0 / math.sqrt(1 - params["lim_tau"] / params["rx"] / C)
+    assert frequency == pytest.approx(expected, rel=2e-4)
+    assert frequency > F0
+
+
+def test_time_integration_with_limiter_lag_settles_near_the_linear_frequency():
+    params = ideal()
+    params.update(a0_1=3162.0, a0_2=3162.0, gbw_1=90e6, gbw_2=90e6, fp2_1=156e6, fp2_2=156e6, lim_tau=8e-9)
+    linear, _ = twin.fosc(params)
+    timed, swing = twin.fosc_transient(params, periods=30)
+    assert timed == pytest.approx(linear, rel=3e-3)
     assert 0.3 < swing < 1.5
 
 
@@ -485,7 +503,7 @@ def test_collected_inputs(tmp_path):
     assert network == {"unit_width_um": 2.85, "unit_length_um": 16.32,
                        "segment_width_um": 1.41, "segment_length_um": 85.65}
     values = population.read_parameters(tmp_path / "inputs" / "tt_cold.txt")
-    assert values["f3db_transistor_mhz"] == 0.98922 and values["gbw_1"] == 8.59546e+07
+    assert values["f3db_transistor_mhz"] == 0.99005 and values["gbw_1"] == 8.94682e+07
     assert "--corner tt_cold " in (tmp_path / "inputs" / "tt_cold.txt").read_text().splitlines()[0]
     rows = population.read_unit_record(tmp_path / "inputs" / "resistor_unit.csv")
     assert [(row["corner"], row["temp"]) for row in rows] == [

@@ -530,3 +530,13 @@ settled 18.3 us after TEST, at 0.72 MHz, which left 15 of its 16 periods before 
 The limiter's conductance at rest is highest at the hot crossings, so setting 1 grows slowest
 there. QT now rises at 48 us and the run stops at 90 us, which adds about a second to a run; at
 that crossing q_ratio reads 1.4366, and at tt 1.4459 as before.
+
+## Study equations and the limiter's lag
+
+The study evaluates its parts from the model's own equations in numpy (study/twin.py), and a test
+holds them to the compiled model within 2e-4 in fosc. With the lag on the model's limiters, the
+study's equations without it would have drifted from the model by up to 0.35 % in setting 1. The
+study now puts the first limiter's conductance behind the same pole, in its linear oscillation
+condition (g / (1 + s tau), which for small tau acts as -g tau across C1) and in its time
+integration, and reads lim_tau from the model bench's fits. The inputs were made again (`make
+study_inputs`) on the network as built, and the limits moved from 2607..4053 to 2593..4067.

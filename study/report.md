@@ -10,12 +10,12 @@ A part is good when its -3 dB corner lies within 0.75 to 1.30 MHz at every tempe
 
 | Figure | Value |
 |---|---|
-| median fosc at 27 C, 1.8 V over the highest f3db | 0.95552 |
-| median fosc at 27 C, 1.8 V over the lowest f3db | 1.04026 |
-| guard band at count_lo | 1.175 % (3 sigma of its ratio) |
-| guard band at count_hi | 1.178 % (3 sigma of its ratio) |
-| count_lo, from 1.30 MHz | 2607 |
-| count_hi, from 0.75 MHz | 4053 |
+| median fosc at 27 C, 1.8 V over the highest f3db | 0.95652 |
+| median fosc at 27 C, 1.8 V over the lowest f3db | 1.04136 |
+| guard band at count_lo | 0.728 % (3 sigma of its ratio) |
+| guard band at count_hi | 0.730 % (3 sigma of its ratio) |
+| count_lo, from 1.30 MHz | 2593 |
+| count_hi, from 0.75 MHz | 4067 |
 | window at 27 C, 1.8 V of the typical part | 0.7942 to 1.2644 MHz |
 
 A part whose highest corner over temperature and supply is 1.30 MHz counts 64 x 50 MHz over 1.30 MHz times its fosc / highest f3db, so count_lo maps the window's upper end through the median of that ratio and count_hi maps its lower end through the median of fosc / lowest f3db. Each is moved inwards by a guard band of three times its ratio's relative sigma, then rounded inwards. The temperature drift of the network's resistors is deterministic, so it narrows the window that one count at 27 C must hold, and costs yield, not escapes.
@@ -26,13 +26,13 @@ A part whose highest corner over temperature and supply is 1.30 MHz counts 64 x 
 |---|---|
 | parts | 100,000 |
 | good parts | 99,981 |
-| passed parts | 99,965 |
+| passed parts | 99,968 |
 | test escapes | 0 |
-| yield losses | 16 |
+| yield losses | 13 |
 | test escape | 0.0 ppm (at most 30.0 ppm) |
-| yield loss | 160.0 ppm (at most 243.0 ppm) |
+| yield loss | 130.0 ppm (at most 206.7 ppm) |
 
-With the same rule applied to the window at 27 C and 1.8 V alone, the limits would be 2536 to 4291, and 14 passed parts would be bad at another temperature or supply (test escape 140.0 ppm (at most 218.9 ppm)).
+With the same rule applied to the window at 27 C and 1.8 V alone, the limits would be 2522 to 4306, and 14 passed parts would be bad at another temperature or supply (test escape 140.0 ppm (at most 218.9 ppm)).
 
 ![Counts of the population with the limits](count_histogram.png)
 
@@ -40,22 +40,19 @@ With the same rule applied to the window at 27 C and 1.8 V alone, the limits wou
 
 | part | kind | f3db at 27 C, 1.8 V (MHz) | lowest f3db (MHz) | at | highest f3db (MHz) | at | fosc (MHz) | count | x_res | x_cap | x_fet |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 2358 | loss | 1.26433 | 1.19403 | 125 C, 1.62 V | 1.29994 | -40 C, 1.8 V | 1.24375 | 2573 | -1.700 | -3.930 | +1.825 |
-| 2943 | loss | 1.25677 | 1.18687 | 125 C, 1.62 V | 1.29216 | -40 C, 1.8 V | 1.23058 | 2600 | -1.435 | -3.964 | +0.866 |
-| 5560 | loss | 0.79630 | 0.75208 | 125 C, 1.62 V | 0.81870 | -40 C, 1.8 V | 0.78392 | 4082 | +2.950 | +2.237 | +0.511 |
-| 17187 | loss | 0.80817 | 0.76325 | 125 C, 1.62 V | 0.83089 | -40 C, 1.8 V | 0.78939 | 4054 | +3.453 | +1.611 | -1.357 |
-| 22230 | loss | 0.80177 | 0.75721 | 125 C, 1.62 V | 0.82431 | -40 C, 1.8 V | 0.78636 | 4069 | +3.254 | +1.918 | -1.218 |
-| 31104 | loss | 0.80226 | 0.75765 | 125 C, 1.62 V | 0.82480 | -40 C, 1.8 V | 0.78420 | 4080 | +1.810 | +3.641 | -1.077 |
-| 39632 | loss | 1.24886 | 1.17933 | 125 C, 1.62 V | 1.28404 | -40 C, 1.8 V | 1.23613 | 2588 | -2.600 | -2.619 | +0.186 |
-| 49458 | loss | 0.79945 | 0.75506 | 125 C, 1.62 V | 0.82194 | -40 C, 1.8 V | 0.78486 | 4078 | +3.416 | +1.720 | +0.735 |
-| 50793 | loss | 1.25187 | 1.18218 | 125 C, 1.62 V | 1.28711 | -40 C, 1.8 V | 1.23124 | 2599 | -3.068 | -1.940 | +0.747 |
-| 52720 | loss | 1.26214 | 1.19170 | 125 C, 1.62 V | 1.29769 | -40 C, 1.8 V | 1.24292 | 2574 | -2.031 | -3.309 | -2.692 |
-| 67950 | loss | 0.79603 | 0.75179 | 125 C, 1.62 V | 0.81840 | -40 C, 1.8 V | 0.77946 | 4106 | +2.787 | +2.624 | -0.536 |
-| 70359 | loss | 0.80042 | 0.75597 | 125 C, 1.62 V | 0.82292 | -40 C, 1.8 V | 0.78397 | 4082 | +2.222 | +3.024 | +1.665 |
-| 76170 | loss | 1.24675 | 1.17733 | 125 C, 1.62 V | 1.28187 | -40 C, 1.8 V | 1.23286 | 2595 | -2.975 | -2.052 | +0.220 |
-| 77547 | loss | 0.79669 | 0.75244 | 125 C, 1.62 V | 0.81910 | -40 C, 1.8 V | 0.78517 | 4076 | +2.514 | +2.686 | +0.337 |
-| 78543 | loss | 0.80397 | 0.75935 | 125 C, 1.62 V | 0.82659 | -40 C, 1.8 V | 0.78886 | 4057 | +4.164 | +0.828 | +0.888 |
-| 97242 | loss | 1.25383 | 1.18397 | 125 C, 1.62 V | 1.28913 | -40 C, 1.8 V | 1.23514 | 2591 | -3.603 | -1.207 | +0.042 |
+| 2943 | loss | 1.25714 | 1.18722 | 125 C, 1.62 V | 1.29255 | -40 C, 1.8 V | 1.23467 | 2592 | -1.435 | -3.964 | +0.866 |
+| 5560 | loss | 0.79765 | 0.75336 | 125 C, 1.62 V | 0.82011 | -40 C, 1.8 V | 0.78507 | 4076 | +2.950 | +2.237 | +0.511 |
+| 31104 | loss | 0.80095 | 0.75642 | 125 C, 1.62 V | 0.82349 | -40 C, 1.8 V | 0.78467 | 4078 | +1.810 | +3.641 | -1.077 |
+| 37433 | loss | 0.79450 | 0.75040 | 125 C, 1.62 V | 0.81687 | -40 C, 1.8 V | 0.78315 | 4086 | +2.357 | +2.921 | +2.202 |
+| 39632 | loss | 1.25371 | 1.18392 | 125 C, 1.62 V | 1.28904 | -40 C, 1.8 V | 1.23980 | 2581 | -2.600 | -2.619 | +0.186 |
+| 49458 | loss | 0.80033 | 0.75590 | 125 C, 1.62 V | 0.82286 | -40 C, 1.8 V | 0.78611 | 4071 | +3.416 | +1.720 | +0.735 |
+| 50793 | loss | 1.25355 | 1.18377 | 125 C, 1.62 V | 1.28886 | -40 C, 1.8 V | 1.23524 | 2591 | -3.068 | -1.940 | +0.747 |
+| 52720 | loss | 1.26307 | 1.19259 | 125 C, 1.62 V | 1.29865 | -40 C, 1.8 V | 1.24475 | 2570 | -2.031 | -3.309 | -2.692 |
+| 67950 | loss | 0.79517 | 0.75099 | 125 C, 1.62 V | 0.81754 | -40 C, 1.8 V | 0.78015 | 4102 | +2.787 | +2.624 | -0.536 |
+| 70359 | loss | 0.80112 | 0.75664 | 125 C, 1.62 V | 0.82366 | -40 C, 1.8 V | 0.78560 | 4073 | +2.222 | +3.024 | +1.665 |
+| 76170 | loss | 1.25126 | 1.18160 | 125 C, 1.62 V | 1.28652 | -40 C, 1.8 V | 1.23652 | 2588 | -2.975 | -2.052 | +0.220 |
+| 77547 | loss | 0.79830 | 0.75396 | 125 C, 1.62 V | 0.82077 | -40 C, 1.8 V | 0.78625 | 4070 | +2.514 | +2.686 | +0.337 |
+| 97242 | loss | 1.25612 | 1.18615 | 125 C, 1.62 V | 1.29150 | -40 C, 1.8 V | 1.23870 | 2584 | -3.603 | -1.207 | +0.042 |
 
 Every part's draws reproduce it: `population.draw` with the same seed and part index.
 
@@ -65,15 +62,15 @@ The network's resistors follow R(T) of one unit (res_high_po, W = 2.85 um, L = 1
 
 | Condition | R(T) / R(27 C) | f3db (MHz) | f3db / f3db at 27 C, 1.8 V | model_f3db of the run (%) |
 |---|---|---|---|---|
-| -40 C, 1.62 V | 0.97313 | 1.01673 | 1.02778 | -0.286 |
-| -40 C, 1.8 V | 0.97313 | 1.01708 | 1.02814 | -0.250 |
-| -40 C, 1.98 V | 0.97313 | 1.01687 | 1.02792 | -0.232 |
-| 27 C, 1.62 V | 1.00000 | 0.98910 | 0.99985 | -0.264 |
-| 27 C, 1.8 V | 1.00000 | 0.98924 | 1.00000 | -0.240 |
-| 27 C, 1.98 V | 1.00000 | 0.98909 | 0.99984 | -0.225 |
-| 125 C, 1.62 V | 1.05793 | 0.93423 | 0.94439 | -0.239 |
-| 125 C, 1.8 V | 1.05793 | 0.93445 | 0.94461 | -0.222 |
-| 125 C, 1.98 V | 1.05793 | 0.93439 | 0.94455 | -0.213 |
+| -40 C, 1.62 V | 0.97313 | 1.01762 | 1.02782 | -0.379 |
+| -40 C, 1.8 V | 0.97313 | 1.01794 | 1.02815 | -0.345 |
+| -40 C, 1.98 V | 0.97313 | 1.01774 | 1.02795 | -0.322 |
+| 27 C, 1.62 V | 1.00000 | 0.98993 | 0.99986 | -0.354 |
+| 27 C, 1.8 V | 1.00000 | 0.99007 | 1.00000 | -0.327 |
+| 27 C, 1.98 V | 1.00000 | 0.98993 | 0.99986 | -0.314 |
+| 125 C, 1.62 V | 1.05793 | 0.93502 | 0.94440 | -0.328 |
+| 125 C, 1.8 V | 1.05793 | 0.93524 | 0.94462 | -0.310 |
+| 125 C, 1.98 V | 1.05793 | 0.93520 | 0.94458 | -0.302 |
 
 The unit's R(T) / R(27 C) is 0.9731 at -40 C and 1.0579 at 125 C, against 0.9656 and 1.0504 from the body's tc1 alone. In the kit's continuous models, which signoff simulates, the body also has tc2 = 1.22e-6/K^2 (tnom 30 C) and the heads have no temperature coefficient, so the heads dilute the body's drift by their share of the unit. The map differs by at most 1.3e-04 between the runs at typical, high and low sheet resistance, so one map serves every part.
 
@@ -81,8 +78,8 @@ The model bench's fits at the two signoff corners check that process, passives, 
 
 | Corner | rebuilt, model (MHz) | fitted model at the corner (MHz) | rebuilt, transistors (MHz) | transistors at the corner (MHz) |
 |---|---|---|---|---|
-| ss_cold | 0.79804 | 0.79664 | 0.80030 | 0.79910 |
-| ff_hot | 1.22862 | 1.22942 | 1.23112 | 1.23215 |
+| ss_cold | 0.79671 | 0.79559 | 0.79972 | 0.79890 |
+| ff_hot | 1.23058 | 1.23061 | 1.23424 | 1.23434 |
 
 ## Population
 
@@ -96,14 +93,14 @@ The global spread puts the kit's corners at 3 sigma. The kit's own Monte Carlo s
 | r1, mismatch | 0.0797 % |
 | r2, mismatch | 0.0797 % |
 | r3, mismatch | 0.0797 % |
-| rq, mismatch | 0.3897 % |
+| rq, mismatch | 0.2363 % |
 | rx, mismatch | 0.0520 % |
 | c1, mismatch | 0.0053 % |
 | c2, mismatch | 0.0053 % |
 
 Mismatch of the network comes from the kit's coefficients for each unit (body, head and MIM area) and the number of units in each element: ten units of W = 2.85 um, L = 16.32 um in R1, R2 and R3, seven in RQ, seven segments of W = 1.41 um, L = 85.65 um in RX and four MIM units in C1 and C2. The differential half circuit sees the mean of the two sides.
 
-The transistors' mismatch is taken from the osc bench's fixed-seed run of 16 samples at tt, whose fosc / f3db has a relative sigma of 0.280 % (0.402 % at the upper 95 % bound). The network's mismatch alone gives 0.110 % in the model. The rest is drawn as an extra sigma of 0.390 % on rq, which moves the corner 0.99 times as much and leaves the oscillation in place, as the OTAs' excess phase does. The same run's mean fosc / f3db is 0.98171, -0.071 % from the population's median at 27 C and 1.8 V.
+The transistors' mismatch is taken from the osc bench's fixed-seed run of 16 samples at tt, whose fosc / f3db has a relative sigma of 0.181 % (0.259 % at the upper 95 % bound). The network's mismatch alone gives 0.110 % in the model. The rest is drawn as an extra sigma of 0.236 % on rq, which moves the corner 0.99 times as much and leaves the oscillation in place, as the OTAs' excess phase does. The same run's mean fosc / f3db is 0.98345, -0.000 % from the population's median at 27 C and 1.8 V.
 
 ## Model and transistors
 
@@ -111,23 +108,23 @@ Each model bench run gives the fitted model's and the transistors' -3 dB corner 
 
 | Run | transistors / model, f3db | transistors / model, fosc |
 |---|---|---|
-| tt | 1.00240 | 1.00172 |
-| ss_nominal | 1.00236 | 1.00174 |
-| ff_nominal | 1.00230 | 1.00169 |
-| tt_cold_low_supply | 1.00287 | 1.00317 |
-| tt_cold | 1.00251 | 1.00262 |
-| tt_cold_high_supply | 1.00233 | 1.00220 |
-| tt_low_supply | 1.00265 | 1.00202 |
-| tt_high_supply | 1.00226 | 1.00147 |
-| tt_hot_low_supply | 1.00240 | 1.00092 |
-| tt_hot | 1.00223 | 1.00095 |
-| tt_hot_high_supply | 1.00213 | 1.00089 |
-| ss_cold | 1.00313 | 1.00309 |
-| ff_hot | 1.00223 | 1.00138 |
+| tt | 1.00328 | 0.99915 |
+| ss_nominal | 1.00325 | 0.99911 |
+| ff_nominal | 1.00323 | 0.99919 |
+| tt_cold_low_supply | 1.00381 | 0.99997 |
+| tt_cold | 1.00346 | 0.99949 |
+| tt_cold_high_supply | 1.00323 | 0.99922 |
+| tt_low_supply | 1.00355 | 0.99948 |
+| tt_high_supply | 1.00315 | 0.99892 |
+| tt_hot_low_supply | 1.00329 | 0.99921 |
+| tt_hot | 1.00311 | 0.99897 |
+| tt_hot_high_supply | 1.00302 | 0.99876 |
+| ss_cold | 1.00417 | 1.00037 |
+| ff_hot | 1.00304 | 0.99877 |
 
 ## Inputs
 
-The model bench runs simulated a network with units of W = 2 um, L = 11.1 um and RX segments of W = 2 um, L = 122 um, not the study's units, so the network's values in those runs, and the fits' GBW times RC, belong to the other units. The resistor map, the sheet corners and the mismatch are the study's units. The inputs must be made again with `make study_inputs` once the network holds the study's units.
+The model bench runs simulated the network with the study's units of W = 2.85 um, L = 16.32 um and RX segments of W = 1.41 um, L = 85.65 um.
 
 <!-- written by study/collect.py (make study_inputs) -->
 
@@ -135,19 +132,19 @@ Each CORNER.txt holds the figures that the model bench printed at that corner, c
 
 | Run | model_fosc (%) | model_f3db (%) | f3db, transistors (MHz) |
 |---|---|---|---|
-| tt | -0.172 | -0.239 | 0.98922 |
-| ss_nominal | -0.175 | -0.235 | 0.99412 |
-| ff_nominal | -0.169 | -0.230 | 0.98399 |
-| tt_cold_low_supply | -0.316 | -0.287 | 1.01604 |
-| tt_cold | -0.260 | -0.249 | 1.01638 |
-| tt_cold_high_supply | -0.220 | -0.232 | 1.01617 |
-| tt_low_supply | -0.201 | -0.264 | 0.98907 |
-| tt_high_supply | -0.147 | -0.226 | 0.98907 |
-| tt_hot_low_supply | -0.092 | -0.239 | 0.93546 |
-| tt_hot | -0.094 | -0.222 | 0.93567 |
-| tt_hot_high_supply | -0.089 | -0.212 | 0.93561 |
-| ss_cold | -0.309 | -0.311 | 0.79910 |
-| ff_hot | -0.138 | -0.223 | 1.23215 |
+| tt | 0.086 | -0.328 | 0.99005 |
+| ss_nominal | 0.088 | -0.324 | 0.99335 |
+| ff_nominal | 0.081 | -0.322 | 0.98647 |
+| tt_cold_low_supply | 0.002 | -0.380 | 1.01760 |
+| tt_cold | 0.051 | -0.346 | 1.01792 |
+| tt_cold_high_supply | 0.078 | -0.322 | 1.01772 |
+| tt_low_supply | 0.052 | -0.354 | 0.98991 |
+| tt_high_supply | 0.108 | -0.314 | 0.98991 |
+| tt_hot_low_supply | 0.079 | -0.328 | 0.93501 |
+| tt_hot | 0.104 | -0.311 | 0.93523 |
+| tt_hot_high_supply | 0.124 | -0.302 | 0.93519 |
+| ss_cold | -0.037 | -0.416 | 0.79890 |
+| ff_hot | 0.124 | -0.303 | 1.23434 |
 
 resistor_unit.csv holds the resistance of one network unit and one RX segment that the resistor_unit bench printed at each corner and temperature, with its command in the first line.
 
@@ -155,7 +152,7 @@ osc_mismatch.csv holds f3db_mhz from the ac part and osc_mhz and osc_error_pct f
 
 ## Agreement of the equations
 
-The harmonic shift over the grid of x_res and x_fet from -4.5 to 4.5 lies between -0.246 % and -0.185 %. On 8 parts drawn at random, with their capacitors and mismatch, the interpolated frequency differs from a full integration by at most 0.0014 %.
+The harmonic shift over the grid of x_res and x_fet from -4.5 to 4.5 lies between -0.248 % and -0.185 %. On 8 parts drawn at random, with their capacitors and mismatch, the interpolated frequency differs from a full integration by at most 0.0012 %.
 
 The equations are checked against the compiled model in ngspice by tests/test_study_model.py.
 

@@ -4,19 +4,19 @@ Each CORNER.txt holds the figures that the model bench printed at that corner, c
 
 | Run | model_fosc (%) | model_f3db (%) | f3db, transistors (MHz) |
 |---|---|---|---|
-| tt | -0.172 | -0.239 | 0.98922 |
-| ss_nominal | -0.175 | -0.235 | 0.99412 |
-| ff_nominal | -0.169 | -0.230 | 0.98399 |
-| tt_cold_low_supply | -0.316 | -0.287 | 1.01604 |
-| tt_cold | -0.260 | -0.249 | 1.01638 |
-| tt_cold_high_supply | -0.220 | -0.232 | 1.01617 |
-| tt_low_supply | -0.201 | -0.264 | 0.98907 |
-| tt_high_supply | -0.147 | -0.226 | 0.98907 |
-| tt_hot_low_supply | -0.092 | -0.239 | 0.93546 |
-| tt_hot | -0.094 | -0.222 | 0.93567 |
-| tt_hot_high_supply | -0.089 | -0.212 | 0.93561 |
-| ss_cold | -0.309 | -0.311 | 0.79910 |
-| ff_hot | -0.138 | -0.223 | 1.23215 |
+| tt | 0.086 | -0.328 | 0.99005 |
+| ss_nominal | 0.088 | -0.324 | 0.99335 |
+| ff_nominal | 0.081 | -0.322 | 0.98647 |
+| tt_cold_low_supply | 0.002 | -0.380 | 1.01760 |
+| tt_cold | 0.051 | -0.346 | 1.01792 |
+| tt_cold_high_supply | 0.078 | -0.322 | 1.01772 |
+| tt_low_supply | 0.052 | -0.354 | 0.98991 |
+| tt_high_supply | 0.108 | -0.314 | 0.98991 |
+| tt_hot_low_supply | 0.079 | -0.328 | 0.93501 |
+| tt_hot | 0.104 | -0.311 | 0.93523 |
+| tt_hot_high_supply | 0.124 | -0.302 | 0.93519 |
+| ss_cold | -0.037 | -0.416 | 0.79890 |
+| ff_hot | 0.124 | -0.303 | 1.23434 |
 
 resistor_unit.csv holds the resistance of one network unit and one RX segment that the resistor_unit bench printed at each corner and temperature, with its command in the first line.
 
