@@ -9,7 +9,6 @@
 vsupply vdd 0 {vdd}
 vdd_high vdd vdd_high 0
 vdd_low vdd vdd_low 0
-vdd_test vdd vdd_test 0
 
 * CONTROLS, REAL EDGES BEHIND 100 OHM
 vpd pd_drive 0 pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
@@ -20,16 +19,6 @@ rpd pd_drive pd 100
 rtest test_drive test 100
 rqt qt_drive qt 100
 rclk clk_drive clk 100
-
-* A THIRD MACRO HELD IN POWER-DOWN WITH TEST AND QT HIGH
-* Every limiter and the comparator must be off in power-down whatever TEST and QT say.
-vhold hold_drive 0 {vdd}
-rpd_hold hold_drive pd_hold 100
-rtest_hold hold_drive test_hold 100
-rqt_hold hold_drive qt_hold 100
-vin_mid in_mid_drive 0 {vdd/2}
-rmid_p in_mid_drive in_mid_p {rsource}
-rmid_n in_mid_drive in_mid_n {rsource}
 
 * INPUTS, COMMON MODE 0.1 V ABOVE AND BELOW VDD/2
 * The network rests at the input common mode in power-down, so wake-up must move it to VDD/2.
@@ -49,23 +38,16 @@ clow_p low_outp 0 2p
 clow_n low_outn 0 2p
 xhigh_osc_load high_osc 0 0 vdd vdd high_osc_b sky130_fd_sc_hd__inv_1
 xlow_osc_load low_osc 0 0 vdd vdd low_osc_b sky130_fd_sc_hd__inv_1
-xhold vdd_test 0 in_mid_p in_mid_n hold_outp hold_outn pd_hold test_hold qt_hold clk hold_osc jb_biquad
-chold_p hold_outp 0 2p
-chold_n hold_outn 0 2p
-xhold_osc_load hold_osc 0 0 vdd vdd hold_osc_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) i(vdd_high) i(vdd_low) i(vdd_test) v(high_outp) v(high_outn) v(low_outp) v(low_outn)
+save v(vdd) i(vdd_high) i(vdd_low) v(high_outp) v(high_outn) v(low_outp) v(low_outn)
 tran 2n 30u
 
 * POWER-DOWN CURRENT, CLK RUNNING
 meas tran ipd_high avg i(vdd_high) from=15u to=20u
 meas tran ipd_low avg i(vdd_low) from=15u to=20u
-meas tran ipd_test avg i(vdd_test) from=15u to=20u
-let ipd_ua = 1e6 * max(max(abs(ipd_high), abs(ipd_low)), abs(ipd_test))
-let ipd_test_mode_ua = 1e6 * abs(ipd_test)
-echo "ipd_test_mode_ua = $&ipd_test_mode_ua"
+let ipd_ua = 1e6 * max(abs(ipd_high), abs(ipd_low))
 echo "ipd_ua = $&ipd_ua"
 
 * ACTIVE CURRENT

@@ -540,3 +540,13 @@ study now puts the first limiter's conductance behind the same pole, in its line
 condition (g / (1 + s tau), which for small tau acts as -g tau across C1) and in its time
 integration, and reads lim_tau from the model bench's fits. The inputs were made again (`make
 study_inputs`) on the network as built, and the limits moved from 2607..4053 to 2593..4067.
+
+## Power bench past its time-out
+
+In CI's run at 2a03049 the power bench ran past its 20-minute time-out at every corner, so wake,
+ipd, iactive, wake_common_mode and wake_current gave no value. The bench had grown a third macro,
+held in power-down with TEST and QT high, and with CLK running at 50 MHz over 30 us on a machine
+loaded by the other benches it no longer finished. Alone at tt the two-macro bench takes about
+10 minutes. The held macro now runs in its own short bench, power_hold (10 us, about a minute a
+corner), with its own row ipd_test_held at the specification's ipd bound, and the power bench is
+back to the two macros of its own rows.
