@@ -840,11 +840,14 @@ other leaves as schematics.
        and shows only in power-down with TEST high, which no bench ran (its divider draws 9 uA at
        ff_hot).
      - medium
-     - The power bench holds a third macro in power-down with TEST and QT high, and ipd takes the
-       worst of the three. The planted fault is RY drawn with RQ's seven units
-       (crossed_damping_seven_units), which leaves no net damping in setting 2.
-     - power bench: ipd 3.01 uA at ff_hot with TEST and QT high (2.87 uA with TEST low). The
-       fault reads q_ratio 1.039 at tt on the short qratio bench.
+     - A macro held in power-down with TEST and QT high and CLK running has its own bench,
+       power_hold, and row ipd_test_held at the specification's ipd bound. (It first sat in the
+       power bench as a third macro, which then ran past its time-out in CI; design notes.) The
+       planted fault is RY drawn with RQ's seven units (crossed_damping_seven_units), which leaves
+       no net damping in setting 2.
+     - power_hold: ipd_test_held 0.63, 0.54 and 3.02 uA at tt, ss_cold and ff_hot (CI run at
+       da50506). The fault reads q_ratio 1.039 at tt on
+       the short qratio bench.
    * - Q8
      - The plan's behavioural corner runs used the thermal voltage of 27 C, which reverses the
        order of the corners and overstates the amplitude at ff_hot.

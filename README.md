@@ -5,64 +5,117 @@ SKY130. It is a Tow-Thomas active-RC biquad with two fully differential two-stag
 own resistive-averaging CMFB, fed by a beta-multiplier bias. For production test the TEST pin turns
 the biquad into an oscillator near its pole frequency, and a StrongARM comparator clocked by CLK
 squares the oscillation, so a tester reads a period count at OSC instead of sweeping the response.
+With QT high as well, the test mode takes a second damping setting whose frequency depends on Q, so
+the ratio of the two settings' counts screens Q as the first count screens the corner frequency.
 The supply range is 1.62 to 1.98 V and the junction range -40 to 125 C.
 
-The macro is at its third milestone. Every analog block and the control logic are transistors of
-the kit, and the filter and its test mode meet the specification's rows at tt, ss_cold and ff_hot
-and over 16 mismatch samples. One OTA with its CMFB (jb_ota) is drawn in Magic, passes DRC and LVS,
-and every bench of the macro simulates its extraction. The other leaves are still schematics. A
-Verilog-A model fitted from block runs follows the transistors' test-mode frequency within 0.31%,
+The macro is at its fourth milestone. Every analog block and the control logic are transistors of
+the kit, and the filter, both test settings and the comparator meet the specification's rows and
+the project's own at tt, ss_cold and ff_hot and over 16 mismatch samples. One OTA with its CMFB
+(jb_ota) is drawn in Magic, passes DRC and LVS, and every bench of the macro simulates its
+extraction. The other leaves are still schematics. A Verilog-A model fitted from block runs
+follows the transistors' frequency in both test settings, the count ratio and the -3 dB corner;
 the test counter obt_counter is SystemVerilog taken through the stock OpenROAD flow, and a
-count-limit study over 100,000 model parts sets its limits. The datasheet is doc/datasheet.md.
+count-limit study over 100,000 model parts, each judged at three temperatures and three supplies,
+sets its limits. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
-                 R1            C1 || limiter                  C2
+                 R1            C1 || limiter 1               C2 || RL + limiter 2
    INP/INN ---/\/\/---+----------||----------+        +--------||--------+
                       |     +----------+     |  R3    |     +----------+ |
                       +-----| OTA1     |-----+-/\/\/--+-----| OTA2     |-+---+--- OUTP/OUTN
                       | VG1 | CMFB     | OUT1         | VG2 | CMFB     |     |
                       |     +----------+              |     +----------+     |
-                      +-- RQ (filter) or RX, crossed (test), switched at VG1 |
+                      +-- RQ, same side (filter, setting 2), switched by SQ  |
+                      +-- RY = 2 RQ, crossed, meets RQ at SQ (setting 2)     |
+                      +-- RX = 10 RQ, crossed (setting 1)       RX2 = R, crossed at VG2 (setting 2)
                       +-------------------- R2, crossed ---------------------+
                                                                              |
-   bias: beta multiplier, start-up, PD -> IB1, IB2, IREF, VCM   comparator <-+
-   control: PD, TEST, CLK buffers, EN, latch clock gate -> CLK_CMP -> StrongARM -> retiming -> OSC
+   bias: beta multiplier, start-up, PD -> IB1, IB2, IREF, IREF2, VCM   comparator <-+
+   control: PD, TEST, QT, CLK buffers, EN, SET2, CROSS, EN1, latch clock gate
+            -> CLK_CMP -> StrongARM -> retiming -> OSC
 ```
 
-The limiter is a common-gate PMOS and NMOS per side, from OUT1 into the virtual ground on the same
-side. Their gates come from replicas biased from IREF at divider taps VDD/2 +- VDD/12, so the
-oscillation is limited at a threshold set by the supply and not by the transistors' threshold.
+Each limiter is a common-gate PMOS and NMOS per side into the virtual ground on the same side.
+Their gates come from replicas biased from IREF (IREF2) at divider taps VDD/2 +- VDD/12, so the
+oscillation is limited at a threshold set by the supply and not by the transistors' threshold. The
+first works from OUT1 in setting 1; the second works from OUT2 through RL = R/2 in setting 2, which
+caps its slope.
+
+In setting 2 the filter's own damping branch (RQ through its switch SQ) stays in, and a crossed
+RY = 2 RQ, whose switch meets RQ at SQ, halves the net damping at VG1 (Qd = 2Q). A crossed RX2 = R
+at VG2 starts the oscillation and the second limiter holds it. The oscillation then runs at
+w2 = w0 sqrt(1 - 1/(4 Q^2)), about 0.69 w0, so the count ratio, about 1.45, reads Q while w0's
+process spread cancels. doc/design_review.rst, section "The Q screen", gives the cases that led
+there.
 
 ## Results
 
 Every figure below comes from CI's run, `.ci/run` on a clean clone of main, which runs `signoff run
-signoff/biquad.toml` (and signoff/ota.toml for the drawn OTA). In it jb_ota is its extracted layout
-(capacitance only, fingers merged, see below) and the other leaves are schematics. signoff prints
-such rows as met "on the schematic", because the macro as a whole is not drawn.
+signoff/biquad.toml` (and signoff/ota.toml for the drawn OTA), unless the row says otherwise. In it
+jb_ota is its extracted layout (capacitance only, fingers merged, see below) and the other leaves
+are schematics; signoff prints such rows as met "on the schematic", because the macro as a whole is
+not drawn. Model rows compare the Verilog-A model with those transistors. That run was at da50506 and ended
+in SIGNOFF PASS for signoff/ota.toml and for signoff/biquad.toml.
+
+### Q screen (test setting 2)
+
+The Q screen's figures come from the qratio bench (setting 1 from TEST at 2 us, then setting 2
+from QT at 48 us, CLK held low) and the qscreen bench (setting 2 from rest with CLK running, then
+the network's elements moved one at a time), both on the transistors, and the model bench.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| q_ratio, count ratio of setting 2 to setting 1 | 1.42 to 1.48 | 1.4459 | 1.4497 | 1.4397 | qratio, transistors |
+| setting 1 and setting 2 frequency (MHz), printed | | 0.973, 0.673 | 0.784, 0.541 | 1.216, 0.844 | qratio, transistors |
+| q_ratio_mismatch, sigma/mean over 16 samples at tt | at most 1.08 % | 0.31 % | | | qratio, transistors |
+| q_ratio_samples, every sample | 1.42 to 1.48 | 1.4370 to 1.4545 | | | qratio, transistors |
+| q_settle, setting 2 settled after QT | at most 50 us | 3.6 | 4.5 | 2.8 | qratio, transistors |
+| q_rail_margin, both OTAs in both settings | at least 0.1 V | 0.60 | 0.53 | 0.68 | qratio, transistors |
+| q_start, setting 2 settled from rest (TEST and QT together) | at most 50 us | 5.5 | 6.8 | 5.6 | qscreen, transistors |
+| q_low_start, the same at C2 x 1.235 (Q -10 %) | at most 50 us | 12.5 | 15.5 | 11.5 | qscreen, transistors |
+| q_edge_error, OSC edges against output periods | at most 0 | 0 | 0 | 0 | qscreen, transistors |
+| q_high_reads, ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.256 | 1.260 | 1.251 | qscreen, transistors |
+| q_low_reads, ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.612 | 1.614 | 1.611 | qscreen, transistors |
+| q_low_amplitude at C1 x 0.81 | at least 0.4 Vppd | 0.80 | 0.75 | 0.81 | qscreen, transistors |
+| q_sign_rq, ratio's move at RQ x 0.9 | at least +2 % | +39.8 | +39.4 | +39.4 | qscreen, transistors |
+| q_sign_r2, R2 x 0.8 | at most -2 % | -9.6 | -9.6 | -9.4 | qscreen, transistors |
+| q_sign_r3, R3 x 0.8 | at most -2 % | -9.5 | -9.5 | -9.3 | qscreen, transistors |
+| q_sign_c1, C1 x 1.2 | at most -2 % | -6.1 | -6.0 | -6.2 | qscreen, transistors |
+| q_sign_c2, C2 x 1.2 | at least +2 % | +9.9 | +9.8 | +10.3 | qscreen, transistors |
+| model_ratio, count ratio, model against transistors | -0.5 to +0.5 % | 0.360 | 0.390 | 0.267 | model |
+| model_fosc2, setting 2's frequency | -3 to +3 % | -0.273 | -0.425 | -0.143 | model |
+
+Every element moves the ratio with the sign of its Q error: a higher Q lowers the ratio. RQ reads
+about twice as strongly as R2, R3, C1 and C2, because RQ and the crossed RY = 2 RQ take their
+difference (design review, cases Q6 and Q18). At seeds 57 and 89 outside CI the ratio's spread over
+16 samples was 0.17 and 0.15 % (design review, "Mismatch at two more seeds").
+
+### The specification's rows
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.971 | | | met |
-| function | 0.75 to 1.30 MHz | 0.971 | 0.784 | 1.214 | met |
-| f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.989 | 0.799 | 1.232 | met |
-| ota_pm, worse OTA | at least 55 deg | 78.6 | 81.5 | 75.0 | met, extracted OTA |
-| cmfb_pm, worse OTA | at least 50 deg | 61.4 | 63.4 | 58.1 | met, extracted OTA |
-| noise, 10 kHz to 1 MHz | at most 150 uVrms | 83.5 | | | met |
-| wake | at most 5 us | 0.30 | 0.50 | 0.33 | met |
-| ipd, CLK running | at most 10 uA | 0.62 | 0.54 | 2.28 | met |
+| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.974 | | | met |
+| function | 0.75 to 1.30 MHz | 0.974 | 0.784 | 1.216 | met |
+| f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.990 | 0.799 | 1.234 | met |
+| ota_pm, worse OTA | at least 55 deg | 76.5 | 79.5 | 73.1 | met, extracted OTA |
+| cmfb_pm, worse OTA | at least 50 deg | 59.9 | 61.9 | 56.8 | met, extracted OTA |
+| noise, 10 kHz to 1 MHz | at most 150 uVrms | 82.4 | | | met |
+| wake | at most 5 us | 0.36 | 0.54 | 0.38 | met |
+| ipd, CLK running | at most 10 uA | 0.63 | 0.54 | 2.87 | met |
 | iactive | at most 2.0 mA | 1.52 | | | met |
-| osc_error | -5 to +5 % | -1.75 | -1.96 | -1.57 | met |
-| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -2.38 to -1.42 | | | met |
-| thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.2 | -130.1 | -116.1 | met |
-| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.724 | 0.676 | 0.734 | met |
-| startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.10 | 0.29 | 0.06 | met |
-| model_fosc, model against transistors | -3 to +3 % | -0.172 | -0.309 | -0.137 | met, model |
+| osc_error | -5 to +5 % | -1.65 | -1.85 | -1.48 | met |
+| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -2.03 to -1.38 | | | met |
+| thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.8 | -130.6 | -117.1 | met |
+| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.720 | 0.671 | 0.733 | met |
+| startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.11 | 0.29 | 0.06 | met |
+| model_fosc, setting 1, model against transistors | -3 to +3 % | 0.086 | -0.037 | 0.124 | met, model |
 | logic_bench, failed checks around the model | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
-| flow_setup, worst of slow and fast | at least 0 ns | 9.911 | | | met |
-| flow_hold, worst of slow and fast | at least 0 ns | 0.111 | | | met |
+| flow_setup, worst of three corners | at least 0 ns | 9.077 | | | met |
+| flow_hold, worst of three corners | at least 0 ns | 0.109 | | | met |
 | flow_route, DRC and antenna violations | 0 | 0 | | | met |
 
 The kit's res_high_po model has its voltage coefficient commented out and its MIM model is linear,
@@ -70,96 +123,138 @@ so the THD figures hold the transistors' distortion alone. They are circuit dist
 simulator floor: in runs of the thd bench's deck at tt outside CI with 0.5, 1 and 2 Vppd, HD3 rose
 from -136.7 to -124.2 to -111.0 dBc, 12.5 and 13.2 dB for each 6 dB of output.
 
+### The project's own rows
+
 The project's own rows in signoff/biquad.toml hold what the design reviews asked for:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_common_mode, both OTAs at VDD/2 after each ramp | at most 20 mV | 9.4 | 11.9 | 9.5 |
-| wake_common_mode, input common mode 0.1 V above and below | at most 20 mV | 9.4 | 11.9 | 9.5 |
-| wake_current, input common mode 0.1 V above and below | at least 0.5 mA | 1.52 | 1.02 | 2.34 |
+| startup_common_mode, both OTAs at VDD/2 after each ramp | at most 20 mV | 10.7 | 13.2 | 10.9 |
+| wake_common_mode, input common mode 0.1 V above and below | at most 20 mV | 10.7 | 13.2 | 10.9 |
+| wake_current, input common mode 0.1 V above and below | at least 0.5 mA | 1.52 | 1.03 | 2.34 |
+| ipd_test_held, power-down with TEST and QT high, CLK running | at most 10 uA | 0.63 | 0.54 | 3.02 |
 | osc_idle, OSC before TEST rises with CLK running | at most 0.2 V | 0.0 | 0.0 | 0.0 |
 | osc_edge_error, OSC edges against output periods | at most 0 | 0 | 0 | 0 |
 | osc_edge_error_mismatch, 16 samples at tt | at most 0 | 0 in every sample | | |
-| osc_runts, OSC with the comparator input ramped through its offset | at most 0 | 0 | 0 | 0 |
+| osc_runts, OSC pulses a counter could miscount, comparator input ramped through its offset | at most 0 | 0 | 0 | 0 |
 | osc_runts_mismatch, 16 samples at tt | at most 0 | 0 in every sample | | |
-| op_common_mode_ac, _stab, _noise, _thd, operating point | at most 20 mV | 9.8 | 12.4 | 9.9 |
-| op_supply_ac, _stab, _noise, _thd, operating point | 0.8 to 2.6 mA | 1.52 | 1.02 | 2.34 |
+| osc_band, the comparator's non-monotonic band | at most 7 uV | 0 | 0 | 0 |
+| osc_band_mismatch, 16 samples at tt | at most 7 uV | 0 to 3 | | |
+| comparator_noise_floor, input-referred kT/C estimate | at least 70 uV | 98.1 | 79.0 | 121.1 |
+| op_common_mode_ac, operating point | at most 20 mV | 11.1 | 13.8 | 11.3 |
+| op_common_mode_stab, _noise, _thd, operating point | at most 20 mV | 10.7 | 13.2 | 10.9 |
+| op_supply_ac, _stab, _noise, _thd, operating point | 0.8 to 2.6 mA | 1.52 | 1.03 | 2.34 |
+| fold_cascode_headroom, VDS of the fold cascodes | at least 0.2 V | 0.45 | 0.59 | 0.24 |
+| cmfb_returns, common-mode excursion left after a kick | at most 0.1 | 0.0 | 0.0 | 0.0 |
 | limiter_knee_high and _low, limiter current at the tap against the replica | 0.9 to 1.1 | 1.00, 1.01 | 0.94, 0.99 | 1.05, 1.04 |
 | limiter_rest, conductance at rest, virtual ground 50 mV off | at most 2 uS | 0.86 | 0.45 | 1.97 |
 | limiter_off, conductance in filter mode | at most 1 nS | 0.002 | 0.002 | 0.003 |
 | limiter_headroom | at least 0.1 V | 0.35 | 0.16 | 0.52 |
+| model_damping_switch, fitted on-resistance of SQ | at most 70 Ohm | 12.1 | 53.4 | 8.3 |
+| model_f3db, model against transistors | -1 to +1 % | -0.328 | -0.416 | -0.303 |
+
+The limiter rows judge the first limiter's cell, which the second repeats on IREF2.
 
 The drawn OTA has its own configuration, signoff/ota.toml, of kind analog. In CI's run it is DRC
 clean in KLayout and in Magic's full rules, matches its schematic in LVS, and its open-loop DC gain
-with the CMFB closed, loaded by 2 pF and two 20 kOhm branches a side, is 83.1, 83.2 and 77.2 dB at tt, ss_cold and ff_hot against
-its own row of at least 70 dB. Its area is 12,970 um2 (123.9 x 104.6 um), from signoff's area figure.
+with the CMFB closed, loaded by 2 pF and two 20 kOhm branches a side, is 82.5, 82.7 and 77.7 dB at tt,
+ss_cold and ff_hot against its own row of at least 70 dB. Its area is 12,970 um2 (123.9 x 104.6 um), from signoff's
+area figure.
 
 ![Drawn OTA](doc/jb_ota_layout.png)
 
 Magic extracts one transistor per finger, which made the transient benches about eight times
 slower, so the Makefile merges parallel fingers into one device with nf fingers, keeping every
 extracted capacitor (layout/merge_fingers.py, with its tests), and signoff simulates that netlist
-as the project's own extraction. Every small-signal bench now reaches its operating point by gmin
-or source stepping at every corner, and never by ngspice's transient fallback; doc/design_notes.md
-gives the cause and the fix.
+as the project's own extraction. The kit's Magic rules also extract the metal4-to-metal3 overlap
+inside every MIM as if the top plate did not shield it (87 fF across each Miller capacitor), so
+layout/mim_overlap.py takes each plate's area times the kit's 84.03 aF/um2 off that capacitance
+first; signoff/pending keeps this as a 'tool:' row.
 
-The crossings outside CI (`make -k -j6 crossings`: ac, stab, startup, osc, power, comparator and
-limiter at the five crossings) are recorded in the design review, misses too, and signoff/pending
-lists the misses.
+`make -k -j6 crossings` runs the shortest benches at the five crossings outside CI. The ac, stab,
+startup, osc, power, comparator and limiter benches were run there before the second damping
+setting was built, and the qratio and model benches after it; their figures, misses too, are in the
+design review, and signoff/pending lists the misses. The comparator_noise and power_hold benches
+have not been run at the crossings.
 
-A whole `.ci/run` on a clean clone of main at 9c725b7, with the planted faults and the mismatch
-samples, took 31 minutes of wall time on 8 cores (1884 s), and a second one at b374259, which
-changed only documents and the pending list, took 27 minutes (1616 s). Both shared the machine
-with the three runs of the counter against the transistors (below), and both ended in SIGNOFF PASS
-for signoff/ota.toml and for signoff/biquad.toml. A third, at 86f260c after a small change of the
-counter bench's wave reader, ran alone on the machine in 21 minutes (1249 s) and ended the same way.
-The figures in this file come from the first.
+A whole `.ci/run` on a clean clone of main at da50506, with an empty HOME, took 44 minutes of wall
+time on 8 cores (2656 s: signoff/biquad.toml's spec check 2336 s and its planted faults 222 s),
+past the 30 minutes that CI aims at. The osc bench's 16 mismatch samples (about 8 minutes each on
+the loaded machine), the power bench (about 9 minutes a corner) and the qscreen bench (nine
+segments in one run a corner) take most of it. The run before it, at 2a03049, failed: its power
+bench, then with a third macro, ran past its time-out at every corner (design notes), and its
+other figures were the same to the last digit.
 The logic and flow rows sit at one corner, because the counter's benches and the flow are digital
 runs that no analog corner bears on.
 
 ## Model
 
 model/jb_biquad.va is a continuous-time Verilog-A model for OpenVAF (`make model`). It holds the
-two integrators with two-pole OTAs, the resistor network with its switches' on-resistance, the
-virtual-ground capacitance, the limiter as a common-gate pair in an EKV form, and the comparator as
-a continuous function of the output. The model bench (model/fit.py, a command bench) runs the
-blocks at each corner through signoff (the resistor and capacitor strings, the switches, each OTA
-on its bias output loaded by 2 pF and two 20 kOhm branches a side, the limiter's I-V), fits the parameters, runs the compiled
-model in test mode, runs the transistor macro's test mode itself, and prints the difference of
-the two oscillation frequencies with every fitted parameter. In CI's run it read -0.172, -0.309
-and -0.137% at tt, ss_cold and ff_hot, and at the five crossings outside CI it read -0.454 to
--0.054%. Its own row holds the fitted on-resistance of the damping switch to 70 Ohm, 0.5% of RQ,
-and the planted fault damping_switch_standard_vt (standard-Vt devices in that switch) fails it at
+two integrators with their OTAs (a dominant pole from the fitted DC gain and GBW), the resistor
+network with its switches' on-resistance, the virtual-ground capacitance, both limiters as
+common-gate pairs in an EKV form, each with its current behind one fitted pole, RL, both test
+settings under TEST and QT, and the comparator as a continuous function of the output. The model
+bench (model/fit.py, a command bench) runs the blocks at each corner through signoff (the resistor
+and capacitor strings, the switches in filter mode and in both settings, each OTA on its bias
+output loaded by 2 pF and two 20 kOhm branches a side, each limiter's I-V in its own setting and its
+current under a sine at that setting's frequency and swing), fits the parameters, runs the compiled
+model and the transistor macro with TEST rising at 2 us and QT at 42 us, and runs both in filter
+mode. It prints the error of each setting's frequency, of the count ratio and of the -3 dB corner
+with every fitted parameter:
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| setting 1's frequency, model against transistors (%) | 0.086 | -0.037 | 0.124 | model_fosc, -3 to +3 |
+| setting 2's frequency (%) | -0.273 | -0.425 | -0.143 | model_fosc2, -3 to +3 |
+| count ratio (%) | 0.360 | 0.390 | 0.267 | model_ratio, -0.5 to +0.5 |
+| -3 dB corner in filter mode (%) | -0.328 | -0.416 | -0.303 | model_f3db, -1 to +1 |
+
+At the five crossings outside CI the count ratio's error read 0.26 to 0.43 % and the corner's
+-0.47 to -0.30 % (design review, "Crossings outside CI"). The limiters' lag came from a miss of the
+first model of setting 2, which read the ratio 0.63 to 0.80 % high (design notes).
+
+The fitted on-resistance of the damping switch has its own row (at most 70 Ohm, 0.5 % of RQ), and
+the planted fault damping_switch_standard_vt (standard-Vt devices in that switch) fails it at
 ss_cold.
 
 ## Test counter
 
 rtl/obt_counter.sv synchronises OSC and start, ignores OSC for 2500 CLK cycles after start, arms on
 the next OSC rising edge and counts CLK cycles up to the 64th rising edge after it, then raises done
-with pass or fail against count_lo and count_hi. A missing OSC edge for 1000 cycles ends a test with
-fail. The logic bench (benches/logic.py) runs the reset test in Icarus and eight cases of the
-compiled model with the counter in d_cosim: inside the limits, below, above, OSC stuck high and
-low, chatter after start, a start while the oscillation grows, and an oscillation that dies while
-counting. The planted fault arming_edge_period (the arming edge counted as the first period) fails
-it. flow/run.sh runs the stock OpenROAD flow on sky130hd at 50 MHz with the slow (ss, 100 C,
-1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate and a 0.1 ns hold margin. The counter is
-8,326 um2 (3,636 um2 of cells).
+with pass or fail against count_lo and count_hi, both inclusive. A missing OSC edge for 1000 cycles
+ends a test with fail. The logic bench (benches/logic.py, cases in tests/cases/logic_cases.txt) runs
+the reset test in Icarus, eight cases of the compiled model with the counter in d_cosim (inside the
+limits, below, above, OSC stuck high and low, chatter after start, a start while the oscillation
+grows, an oscillation that dies while counting), and four exact counts in Icarus at count_lo - 1,
+count_lo, count_hi and count_hi + 1, each with its verdict. The planted fault arming_edge_period
+(the arming edge counted as the first period) fails it. flow/run.sh runs the stock OpenROAD flow on
+sky130hd at 50 MHz and times the routed counter at three Liberty corners, ss at 100 C and -40 C at
+1.60 V and ff at -40 C at 1.95 V, with a 5 % derate and a 0.1 ns hold margin. In CI's run the counter is 8,326 um2 of die with 3,631 um2 of cells, and its worst setup slack,
+9.08 ns, is at the cold ss corner (9.92 ns at 100 C).
 
 The counter against the transistors, reading the macro's OSC from start to done in d_cosim, takes
 about an hour a run, so it is a make target outside CI (`make -j3 counter_runs`, with its own rows
 counter_count and counter_pass in sweeps/counter.toml) and stands in signoff/pending. In its runs
-at 9c725b7 the counter read 3293, 4085 and 2639 at tt, ss_cold and ff_hot, within 0.31, 0.39 and
-0.52 of the CLK cycles over the same 64 output periods, and raised pass at each corner.
+at 9c725b7, against the limits of that time (2533 to 4291), the counter read 3293, 4085 and 2639 at
+tt, ss_cold and ff_hot, within 0.31, 0.39 and 0.52 of the CLK cycles over the same 64 output
+periods, and raised pass at each corner. Those runs were not repeated with the present limits.
+
+The counter does not yet read setting 2: its second count and ratio limits are the next
+milestone's, listed in signoff/pending.
 
 ## Count limits
 
 The study (`make study`, study/) draws 100,000 parts of the model with the kit's global spread of
-resistors, capacitors and transistors and the mismatch of the osc bench's 16-sample run, and counts
-each at 27 C and 1.8 V. It sets count_lo = 2533 and count_hi = 4291 (study/limits.txt), and finds
-no test escape (at most 30 ppm at 95% confidence) and a yield loss of 30 ppm (at most 77.5 ppm)
-against a good part whose -3 dB corner lies within 0.75 to 1.30 MHz. study/report.md lists every
-misclassified part. Its inputs are the fitted parameters of three runs of the model bench, copied
-into study/inputs/.
+resistors, capacitors and transistors and the mismatch of the osc bench's 16-sample run. A part is
+good when its -3 dB corner lies within 0.75 to 1.30 MHz at -40, 27 and 125 C, each at 1.62, 1.8 and
+1.98 V, with the resistors following R(T) of a simulated res_high_po unit and the transistors'
+part following the model bench's fits at each condition. The tester counts each part at 27 C and
+1.8 V. It sets count_lo = 2593 and count_hi = 4067 (study/limits.txt), and finds no test escape
+(at most 30 ppm at 95 % confidence) and a yield loss of 130 ppm, 13 parts (at most 206.7 ppm), all
+each of them within 0.9 % of a limit. Judged at 27 C and 1.8 V alone, the same rule would give 2522 to
+4306 and pass 14 parts that are bad at another temperature or supply (140 ppm). study/report.md lists every misclassified part. Its inputs are the fitted
+parameters of the model bench's runs in sweeps/study.toml, the resistor unit's run and the osc
+bench's mismatch run (`make study_inputs`), copied into study/inputs/ with their commands.
 
 ## Pins
 
@@ -170,51 +265,58 @@ into study/inputs/.
 | OUTP, OUTN | analog out | low-pass output, common mode VDD/2, 2 pF each side |
 | PD | digital in | power-down, active high |
 | TEST | digital in | oscillation test mode, active high |
+| QT | digital in | second test setting (Q screen), active high; acts only with TEST high and PD low |
 | CLK | digital in | 50 MHz comparator clock |
 | OSC | digital out | squared oscillation, retimed on the CLK falling edge (10.5 ns after the deciding rising edge at tt, comparator bench), low outside test mode |
 
 ## Modes
 
-| PD | TEST | Mode | RQ | RX | Limiter | Comparator |
-|---|---|---|---|---|---|---|
-| 1 | 0 | power-down | on | off | off | cleared, OSC low |
-| 1 | 1 | power-down | off | on | off | cleared, OSC low |
-| 0 | 0 | filter | on | off | off | cleared, OSC low |
-| 0 | 1 | test | off | on | on | clocked by CLK |
+| PD | TEST | QT | Mode | Damping at VG1 | At VG2 | Limiter | Comparator |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | x | filter | RQ, same side | | off | cleared, OSC low |
+| 0 | 1 | 0 | test, setting 1 | RX = 10 RQ, crossed | | first, OUT1 to VG1 | clocked by CLK |
+| 0 | 1 | 1 | test, setting 2 | RQ, and RY = 2 RQ crossed | RX2 = R, crossed | second, OUT2 through RL to VG2 | clocked by CLK |
+| 1 | 0 | x | power-down | RQ, same side | | off | cleared, OSC low |
+| 1 | 1 | x | power-down | RX = 10 RQ, crossed | | off | cleared, OSC low |
 
-RQ and RX follow TEST alone, so the network keeps a DC path to the input in power-down and rests
-at the input common mode. The comparator's clock is gated by a latch, so TEST and PD never cut a
-clock pulse short. The comparator's decision is retimed by a flip-flop on the falling edge, so a
-decision that resolves late within the high phase never reaches OSC as a runt.
+The damping branches follow TEST alone in power-down, so the network keeps a DC path to the input
+and rests at the input common mode. QT acts only with TEST high and PD low. The comparator's clock
+is gated by a latch, so TEST and PD never cut a clock pulse short. The comparator's decision is
+retimed by a flip-flop on the falling edge, so a decision that resolves late within the high phase
+never reaches OSC as a runt.
 
 ## Cells
 
 | Cell | Source | Ports |
 |---|---|---|
 | jb_ota | xschem/jb_ota.sch, layout/jb_ota.tcl | VDD VSS INP INN OUTP OUTN VCM IB PD PD_B SENSE SENSE_IN |
-| jb_bias | xschem/jb_bias.sch | VDD VSS PD PD_B IB1 IB2 VCM IREF |
-| jb_testsw | xschem/jb_testsw.sch | VDD VSS TEST TEST_B VG1P VG1N VG2P VG2N and the branch ends |
+| jb_bias | xschem/jb_bias.sch | VDD VSS PD PD_B IB1 IB2 VCM IREF IREF2 |
+| jb_testsw | xschem/jb_testsw.sch | VDD VSS CROSS CROSS_B VG1P VG1N VG2P VG2N, the branch ends RQ, RX, R1, R2, R3 (P and N), SET2 SET2_B, the ends RY and RX2 (P and N) |
 | jb_limiter | xschem/jb_limiter.sch | VDD VSS OUTP OUTN VGP VGN EN EN_B IREF |
 | jb_comparator | xschem/jb_comparator.sch | VDD VSS INP INN CLK EN OUT |
-| jb_control | xschem/jb_control.sch | VDD VSS PD TEST CLK PD_I PD_B TEST_I TEST_B EN EN_B CLK_CMP |
-| jb_network | spice/jb_network.spice | resistors, capacitors, switches, limiter and wire loads |
-| jb_biquad | spice/jb_biquad.spice | VDD VSS INP INN OUTP OUTN PD TEST CLK OSC |
+| jb_control | xschem/jb_control.sch | VDD VSS PD TEST CLK PD_I PD_B TEST_I TEST_B EN EN_B CLK_CMP QT SET2 SET2_B CROSS CROSS_B EN1 EN1_B |
+| jb_network | spice/jb_network.spice | resistors, capacitors, switches, both limiters and wire loads |
+| jb_biquad | spice/jb_biquad.spice | VDD VSS INP INN OUTP OUTN PD TEST QT CLK OSC |
 
 SENSE is the OTA's output common mode from the averaging resistors and SENSE_IN is the CMFB
-amplifier's input. The top level ties them together, and the stab bench opens the loop there.
+amplifier's input. The top level ties them together, and the stab bench opens the loop there. Every
+resistor of the network, the limiters and the bias is res_high_po at a width the kit characterises:
+the network's unit is 2 kOhm (W = 2.85 um, L = 16.32 um), and RX and the limiters' dividers use
+20 kOhm segments of W = 1.41 um.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws jb_ota with Magic into build/layout/jb_ota.gds |
-| `make extracted` | extracts the drawn OTA and merges its fingers for the benches |
+| `make extracted` | extracts the drawn OTA, takes the MIM overlap off and merges its fingers for the benches |
 | `make plot` | writes doc/jb_ota_layout.png from the layout (committed, made by layout/plot.py) |
 | `make typical` | builds everything, runs every bench at tt and prints the result table |
 | `make test` | as CI: pytest of the scripts, then `signoff run` on signoff/ota.toml and signoff/biquad.toml |
-| `make -k -j6 crossings` | ac, stab, startup, osc, power, comparator and limiter at the crossings outside CI |
+| `make -k -j6 crossings` | the shortest benches at the five crossings, outside CI |
 | `make model` | compiles the Verilog-A model into build/model/jb_biquad.osdi |
 | `make logic` | compiles the counter and its benches for Icarus |
+| `make study_inputs` | runs the model bench over sweeps/study.toml, the resistor unit and the osc bench's mismatch run, and copies their figures into study/inputs |
 | `make study` | runs the count-limit study and writes study/report.md, limits.txt and count_histogram.png |
 | `make curves` | runs the ac bench at three corners and the osc bench at tt, and writes the datasheet's plots |
 | `make -j3 counter_runs` | the counter against the transistors at tt, ss_cold and ff_hot, outside CI |
@@ -232,6 +334,7 @@ CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
 ## Documents
 
-- doc/design_review.rst, the review of the plan, with the run that covers each case
-- doc/datasheet.md, the datasheet: pins, test timing and limits, results, curves and area
+- doc/design_review.rst, the reviews of the plan and of the second damping setting, with the run
+  that covers each case
+- doc/datasheet.md, the datasheet: pins, modes, test timing and limits, results, curves and area
 - doc/design_notes.md, the failures met on the way, with cause and fix

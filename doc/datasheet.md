@@ -80,79 +80,115 @@ A test runs as follows:
   hangs the tester.
 - rst_n low clears every output asynchronously.
 
-At the typical 0.97 MHz a test takes about 50 + 1 + 66 = 117 us. A count is about
-64 x 50 / fosc[MHz] cycles (3300 at 0.971 MHz), and the start phase adds one count of quantisation.
+At the typical 0.974 MHz a test takes about 50 + 1 + 66 = 117 us. A count is about
+64 x 50 / fosc[MHz] cycles (3285 at 0.974 MHz), and the start phase adds one count of quantisation.
 
 ### Test limits
 
 The limits come from the count-limit study, which draws 100,000 parts of the Verilog-A model with
 the kit's global spread of resistors, capacitors and transistors and the mismatch of the osc
-bench's 16-sample run, and counts each part at 27 C and 1.8 V. A good part has its -3 dB corner
-within 0.75 to 1.30 MHz. The study sets the limits from the window's ends, mapped through the
-population's median fosc / f3db of 0.983 and moved in by a guard band of 3 sigma of that ratio
-(1.14 %).
+bench's 16-sample run. A good part has its -3 dB corner within 0.75 to 1.30 MHz at every
+temperature and supply of the specification, judged at -40, 27 and 125 C, each at 1.62, 1.8 and
+1.98 V. The tester counts each part once, at 27 C and 1.8 V. The resistors' drift over temperature
+is deterministic, so one count at 27 C screens it: the study maps the window's ends through the
+population's median of fosc at 27 C over the highest and over the lowest corner of each part, and
+moves each in by a guard band of 3 sigma of that ratio.
 
 | Limit | Count |
 |---|---|
-| count_lo | 2533 |
-| count_hi | 4291 |
+| count_lo | 2593 |
+| count_hi | 4067 |
 
 | Figure | Study | 95 % upper bound |
 |---|---|---|
 | test escape, per passed part | 0 ppm (0 parts) | 30.0 ppm |
-| yield loss, per good part | 30 ppm (3 parts) | 77.5 ppm |
+| yield loss, per good part | 130 ppm (13 parts) | 206.7 ppm |
 
-The three lost parts have corners of 1.288 to 1.297 MHz, inside the guard band at the window's
-upper end. Two of the 100,000 parts are bad, both above 1.30 MHz, and both fail. The study's own
-report lists every part with its parameters.
+The guard bands are 0.73 % at each end. The 13 lost parts count within 0.9 % of a limit: six have
+their highest corner at 1.287 to 1.299 MHz at -40 C, 1.8 V, and seven their lowest at 0.750 to
+0.757 MHz at 125 C, 1.62 V. Nineteen of the 100,000 parts are bad and all of them fail. Judged at
+27 C and 1.8 V alone, the same rule would set 2522 and 4306 and pass 14 parts that leave the window
+at another temperature or supply (140 ppm).
 
-The limits hold at the test temperature alone. A part that is good at 27 C can leave the window at
-the ends of the temperature range (see known limits), and one count at one temperature cannot
-screen that.
+The study's own report lists every misclassified part with its parameters.
+
+### Q screen
+
+With QT high as well, the macro oscillates in its second setting near 0.69 w0, and the ratio of
+the two settings' counts over the same number of periods reads Q. The figures below are the
+transistors' (qratio and qscreen benches in CI's run); the counter's second count, the ratio limits
+and their study are not built yet.
+
+A test of both settings holds TEST high throughout and raises QT after the first count. Setting 2
+settles within 1 % of its amplitude 4.5 us after QT at every corner, and 6.8 us after TEST and QT
+rise together from filter mode (15.5 us for a part at Q -10 % from C2), well inside the counter's
+2500-cycle hold-off.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| count ratio, setting 2 to setting 1 | 1.42 to 1.48 | 1.4459 | 1.4497 | 1.4397 | qratio |
+| setting 1 and setting 2 frequency (MHz) | | 0.973, 0.673 | 0.784, 0.541 | 1.216, 0.844 | qratio |
+| count ratio over 16 mismatch samples at tt | sigma/mean at most 1.08 % | 1.4370 to 1.4545, 0.31 % | | | qratio |
+| setting 2's settling after QT (us) | at most 50 | 3.6 | 4.5 | 2.8 | qratio |
+| margin of both OTAs' outputs to the rails (V) | at least 0.1 | 0.60 | 0.53 | 0.68 | qratio |
+| ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.256 | 1.260 | 1.251 | qscreen |
+| ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.612 | 1.614 | 1.611 | qscreen |
+| ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +39.8, -9.6, -9.5, -6.1, +9.9 | +39.4, -9.6, -9.5, -6.0, +9.8 | +39.4, -9.4, -9.3, -6.2, +10.3 | qscreen |
+| OSC edges against output periods in setting 2 | 0 | 0 | 0 | 0 | qscreen |
+
+The ratio limits of the tester, which must map a Q window onto these moves, belong to the Q
+screen's study.
 
 ## Results
 
-The figures below come from CI's run of `signoff run signoff/biquad.toml` on a clean clone of main
-at 9c725b7. The macro was simulated with jb_ota as its extracted layout (capacitance only) and the
-other leaves as schematics, so signoff reports the rows as met on the schematic. ss_cold is ss, 1.62 V, -40 C with
-the passives high, and ff_hot is ff, 1.98 V, 125 C with the passives low.
+The figures below come from CI's run of `signoff run signoff/biquad.toml` on a clean clone of main at da50506.
+The macro was simulated with jb_ota as its extracted layout (capacitance only) and the other leaves
+as schematics, so signoff reports the rows as met on the schematic. ss_cold is ss, 1.62 V, -40 C
+with the passives high, and ff_hot is ff, 1.98 V, 125 C with the passives low.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f3db, -3 dB corner (MHz) | 0.75 to 1.30 | 0.989 | 0.799 | 1.232 | extracted OTA, schematic leaves |
-| function, frequency at OSC (MHz) | 0.75 to 1.30 | 0.971 | 0.784 | 1.214 | extracted OTA, schematic leaves |
-| osc_error (%) | -5 to +5 | -1.75 | -1.96 | -1.57 | extracted OTA, schematic leaves |
-| osc_error_mismatch, 16 samples (%) | -5 to +5 | -2.38 to -1.42 | | | extracted OTA, schematic leaves |
-| ota_pm, worse OTA (deg) | at least 55 | 78.6 | 81.5 | 75.0 | extracted OTA |
-| cmfb_pm, worse OTA (deg) | at least 50 | 61.4 | 63.4 | 58.1 | extracted OTA |
-| noise, 10 kHz to 1 MHz (uVrms) | at most 150 | 83.5 | | | extracted OTA, schematic leaves |
-| wake (us) | at most 5 | 0.30 | 0.50 | 0.33 | extracted OTA, schematic leaves |
-| ipd, CLK running (uA) | at most 10 | 0.62 | 0.54 | 2.28 | extracted OTA, schematic leaves |
-| iactive (mA) | at most 2.0 | 1.52 | | | extracted OTA, schematic leaves |
-| thd, 1 Vppd at 100 kHz (dBc, stretch) | at most -60 | -124.2 | -130.1 | -116.1 | extracted OTA, schematic leaves |
-| osc_amplitude (Vppd, stretch) | 0.4 to 1.2 | 0.724 | 0.676 | 0.734 | extracted OTA, schematic leaves |
-| startup (us) | at most 5 | 0.10 | 0.29 | 0.06 | extracted OTA, schematic leaves |
+| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.974 | | | met |
+| function | 0.75 to 1.30 MHz | 0.974 | 0.784 | 1.216 | met |
+| f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.990 | 0.799 | 1.234 | met |
+| ota_pm, worse OTA | at least 55 deg | 76.5 | 79.5 | 73.1 | met, extracted OTA |
+| cmfb_pm, worse OTA | at least 50 deg | 59.9 | 61.9 | 56.8 | met, extracted OTA |
+| noise, 10 kHz to 1 MHz | at most 150 uVrms | 82.4 | | | met |
+| wake | at most 5 us | 0.36 | 0.54 | 0.38 | met |
+| ipd, CLK running | at most 10 uA | 0.63 | 0.54 | 2.87 | met |
+| iactive | at most 2.0 mA | 1.52 | | | met |
+| osc_error | -5 to +5 % | -1.65 | -1.85 | -1.48 | met |
+| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -2.03 to -1.38 | | | met |
+| thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.8 | -130.6 | -117.1 | met |
+| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.720 | 0.671 | 0.733 | met |
+| startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.11 | 0.29 | 0.06 | met |
 
 The model and the counter in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| model_fosc (%) | -3 to +3 | -0.172 | -0.309 | -0.137 | model against the extracted OTA and schematic leaves |
+| model_fosc, setting 1 (%) | -3 to +3 | 0.086 | -0.037 | 0.124 | model against the extracted OTA and schematic leaves |
+| model_fosc2, setting 2 (%) | -3 to +3 | -0.273 | -0.425 | -0.143 | same |
+| model_ratio, count ratio (%) | -0.5 to +0.5 | 0.360 | 0.390 | 0.267 | same |
+| model_f3db, -3 dB corner (%) | -1 to +1 | -0.328 | -0.416 | -0.303 | same |
 | logic_bench, failed checks | 0 | 0 | | | RTL in Icarus around the model |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus |
-| flow_setup (ns) | at least 0 | 9.911 | | | routed counter, worst of slow and fast Liberty |
-| flow_hold (ns) | at least 0 | 0.111 | | | routed counter, worst of slow and fast Liberty |
+| flow_setup (ns) | at least 0 | 9.077 | | | routed counter, worst of three Liberty corners |
+| flow_hold (ns) | at least 0 | 0.109 | | | routed counter, worst of three Liberty corners |
 | flow_route, violations | 0 | 0 | | | routed counter |
 
 The counter's rows sit at one corner because its benches and flow are digital runs. The counter
 reading the transistor macro's OSC from start to done runs outside CI (`make -j3 counter_runs` at
-9c725b7), because one run takes about an hour:
+9c725b7, with the limits of that time, 2533 to 4291), because one run takes about an hour:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | count | 2533 to 4291 | 3293 | 4085 | 2639 | RTL in d_cosim on the transistor macro |
 | count against CLK cycles over the same 64 output periods | at most 1 | 0.31 | 0.39 | 0.52 | same runs |
 | verdict | pass | pass | pass | pass | same runs |
+
+ss_cold and ff_hot are not the tester's condition, so their counts are not judged against the
+present limits, which hold for a count at 27 C and 1.8 V.
 
 ## Curves
 
@@ -178,15 +214,16 @@ writes the histogram.
 | Part | Area (um2) | Source |
 |---|---|---|
 | jb_ota with its CMFB, drawn | 12,970 (123.9 x 104.6 um) | signoff's area figure of the layout |
-| obt_counter | 8,326 die, 3,636 of cells | the stock flow on sky130hd, at 50 MHz |
+| obt_counter | 8,326 die, 3,631 of cells | the stock flow on sky130hd, at 50 MHz |
 | C1 and C2, 16 MIM units of 31.5 x 31.5 um | 15,876 | plate area alone |
-| R1, R2, R3 and RQ, 74 units of 2 x 11.1 um | 1,643 | body area alone |
-| RX, 14 units of 2 x 122 um | 3,416 | body area alone |
-| macro, estimate | at least 46,900 | two OTAs and the passives above |
+| R1, R2, R3, RQ, RY, RX2 and RL, 132 units of 2.85 x 16.32 um | 6,140 | body area alone |
+| RX, 14 segments of 1.41 x 85.65 um | 1,691 | body area alone |
+| both limiters' dividers, 24 segments of 1.41 x 85.65 um | 2,898 | body area alone |
+| macro, estimate | at least 52,545 | two OTAs and the passives above |
 
 The macro's figure is an estimate and a lower bound. It leaves out the spacing and heads of the
-resistors, the MIM spacing, the bias, the switches, the limiter, the comparator, the control and
-the routing, none of which is drawn yet.
+resistors, the MIM spacing, the bias, the switches, the limiters' transistors, the comparator, the
+control and the routing, none of which is drawn yet.
 
 ## Known limits
 
@@ -201,6 +238,7 @@ the routing, none of which is drawn yet.
 - The limiter's conductance at rest reads 2.39 uS at ss, 1.62 V, 125 C and 3.69 uS at ff, 1.62 V,
   125 C against its own 2 uS budget, because IREF grows hot. The oscillation still starts and
   settles there.
+- The counter reads setting 1 alone; the Q screen's second count and ratio limits are not built.
 - The kit's res_high_po model has its voltage coefficient commented out and its MIM model is
   linear, so the THD figures hold the transistors' distortion alone.
 - ngspice's devices are silent in transient, so the noise figure comes from .noise alone.
