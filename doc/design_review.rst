@@ -363,10 +363,18 @@ listed in signoff/pending.
      - 0.417; -0.339; -0.321
      - 0.425; -0.496; -0.468
      - 0.270; -0.155; -0.298
+   * - ipd_test_held (uA), power_hold bench; comparator_noise_floor (uV)
+     - 0.63; 130.9
+     - 1.76; 132.8
+     - 0.68; 75.0
+     - 0.54; 79.0
+     - 3.02; 121.1
 
 - The qratio and model benches of the second damping setting were run at the crossings after it
   was built (``make -k -j4`` of their crossings targets), and the model's rows of setting 2 read
-  within their bounds at every crossing. The first qratio run at ss, 1.62 V, 125 C gave no figure:
+  within their bounds at every crossing. The power_hold and comparator_noise benches followed
+  (``make -k -j6`` of theirs), both met everywhere; the comparator's noise floor is least at ff,
+  1.98 V, -40 C with the passives low, 75.0 uV, whose tenth still exceeds osc_band's 7 uV bound. The first qratio run at ss, 1.62 V, 125 C gave no figure:
   setting 1 settled 18.3 us after TEST there, which left 15 of its 16 periods before QT at 42 us.
   QT now rises at 48 us and the run stops at 90 us; the figures above, at that crossing, come from
   the bench so changed (``signoff sim sweeps/crossings.toml qratio --corner slow_hot``), and at

@@ -173,9 +173,8 @@ first; signoff/pending keeps this as a 'tool:' row.
 
 `make -k -j6 crossings` runs the shortest benches at the five crossings outside CI. The ac, stab,
 startup, osc, power, comparator and limiter benches were run there before the second damping
-setting was built, and the qratio and model benches after it; their figures, misses too, are in the
-design review, and signoff/pending lists the misses. The comparator_noise and power_hold benches
-have not been run at the crossings.
+setting was built, and the qratio, model, power_hold and comparator_noise benches after it; their
+figures, misses too, are in the design review, and signoff/pending lists the misses.
 
 A whole `.ci/run` on a clean clone of main at da50506, with an empty HOME, took 44 minutes of wall
 time on 8 cores (2656 s: signoff/biquad.toml's spec check 2336 s and its planted faults 222 s),
