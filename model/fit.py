@@ -18,7 +18,8 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 F0 = 1e6  # capacitances and the OTA's input are read here, near the oscillation
 HYSTERESIS_V = oscillation.HYSTERESIS_V
-QT_ON = 42e-6  # setting 2 follows setting 1 in one run, as the qratio bench runs them
+TEST_ON = 2e-6
+QT_ON = 42e-6  # setting 2 follows setting 1 in one run, as in the qratio bench (whose QT rises at 48 us)
 STOP_TIME = 84e-6
 SETTLING = 20e-6  # each setting is counted from 20 us after its start to the next
 LAG_PERIODS = 4
@@ -175,7 +176,7 @@ def both_settings(time, differential):
     time = np.asarray(time, dtype=float)
     differential = np.asarray(differential, dtype=float)
     first = time < QT_ON
-    setting_1 = oscillation_frequency(time[first], differential[first], 2e-6 + SETTLING)
+    setting_1 = oscillation_frequency(time[first], differential[first], TEST_ON + SETTLING)
     setting_2 = oscillation_frequency(time, differential, QT_ON + SETTLING)
     return setting_1 + setting_2
 
@@ -494,19 +495,20 @@ def limiter_lag(time, current, frequency):
 
 
 def stimulus(vdd):
-    """Sources of the test-mode runs: TEST rises at 2 us with a 10 mV differential kick and QT at
+    """Sources of the test-mode runs: TEST rises at TEST_ON with a 10 mV differential kick and QT at
     QT_ON, CLK idle."""
     half = vdd / 2
+    test_on = TEST_ON * 1e6
     return f"""
 .param rsource=200
 .options method=gear
 vdd vdd 0 {vdd:.4f}
-vtest test_drive 0 pwl(0 0 2u 0 2.0002u {vdd:.4f})
+vtest test_drive 0 pwl(0 0 {test_on:g}u 0 {test_on + 2e-4:g}u {vdd:.4f})
 rtest test_drive test 100
 vqt qt_drive 0 pwl(0 0 {QT_ON:g} 0 {QT_ON + 0.2e-9:g} {vdd:.4f})
 rqt qt_drive qt 100
-vinp inp_drive 0 pwl(0 {half:.4f} 2u {half:.4f} 2.001u {half + 0.005:.4f})
-vinn inn_drive 0 pwl(0 {half:.4f} 2u {half:.4f} 2.001u {half - 0.005:.4f})
+vinp inp_drive 0 pwl(0 {half:.4f} {test_on:g}u {half:.4f} {test_on + 1e-3:g}u {half + 0.005:.4f})
+vinn inn_drive 0 pwl(0 {half:.4f} {test_on:g}u {half:.4f} {test_on + 1e-3:g}u {half - 0.005:.4f})
 rinp inp_drive inp {{rsource}}
 rinn inn_drive inn {{rsource}}
 cload_p outp 0 2p

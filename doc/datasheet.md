@@ -116,7 +116,7 @@ The study's own report lists every misclassified part with its parameters.
 
 With QT high as well, the macro oscillates in its second setting near 0.69 w0, and the ratio of
 the two settings' counts over the same number of periods reads Q. The figures below are the
-transistors' (qratio and qscreen benches in CI's run); the counter's second count, the ratio limits
+transistors' (qratio and qscreen benches in CI's run at da50506); the counter's second count, the ratio limits
 and their study are not built yet.
 
 A test of both settings holds TEST high throughout and raises QT after the first count. Setting 2
