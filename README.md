@@ -182,7 +182,9 @@ past the 30 minutes that CI aims at. The osc bench's 16 mismatch samples (about 
 the loaded machine), the power bench (about 9 minutes a corner) and the qscreen bench (nine
 segments in one run a corner) take most of it. The run before it, at 2a03049, failed: its power
 bench, then with a third macro, ran past its time-out at every corner (design notes), and its
-other figures were the same to the last digit.
+other figures were the same to the last digit. A third, at 2a1e8a4 (a constant named in the model bench and
+document changes), ended in SIGNOFF PASS for both configurations in 40 minutes (2425 s) with every
+figure the same as at da50506.
 The logic and flow rows sit at one corner, because the counter's benches and the flow are digital
 runs that no analog corner bears on.
 
