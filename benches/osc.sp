@@ -26,9 +26,11 @@ rtest test_drive test 100
 rqt qt_drive qt 100
 rclk clk_drive clk 100
 
-* INPUT, DRIVING STAGE AT VDD/2, WITH A 10 MV DIFFERENTIAL STEP AS TEST RISES
-vinp inp_drive 0 dc {vdd/2} ac 0.5 pwl(0 {vdd/2} {test_on} {vdd/2} {test_on+1n} {vdd/2+5m})
-vinn inn_drive 0 dc {vdd/2} ac 0.5 180 pwl(0 {vdd/2} {test_on} {vdd/2} {test_on+1n} {vdd/2-5m})
+* INPUT, DRIVING STAGE AT VDD/2, 10 MV DIFFERENTIAL HELD FOR THE TRANSIENT
+* R1 opens as TEST rises, so the input no longer reaches the oscillator. The 10 mV held in filter mode
+* leaves the integrators a differential state to grow from, which the symmetric netlist would lack.
+vinp inp_drive 0 dc {vdd/2} ac 0.5 pwl(0 {vdd/2+5m} 1 {vdd/2+5m})
+vinn inn_drive 0 dc {vdd/2} ac 0.5 180 pwl(0 {vdd/2-5m} 1 {vdd/2-5m})
 rinp inp_drive inp {rsource}
 rinn inn_drive inn {rsource}
 

@@ -51,11 +51,12 @@ rtest test_drive test 100
 rqt qt_drive qt 100
 rclk clk_drive clk 100
 
-* INPUT, DRIVING STAGE AT VDD/2, WITH A 10 MV DIFFERENTIAL STEP EACH TIME TEST RISES
-vinp inp_drive 0 pwl(0 {vdd/2} 2u {vdd/2} 2.001u {vdd/2+5m} 388u {vdd/2+5m} 388.001u {vdd/2} 394u {vdd/2}
-+ 394.001u {vdd/2+5m})
-vinn inn_drive 0 pwl(0 {vdd/2} 2u {vdd/2} 2.001u {vdd/2-5m} 388u {vdd/2-5m} 388.001u {vdd/2} 394u {vdd/2}
-+ 394.001u {vdd/2-5m})
+* INPUT, DRIVING STAGE AT VDD/2 WITH 10 MV DIFFERENTIAL HELD
+* R1 opens each time TEST rises, so the input no longer reaches the oscillator. The 10 mV held in filter
+* mode (before 2 us and from 388 to 394 us) leaves the integrators a differential state to grow from,
+* which the symmetric netlist would lack.
+vinp inp_drive 0 {vdd/2+5m}
+vinn inn_drive 0 {vdd/2-5m}
 rinp inp_drive inp {rsource}
 rinn inn_drive inn {rsource}
 

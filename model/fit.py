@@ -356,9 +356,9 @@ vforce force 0 {vdd/2+0.01}
 
 * ON-RESISTANCE, TEST MODE (a) AND FILTER MODE (b), VIRTUAL GROUNDS AT VDD/2
 xa vdd 0 test_high test_low mid mid mid mid """ + " ".join(f"a_{e}" for e in ends) + """
-+ test_low test_high a_ryp a_ryn a_rx2p a_rx2n jb_testsw
++ test_low test_high a_ryp a_ryn a_rx2p a_rx2n test_high test_low jb_testsw
 xb vdd 0 test_low test_high mid mid mid mid """ + " ".join(f"b_{e}" for e in ends) + """
-+ test_low test_high b_ryp b_ryn b_rx2p b_rx2n jb_testsw
++ test_low test_high b_ryp b_ryn b_rx2p b_rx2n test_low test_high jb_testsw
 """]
     for mode in "ab":
         lines += [f"vforce_{mode}_{e} {mode}_{e} force 0\n" for e in ends]
@@ -367,7 +367,7 @@ xb vdd 0 test_low test_high mid mid mid mid """ + " ".join(f"b_{e}" for e in end
     lines.append("""
 * ON-RESISTANCE, SETTING 2 (s), RQ'S END AT VDD/2
 xs vdd 0 test_low test_high mid mid mid mid """ + " ".join(f"s_{e}" for e in ends) + """
-+ test_high test_low s_ryp s_ryn s_rx2p s_rx2n jb_testsw
++ test_high test_low s_ryp s_ryn s_rx2p s_rx2n test_high test_low jb_testsw
 vhold_s_rqp s_rqp mid 0
 vhold_s_rqn s_rqn mid 0
 """)
@@ -376,7 +376,7 @@ vhold_s_rqn s_rqn mid 0
     lines.append("""
 * CAPACITANCE AT THE VIRTUAL GROUNDS IN TEST MODE, BRANCH ENDS HELD AT DC ONLY
 xc vdd 0 test_high test_low c_vg1p c_vg1n c_vg2p c_vg2n """ + " ".join(f"c_{e}" for e in ends) + """
-+ test_low test_high c_ryp c_ryn c_rx2p c_rx2n jb_testsw
++ test_low test_high c_ryp c_ryn c_rx2p c_rx2n test_high test_low jb_testsw
 vc_vg1p c_vg1p 0 dc {vdd/2} ac 1
 vc_vg1n c_vg1n 0 dc {vdd/2}
 vc_vg2p c_vg2p 0 dc {vdd/2} ac 1
@@ -389,12 +389,12 @@ set num_threads=1
 op
 let ron_q = 0.01 / -i(vforce_b_rqp)
 let ron_x = 0.01 / -i(vforce_a_rxp)
-let ron_1 = 0.01 / -i(vforce_a_r1p)
+let ron_1 = 0.01 / -i(vforce_b_r1p)
 let ron_2 = 0.01 / -i(vforce_a_r2p)
 let ron_3 = 0.01 / -i(vforce_a_r3p)
 let ron_qn = 0.01 / -i(vforce_b_rqn)
 let ron_xn = 0.01 / -i(vforce_a_rxn)
-let ron_1n = 0.01 / -i(vforce_a_r1n)
+let ron_1n = 0.01 / -i(vforce_b_r1n)
 let ron_2n = 0.01 / -i(vforce_a_r2n)
 let ron_3n = 0.01 / -i(vforce_a_r3n)
 wrdata switches.txt ron_q ron_x ron_1 ron_2 ron_3 ron_qn ron_xn ron_1n ron_2n ron_3n
@@ -495,8 +495,8 @@ def limiter_lag(time, current, frequency):
 
 
 def stimulus(vdd):
-    """Sources of the test-mode runs: TEST rises at TEST_ON with a 10 mV differential kick and QT at
-    QT_ON, CLK idle."""
+    """Sources of the test-mode runs: TEST rises at TEST_ON and QT at QT_ON, CLK idle. R1 opens with
+    TEST, so the 10 mV differential held at the input only leaves the integrators a state to grow from."""
     half = vdd / 2
     test_on = TEST_ON * 1e6
     return f"""
@@ -507,8 +507,8 @@ vtest test_drive 0 pwl(0 0 {test_on:g}u 0 {test_on + 2e-4:g}u {vdd:.4f})
 rtest test_drive test 100
 vqt qt_drive 0 pwl(0 0 {QT_ON:g} 0 {QT_ON + 0.2e-9:g} {vdd:.4f})
 rqt qt_drive qt 100
-vinp inp_drive 0 pwl(0 {half:.4f} {test_on:g}u {half:.4f} {test_on + 1e-3:g}u {half + 0.005:.4f})
-vinn inn_drive 0 pwl(0 {half:.4f} {test_on:g}u {half:.4f} {test_on + 1e-3:g}u {half - 0.005:.4f})
+vinp inp_drive 0 {half + 0.005:.4f}
+vinn inn_drive 0 {half - 0.005:.4f}
 rinp inp_drive inp {{rsource}}
 rinn inn_drive inn {{rsource}}
 cload_p outp 0 2p

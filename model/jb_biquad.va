@@ -107,8 +107,9 @@ module jb_biquad_model(inp, inn, outp, outn, test, qt, osc, vdd, vss);
         setting_1 = test_on - setting_2;
 
         // INPUT AND FEEDBACK BRANCHES
-        I(inp, vg1p) <+ V(inp, vg1p) / (r1 + rsw);
-        I(inn, vg1n) <+ V(inn, vg1n) / (r1 + rsw);
+        // R1 opens in both test settings, so the oscillation does not depend on the input.
+        I(inp, vg1p) <+ (1 - test_on) * V(inp, vg1p) / (r1 + rsw);
+        I(inn, vg1n) <+ (1 - test_on) * V(inn, vg1n) / (r1 + rsw);
         I(outn, vg1p) <+ V(outn, vg1p) / (r2 + rsw);
         I(outp, vg1n) <+ V(outp, vg1n) / (r2 + rsw);
         I(out1p, vg2p) <+ V(out1p, vg2p) / (r3 + rsw);

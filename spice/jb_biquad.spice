@@ -10,7 +10,7 @@ xbias VDD VSS pd_i pd_b ib1 ib2 vcm iref iref2 jb_bias
 xota1 VDD VSS vg1n vg1p out1p out1n vcm ib1 pd_i pd_b sense1 sense1 jb_ota
 xota2 VDD VSS vg2n vg2p OUTP OUTN vcm ib2 pd_i pd_b sense2 sense2 jb_ota
 xnetwork VDD VSS INP INN out1p out1n OUTP OUTN vg1p vg1n vg2p vg2n cross cross_b set2 set2_b en1 en1_b iref iref2
-+ jb_network
++ en en_b jb_network
 
 * COMPARATOR
 xcomparator VDD VSS OUTP OUTN clk_cmp en OSC jb_comparator

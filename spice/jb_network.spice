@@ -1,5 +1,5 @@
 .subckt jb_network VDD VSS INP INN OUT1P OUT1N OUT2P OUT2N VG1P VG1N VG2P VG2N CROSS CROSS_B SET2 SET2_B
-+ EN1 EN1_B IREF IREF2
++ EN1 EN1_B IREF IREF2 EN EN_B
 
 * FIRST INTEGRATOR AND ITS LIMITER, SETTING 1
 xlimiter VDD VSS OUT1P OUT1N VG1P VG1N EN1 EN1_B IREF jb_limiter
@@ -27,7 +27,7 @@ xc2n_4 VG2N OUT2N sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * SWITCHES AT THE VIRTUAL GROUNDS
 xtestsw VDD VSS CROSS CROSS_B VG1P VG1N VG2P VG2N rqp rqn rxp rxn r1p r1n r2p r2n r3p r3n SET2 SET2_B
-+ ryp ryn rx2p rx2n jb_testsw
++ ryp ryn rx2p rx2n EN EN_B jb_testsw
 
 * RESISTORS
 * Every string but RX is made of one 2 kOhm unit (W = 2.85 um, L = 16.32 um), so the ratios that set Q and the

@@ -29,7 +29,9 @@ C {iopin.sym} -400 300 0 0 {name=p21 lab=RYP}
 C {iopin.sym} -400 330 0 0 {name=p22 lab=RYN}
 C {iopin.sym} -400 360 0 0 {name=p23 lab=RX2P}
 C {iopin.sym} -400 390 0 0 {name=p24 lab=RX2N}
-T {Every switch sits at a virtual ground, which follows the input common mode, 0.71 to 0.91 V at ss_cold. The NMOS carries the low end and the PMOS the high end, so both were sized at ss_cold for Ron near 0.5% of the branch. The branch widths scale as 1/R, so Ron/R is equal in RQ, RY, R1, R2 and R3 and Q does not move with Ron. The damping switch is on in filter mode and in setting 2, so the Q screen reads it.} -400 440 0 0 0.2 0.2 {}
+C {ipin.sym} -400 420 0 0 {name=p25 lab=EN}
+C {ipin.sym} -400 450 0 0 {name=p26 lab=EN_B}
+T {Every switch sits at a virtual ground, which follows the input common mode, 0.71 to 0.91 V at ss_cold. The NMOS carries the low end and the PMOS the high end, so both were sized at ss_cold for Ron near 0.5% of the branch. The branch widths scale as 1/R, so Ron/R is equal in RQ, RY, R1, R2 and R3 and Q does not move with Ron. The damping switch is on in filter mode and in setting 2, so the Q screen reads it.} -400 500 0 0 0.2 0.2 {}
 T {DAMPING SWITCH, FILTER MODE AND SETTING 2} 0 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=0.15 W=260 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=RQP}
@@ -80,28 +82,30 @@ C {lab_pin.sym} 380 180 0 0 {name=l30 lab=CROSS_B}
 C {lab_pin.sym} 420 210 0 1 {name=l31 lab=VG1N}
 C {lab_pin.sym} 420 180 0 1 {name=l32 lab=VDD}
 T {as M6} 460 160 0 0 0.2 0.2 {}
-T {REPLICA SWITCHES, ALWAYS ON} 800 -340 0 0 0.3 0.3 {}
+T {INPUT SWITCHES, OPEN IN TEST MODE} 800 -340 0 0 0.3 0.3 {}
+T {R1 opens with EN (TEST and not PD), so neither test setting depends on the driving stage. It stays closed in power-down, where the network rests at the input common mode through it.} 800 -300 0 0 0.2 0.2 {}
+T {REPLICA SWITCHES, ALWAYS ON} 1200 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M9 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 lab=R1P}
-C {lab_pin.sym} 780 -200 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 780 -200 0 0 {name=l34 lab=EN_B}
 C {lab_pin.sym} 820 -170 0 1 {name=l35 lab=VG1P}
 C {lab_pin.sym} 820 -200 0 1 {name=l36 lab=VSS}
 T {0.70 of M1, as R/RQ} 860 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -80 0 0 {name=M10 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -110 0 1 {name=l37 lab=R1P}
-C {lab_pin.sym} 780 -80 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 780 -80 0 0 {name=l38 lab=EN}
 C {lab_pin.sym} 820 -50 0 1 {name=l39 lab=VG1P}
 C {lab_pin.sym} 820 -80 0 1 {name=l40 lab=VDD}
 T {0.70 of M2} 860 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 60 0 0 {name=M11 L=0.15 W=182 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l41 lab=R1N}
-C {lab_pin.sym} 780 60 0 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 780 60 0 0 {name=l42 lab=EN_B}
 C {lab_pin.sym} 820 90 0 1 {name=l43 lab=VG1N}
 C {lab_pin.sym} 820 60 0 1 {name=l44 lab=VSS}
 T {as M9} 860 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 180 0 0 {name=M12 L=0.35 W=70 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 150 0 1 {name=l45 lab=R1N}
-C {lab_pin.sym} 780 180 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 780 180 0 0 {name=l46 lab=EN}
 C {lab_pin.sym} 820 210 0 1 {name=l47 lab=VG1N}
 C {lab_pin.sym} 820 180 0 1 {name=l48 lab=VDD}
 T {as M10} 860 160 0 0 0.2 0.2 {}
@@ -153,8 +157,8 @@ C {lab_pin.sym} 1580 180 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1620 210 0 1 {name=l79 lab=VG2N}
 C {lab_pin.sym} 1620 180 0 1 {name=l80 lab=VDD}
 T {as M10} 1660 160 0 0 0.2 0.2 {}
-T {CROSSED DAMPING SWITCH, SETTING 2}
-T {SY meets RQ at the damping switch, so SQ carries the net damping current of RQ and RY and an open SQ reads as no damping.} 2000 -300 0 0 0.2 0.2 {} 2000 -340 0 0 0.3 0.3 {}
+T {CROSSED DAMPING SWITCH, SETTING 2} 2000 -340 0 0 0.3 0.3 {}
+T {SY meets RQ at the damping switch, so SQ carries the net damping current of RQ and RY and an open SQ reads as no damping.} 2000 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=M21 L=0.15 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l81 lab=RYP}
 C {lab_pin.sym} 1980 -200 0 0 {name=l82 lab=SET2}
@@ -185,7 +189,7 @@ C {lab_pin.sym} 2420 -230 0 1 {name=l97 lab=RX2P}
 C {lab_pin.sym} 2380 -200 0 0 {name=l98 lab=SET2}
 C {lab_pin.sym} 2420 -170 0 1 {name=l99 lab=VG2P}
 C {lab_pin.sym} 2420 -200 0 1 {name=l100 lab=VSS}
-T {0.4% of RX2, not critical} 2460 -220 0 0 0.2 0.2 {}
+T {1 to 1.3% of RX2 at ss_cold, not critical} 2460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -80 0 0 {name=M26 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -110 0 1 {name=l101 lab=RX2P}
 C {lab_pin.sym} 2380 -80 0 0 {name=l102 lab=SET2_B}
