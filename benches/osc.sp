@@ -55,7 +55,24 @@ echo "f3db_mhz = $&f3db_mhz"
 set corner_mhz = $&f3db_mhz
 
 * TEST MODE
+* CLK costs most of the run, so the run stops every 2 us from 37 us on once OSC has risen 19 times,
+* one more than the post script counts; the slowest corner runs on to 47 us.
+stop when time = 37u
+stop when time = 39u
+stop when time = 41u
+stop when time = 43u
+stop when time = 45u
 tran 1n 47u 0 5n
+repeat 5
+  let high = v(osc) gt (v(vdd)[0] / 2)
+  let points = length(high)
+  let rises = high[1,points-1] - high[0,points-2]
+  let osc_rises = mean(rises gt 0.5) * (points - 1)
+  if osc_rises < 19
+    resume
+  end
+end
+let stop_time = time[length(time) - 1]
 
 * OSC IN FILTER MODE WITH CLK RUNNING
 meas tran idle_high max v(osc) from=0.5u to=2u
@@ -69,11 +86,10 @@ let differential = v(outp) - v(outn)
 wrdata osc_wave.txt differential v(osc) v(vdd)
 
 * HEADROOM OF THE OTA OUTPUTS WHILE CLK RUNS
-let window_start = 22.1u
-meas tran high1 max v(x1.out1p) from=window_start to=47u
-meas tran low1 min v(x1.out1p) from=window_start to=47u
-meas tran high2 max v(outp) from=window_start to=47u
-meas tran low2 min v(outp) from=window_start to=47u
+meas tran high1 max v(x1.out1p) from=22.1u to=$&stop_time
+meas tran low1 min v(x1.out1p) from=22.1u to=$&stop_time
+meas tran high2 max v(outp) from=22.1u to=$&stop_time
+meas tran low2 min v(outp) from=22.1u to=$&stop_time
 let supply = v(vdd)[length(v(vdd)) - 1]
 let osc_rail_margin_v = min(min(low1, low2), supply - max(high1, high2))
 echo "osc_rail_margin_v = $&osc_rail_margin_v"

@@ -3,7 +3,7 @@
 .include spice/jb_biquad.spice
 
 .param rsource=200
-.param release=20u
+.param release=10u
 
 * SUPPLIES, ONE FOR EACH MACRO
 vsupply vdd 0 {vdd}
@@ -42,17 +42,18 @@ xlow_osc_load low_osc 0 0 vdd vdd low_osc_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vdd) i(vdd_high) i(vdd_low) v(high_outp) v(high_outn) v(low_outp) v(low_outn)
-tran 2n 30u
+tran 2n 20u
 
 * POWER-DOWN CURRENT, CLK RUNNING
-meas tran ipd_high avg i(vdd_high) from=15u to=20u
-meas tran ipd_low avg i(vdd_low) from=15u to=20u
+* The supply current settles within 5 us of power-down, as in the power_hold bench.
+meas tran ipd_high avg i(vdd_high) from=5u to=10u
+meas tran ipd_low avg i(vdd_low) from=5u to=10u
 let ipd_ua = 1e6 * max(abs(ipd_high), abs(ipd_low))
 echo "ipd_ua = $&ipd_ua"
 
 * ACTIVE CURRENT
-meas tran iactive_high avg i(vdd_high) from=28u to=30u
-meas tran iactive_low avg i(vdd_low) from=28u to=30u
+meas tran iactive_high avg i(vdd_high) from=18u to=20u
+meas tran iactive_low avg i(vdd_low) from=18u to=20u
 let iactive_ma = 1e3 * max(abs(iactive_high), abs(iactive_low))
 let iactive_min_ma = 1e3 * min(abs(iactive_high), abs(iactive_low))
 echo "iactive_ma = $&iactive_ma"
@@ -61,13 +62,13 @@ echo "iactive_min_ma = $&iactive_min_ma"
 * WAKE-UP, LAST TIME EACH OUTPUT COMMON MODE LEAVES 10 MV OF ITS FINAL VALUE
 let cm_high = (v(high_outp) + v(high_outn)) / 2
 let cm_low = (v(low_outp) + v(low_outn)) / 2
-meas tran final_high avg cm_high from=29.5u to=30u
-meas tran final_low avg cm_low from=29.5u to=30u
+meas tran final_high avg cm_high from=19.5u to=20u
+meas tran final_low avg cm_low from=19.5u to=20u
 let outside_high = abs(cm_high - final_high) - 0.01
 let outside_low = abs(cm_low - final_low) - 0.01
 meas tran settled_high when outside_high=0 fall=last
 meas tran settled_low when outside_low=0 fall=last
-let wake_us = 1e6 * (max(settled_high, settled_low) - 20u)
+let wake_us = 1e6 * (max(settled_high, settled_low) - 10u)
 echo "wake_us = $&wake_us"
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let cm_final_error_mv = 1e3 * max(abs(final_high - half), abs(final_low - half))

@@ -13,8 +13,8 @@ xc1n_3 VG1N OUT1N sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 xc1n_4 VG1N OUT1N sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * SECOND INTEGRATOR AND ITS LIMITER, SETTING 2
-* RL caps the second limiter's slope at 1/RL: its current pulses shift the frequency of setting 2 with the
-* square of their harmonics over the loaded Q of 1.4, by +3.7% without RL and +1.7% with RL = R/2.
+* RL caps the second limiter's slope at 1/RL. Its current pulses lower the frequency of setting 2 with the
+* square of their harmonics over the loaded Q of 1.4, raising the count ratio 3.7% without RL and 1.7% with it.
 xlimiter2 VDD VSS limp limn VG2P VG2N SET2 SET2_B IREF2 jb_limiter
 xc2p_1 VG2P OUT2P sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 xc2p_2 VG2P OUT2P sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

@@ -13,6 +13,8 @@ import fit  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "jb_biquad.osdi")
 
+# R1 opens in test mode, so the input steps 10 mV at 1 us, in filter mode, and leaves the integrators a
+# differential state for TEST to start from.
 # Ideal OTAs, no switch resistance and no virtual-ground load leave the textbook Tow-Thomas. The
 # damping switch joins a node of its own to VG1, so it keeps 1 Ohm.
 IDEAL = ("a0_1=1e9 gbw_1=1e15 fp2_1=1e16 a0_2=1e9 gbw_2=1e15 fp2_2=1e16 rsw=0 rsw_q=1 rsw_x=0 rsw_y=0 rsw_x2=0 "
@@ -23,8 +25,8 @@ DECK = """* model test
 vdd vdd 0 1.8
 vtest test 0 {test}
 vqt qt 0 {qt}
-vinp inp 0 dc 0.9 ac 0.5 pwl(0 0.9 2u 0.9 2.001u 0.905)
-vinn inn 0 dc 0.9 ac 0.5 180 pwl(0 0.9 2u 0.9 2.001u 0.895)
+vinp inp 0 dc 0.9 ac 0.5 pwl(0 0.9 1u 0.9 1.001u 0.905)
+vinn inn 0 dc 0.9 ac 0.5 180 pwl(0 0.9 1u 0.9 1.001u 0.895)
 ndut inp inn outp outn test qt osc vdd 0 dut
 cload_p outp 0 2p
 cload_n outn 0 2p
@@ -74,6 +76,18 @@ def test_oscillation_near_pole_and_osc_follows_output(tmp_path):
     assert np.all(values[late, 1][low] < 0.1)
 
 
+def test_input_open_in_test_mode(tmp_path):
+    # Filter mode passes the input at unity gain; in test mode R1 is open and nothing passes.
+    analysis = ("ac lin 3 10k 30k\nlet gain = (v(outp) - v(outn)) / (v(inp) - v(inn))\n"
+                "let gain_re = real(gain)\nlet gain_im = imag(gain)\nwrdata gain.txt gain_re gain_im")
+    run(tmp_path, IDEAL, "0", analysis)
+    _, filter_mode = fit.load(str(tmp_path), "gain.txt", 2)
+    run(tmp_path, IDEAL, "1.8", analysis)
+    _, test_mode = fit.load(str(tmp_path), "gain.txt", 2)
+    assert np.abs(filter_mode[0, 0] + 1j * filter_mode[0, 1]) == pytest.approx(1.0, rel=1e-2)
+    assert np.max(np.abs(test_mode[:, 0] + 1j * test_mode[:, 1])) < 1e-6
+
+
 def test_osc_low_in_filter_mode(tmp_path):
     run(tmp_path, IDEAL, "0", "tran 1n 5u 0 5n\nwrdata osc.txt v(osc)")
     _, values = fit.load(str(tmp_path), "osc.txt", 1)
@@ -87,8 +101,9 @@ def test_finite_gbw_lowers_the_oscillation(tmp_path):
     time, values = fit.load(str(tmp_path), "wave.txt", 1)
     hertz, _ = fit.oscillation_frequency(time, values[:, 0], 22e-6)
     f0 = 1 / (2 * math.pi * 20e3 * 8e-12)
-    # The pole frequency of this network falls by 1.5 to 2.4 f0/GBW, 3 to 5% at 50 MHz.
-    assert 0.95 * f0 < hertz < 0.97 * f0
+    # R1 is open in test mode, so the first integrator sees less conductance than in filter mode and
+    # the oscillation falls by about 1.2 f0/GBW, 2.4 % at 50 MHz (1.5 to 2.4 f0/GBW with R1 in).
+    assert 0.968 * f0 < hertz < 0.984 * f0
 
 
 # SETTING 2
