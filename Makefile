@@ -8,7 +8,7 @@ LEAVES := jb_ota jb_bias jb_testsw jb_limiter jb_comparator jb_control
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TYPICAL := ac stab noise power power_hold osc thd startup comparator comparator_noise limiter qratio qscreen
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
-CROSSING_BENCHES := ac stab startup osc power power_hold comparator comparator_noise limiter qratio model
+CROSSING_BENCHES := ac stab startup osc power power_hold comparator comparator_noise limiter qratio input_move model
 
 .PHONY: all netlists layout extracted model logic plot typical crossings counter_runs study study_inputs curves test clean
 

@@ -38,6 +38,7 @@ sets its limits. The datasheet is doc/datasheet.md.
             -> CLK_CMP -> StrongARM -> retiming -> OSC
 ```
 
+R1's switches at VG1 open it in both test settings, so the oscillator never sees the input.
 Each limiter is a common-gate PMOS and NMOS per side into the virtual ground on the same side.
 Their gates come from replicas biased from IREF (IREF2) at divider taps VDD/2 +- VDD/12, so the
 oscillation is limited at a threshold set by the supply and not by the transistors' threshold. The
@@ -262,7 +263,7 @@ bench's mismatch run (`make study_inputs`), copied into study/inputs/ with their
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | analog in | differential input, common mode VDD/2 +- 0.1 V from the driving stage |
+| INP, INN | analog in | differential input, common mode VDD/2 +- 0.1 V from the driving stage; disconnected in test mode |
 | OUTP, OUTN | analog out | low-pass output, common mode VDD/2, 2 pF each side |
 | PD | digital in | power-down, active high |
 | TEST | digital in | oscillation test mode, active high |
@@ -274,14 +275,16 @@ bench's mismatch run (`make study_inputs`), copied into study/inputs/ with their
 
 | PD | TEST | QT | Mode | Damping at VG1 | At VG2 | Limiter | Comparator |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | x | filter | RQ, same side | | off | cleared, OSC low |
-| 0 | 1 | 0 | test, setting 1 | RX = 10 RQ, crossed | | first, OUT1 to VG1 | clocked by CLK |
-| 0 | 1 | 1 | test, setting 2 | RQ, and RY = 2 RQ crossed | RX2 = R, crossed | second, OUT2 through RL to VG2 | clocked by CLK |
-| 1 | 0 | x | power-down | RQ, same side | | off | cleared, OSC low |
-| 1 | 1 | x | power-down | RX = 10 RQ, crossed | | off | cleared, OSC low |
+| 0 | 0 | x | filter | R1, RQ same side | | off | cleared, OSC low |
+| 0 | 1 | 0 | test, setting 1 | RX = 10 RQ, crossed; R1 open | | first, OUT1 to VG1 | clocked by CLK |
+| 0 | 1 | 1 | test, setting 2 | RQ, and RY = 2 RQ crossed; R1 open | RX2 = R, crossed | second, OUT2 through RL to VG2 | clocked by CLK |
+| 1 | 0 | x | power-down | R1, RQ same side | | off | cleared, OSC low |
+| 1 | 1 | x | power-down | R1, RX = 10 RQ crossed | | off | cleared, OSC low |
 
-The damping branches follow TEST alone in power-down, so the network keeps a DC path to the input
-and rests at the input common mode. QT acts only with TEST high and PD low. The comparator's clock
+R1 opens in both test settings through its switches at VG1, which follow EN (TEST and not PD), so
+neither count depends on the driving stage's DC level, offset or signal. The damping branches and
+R1 follow TEST alone in power-down, so the network keeps a DC path to the input and rests at the
+input common mode. QT acts only with TEST high and PD low. The comparator's clock
 is gated by a latch, so TEST and PD never cut a clock pulse short. The comparator's decision is
 retimed by a flip-flop on the falling edge, so a decision that resolves late within the high phase
 never reaches OSC as a runt.
