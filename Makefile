@@ -10,7 +10,7 @@ TYPICAL := ac stab noise power power_hold osc thd startup comparator comparator_
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup osc power power_hold comparator comparator_noise limiter qratio model
 
-.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs study study_inputs curves test clean
+.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs counter_q_runs study study_inputs curves test clean
 
 all: netlists layout extracted model logic
 
@@ -88,16 +88,22 @@ build/signoff/crossings.%/done: $(NETLISTS) $(EXTRACTED) build/model/jb_biquad.o
 	@touch $@
 
 # COUNTER AGAINST THE TRANSISTORS, OUTSIDE CI
-# One run takes about 40 minutes, so `make -j3 counter_runs` runs the three corners side by side.
+# One run goes through both settings and takes one to two hours, so `make -j3 counter_runs` runs the
+# three corners side by side and `make counter_q_runs` runs tt alone. COUNTER_LIMITS names another
+# limits file, for example tests/cases/counter_limits.txt while the study's file holds no ratio limits.
+COUNTER_LIMITS ?= study/limits.txt
 COUNTER_RUNS := $(foreach corner,tt ss_cold ff_hot,build/signoff/counter.$(corner)/done)
 
 counter_runs: $(COUNTER_RUNS)
 	@cat $(COUNTER_RUNS:done=spec/table.md)
 
-build/signoff/counter.%/done: $(NETLISTS) $(EXTRACTED) build/model/jb_biquad.osdi logic
+counter_q_runs: build/signoff/counter.tt/done
+	@cat build/signoff/counter.tt/spec/table.md
+
+build/signoff/counter.%/done: $(NETLISTS) $(EXTRACTED) build/model/jb_biquad.osdi logic $(COUNTER_LIMITS)
 	@rm -f $@
-	signoff sim sweeps/counter.toml counter --corner $* --samples 0 --out $(@D) > $(@D).log 2>&1 \
-		|| { tail -5 $(@D).log; exit 1; }
+	signoff sim sweeps/counter.toml counter --corner $* --samples 0 -D counter_limits=$(COUNTER_LIMITS) \
+		--out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
 	@touch $@
 
 # COUNT-LIMIT STUDY AND DATASHEET CURVES

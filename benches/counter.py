@@ -4,12 +4,11 @@ import sys
 
 import numpy as np
 
-import logic
-import postrun
+import cosim
 from oscillation import HYSTERESIS_V, rising_edges, threshold_edges
 from postrun import MeasurementError
 
-CLOCK_PERIOD = logic.CLOCK_PERIOD
+CLOCK_PERIOD = cosim.CLOCK_PERIOD
 TEST_ON = 1e-6
 START = 2e-6
 
@@ -19,11 +18,11 @@ PAIRING_CYCLES = 3
 
 
 def deck(limits, root, header, netlist, supply):
-    low, high = limits
-    stop = START + (logic.HOLDOFF_CYCLES + logic.TIMEOUT_CYCLES + 1.25 * high) * CLOCK_PERIOD
+    longest = 1.25 * limits.count_hi * (1 + limits.ratio_hi / cosim.RATIO_UNIT)
+    stop = START + (2 * (cosim.HOLDOFF_CYCLES + cosim.TIMEOUT_CYCLES) + longest) * CLOCK_PERIOD
     start_end = START + 200e-9
     lines = [
-        "* jasper-biquad in test mode, read by obt_counter in d_cosim from start to done",
+        "* jasper-biquad in test mode, read by obt_counter in d_cosim from start to done through both settings",
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(root, 'spice/jb_network.spice')}",
@@ -57,14 +56,15 @@ def deck(limits, root, header, netlist, supply):
         "rinn inn_drive inn 200",
         "",
         "* MACRO AND LOADS",
-        "x1 vdd 0 inp inn outp outn pd test 0 clk osc jb_biquad",
+        "x1 vdd 0 inp inn outp outn pd test qt_pin clk osc jb_biquad",
+        "rqt qt qt_pin 100",
         "cload_p outp 0 2p",
         "cload_n outn 0 2p",
         "cosc osc 0 5f",
         "",
         "* COUNTER",
     ]
-    lines += logic.counter_block(limits, root, supply=supply)
+    lines += cosim.counter_block(limits, root, supply=supply)
     lines += [
         "",
         "* The run stops 10 ns after done, once every output has settled.",
@@ -73,14 +73,14 @@ def deck(limits, root, header, netlist, supply):
         "",
         ".control",
         "set num_threads=1",
-        "save v(outp) v(outn) v(osc) v(done) v(done_late) " + " ".join(f"v({name})" for name in logic.OUTPUTS),
+        "save v(outp) v(outn) v(osc) v(done) v(done_late) " + " ".join(f"v({name})" for name in cosim.OUTPUTS),
         f"stop when v(done_late) > {supply / 2}",
         f"tran 1n {stop:.4e} 0 5n",
     ]
-    lines += logic.final_lines()
+    lines += cosim.final_lines()
     lines += [
         "let differential = v(outp) - v(outn)",
-        "wrdata counter_wave.txt differential v(osc) v(done)",
+        "wrdata counter_wave.txt differential v(osc) v(done) v(qt)",
         ".endc",
         ".end",
     ]
@@ -88,7 +88,7 @@ def deck(limits, root, header, netlist, supply):
 
 
 def read_wave(path):
-    return logic.read_wave(path, vectors=3)
+    return cosim.read_wave(path, vectors=4)
 
 
 def paired_output_edge(output, osc_edge):
@@ -99,40 +99,59 @@ def paired_output_edge(output, osc_edge):
     return int(before[-1])
 
 
-def agreement(time, differential, osc, done, levels, count, supply, start=START):
-    """The counter's count against CLK cycles over the same 64 periods at the output, and its verdict."""
-    done_edges = threshold_edges(time, done, supply / 2)
-    if not levels["done"] or len(done_edges) != 1:
-        raise MeasurementError(f"done rose {len(done_edges)} times and ends {'high' if levels['done'] else 'low'}")
-
-    # 64 OUTPUT PERIODS FROM THE ARMING EDGE
-    clocked = threshold_edges(time, osc, supply / 2)
-    output = rising_edges(time, differential, 0.0, HYSTERESIS_V)
-    holdoff_end = start + logic.HOLDOFF_CYCLES * CLOCK_PERIOD
-    candidates = sorted(logic.arming_candidates(clocked, holdoff_end))
+def output_cycles(clocked, output, holdoff_end, count):
+    """CLK cycles over 64 output periods from the output edge that the arming OSC edge follows."""
+    candidates = sorted(cosim.arming_candidates(clocked, holdoff_end))
     if not candidates:
-        raise MeasurementError("no OSC edge after the holdoff")
+        raise MeasurementError(f"no OSC edge after the holdoff that ends at {holdoff_end * 1e6:.3f} us")
     windows = []
     for arming in candidates:
         first = paired_output_edge(output, clocked[arming])
-        if first + logic.PERIODS >= len(output):
+        if first + cosim.PERIODS >= len(output):
             raise MeasurementError(f"only {len(output) - first - 1} output periods after the arming edge")
-        windows.append((output[first + logic.PERIODS] - output[first]) / CLOCK_PERIOD)
-    cycles = min(windows, key=lambda value: abs(value - count))
+        windows.append((output[first + cosim.PERIODS] - output[first]) / CLOCK_PERIOD)
+    return min(windows, key=lambda value: abs(value - count))
+
+
+def agreement(time, differential, osc, done, qt, levels, counts, supply, start=START):
+    """Each setting's count against CLK cycles over the same 64 periods at the output, and the verdicts."""
+    done_edges = threshold_edges(time, done, supply / 2)
+    if not levels["done"] or len(done_edges) != 1:
+        raise MeasurementError(f"done rose {len(done_edges)} times and ends {'high' if levels['done'] else 'low'}")
+    rises = threshold_edges(time, qt, supply / 2)
+    rises = rises[(rises > start) & (rises < done_edges[0])]
+    if len(rises) != 1:
+        raise MeasurementError(f"qt rose {len(rises)} times before done")
+
+    # 64 OUTPUT PERIODS FROM EACH ARMING EDGE
+    clocked = threshold_edges(time, osc, supply / 2)
+    output = rising_edges(time, differential, 0.0, HYSTERESIS_V)
+    holdoff = cosim.HOLDOFF_CYCLES * CLOCK_PERIOD
+    if counts[0] == 0:
+        raise MeasurementError("setting 1 counted nothing")
+    cycles1 = output_cycles(clocked[clocked < rises[0]], output, start + holdoff, counts[0])
+    cycles2 = output_cycles(clocked, output, rises[0] + holdoff, counts[1])
 
     verdict = levels["pass"] and not levels["fail"] and not levels["busy"]
     return [
-        f"count = {count}",
-        f"output_cycles = {cycles:.2f}",
-        f"count_error = {abs(count - cycles):.2f}",
+        f"count = {counts[0]}",
+        f"output_cycles = {cycles1:.2f}",
+        f"count_error = {abs(counts[0] - cycles1):.2f}",
+        f"count2 = {counts[1]}",
+        f"output_cycles2 = {cycles2:.2f}",
+        f"count2_error = {abs(counts[1] - cycles2):.2f}",
+        f"ratio = {counts[1] / counts[0]:.4f}",
+        f"count_pass = {int(levels['count_pass'])}",
+        f"ratio_pass = {int(levels['ratio_pass'])}",
         f"pass = {1 if verdict else 0}",
+        f"qt_us = {rises[0] * 1e6:.3f}",
         f"done_us = {done_edges[0] * 1e6:.3f}",
     ]
 
 
-def measure(folder, root="."):
+def measure(folder, root=".", limits_path=cosim.LIMITS):
     root = os.path.abspath(root)
-    for name in (logic.COSIM_VVP,):
+    for name in (cosim.COSIM_VVP,):
         if not os.path.isfile(os.path.join(root, name)):
             raise MeasurementError(f"missing {name}; run make logic")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -140,7 +159,7 @@ def measure(folder, root="."):
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST are needed")
     supply = float(os.environ["SIGNOFF_VDD"])
-    limits = logic.read_limits(logic.limits_file(root))
+    limits = cosim.read_limits(cosim.limits_file(root, limits_path))
 
     for name in ("final.txt", "counter_wave.txt"):
         if os.path.exists(os.path.join(folder, name)):
@@ -155,13 +174,13 @@ def measure(folder, root="."):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice failed, see {folder}/counter.log")
 
-    time, differential, osc, done = read_wave(os.path.join(folder, "counter_wave.txt"))
-    levels, count = logic.read_final(os.path.join(folder, "final.txt"), supply)
-    return agreement(time, differential, osc, done, levels, count, supply)
+    time, differential, osc, done, qt = read_wave(os.path.join(folder, "counter_wave.txt"))
+    levels, counts = cosim.read_final(os.path.join(folder, "final.txt"), supply)
+    return agreement(time, differential, osc, done, qt, levels, counts, supply)
 
 
 def main(argv):
-    return postrun.main(measure, argv, "counter")
+    return cosim.main_with_limits(measure, argv, "counter")
 
 
 if __name__ == "__main__":

@@ -9,23 +9,31 @@ module reset_bench;
     logic osc;
     logic [15:0] count_lo;
     logic [15:0] count_hi;
+    logic [15:0] ratio_lo;
+    logic [15:0] ratio_hi;
+    logic qt;
     logic busy;
     logic done;
     logic pass;
     logic fail;
-    logic [15:0] count;
+    logic count_pass;
+    logic ratio_pass;
+    logic [15:0] count1;
+    logic [15:0] count2;
 
     int unknowns = 0;
     int checks = 0;
 
     obt_counter dut (.*);
 
+    // Icarus 13 can answer 1 to $isunknown of a wide concatenation of known bits, so an unknown bit
+    // is found by the reduction instead.
     task automatic check(input string phase);
         checks++;
-        if ($isunknown({busy, done, pass, fail, count})) begin
+        if (^{qt, busy, done, pass, fail, count_pass, ratio_pass, count1, count2} === 1'bx) begin
             unknowns++;
-            $display("unknown output in %s at %0t ns: busy=%b done=%b pass=%b fail=%b count=%h",
-                     phase, $time, busy, done, pass, fail, count);
+            $display("unknown output in %s at %0t ns: qt=%b busy=%b done=%b pass=%b fail=%b screens=%b%b counts=%h %h",
+                     phase, $time, qt, busy, done, pass, fail, count_pass, ratio_pass, count1, count2);
         end
     endtask
 
@@ -55,6 +63,8 @@ module reset_bench;
         osc = 1'bx;
         count_lo = 'x;
         count_hi = 'x;
+        ratio_lo = 'x;
+        ratio_hi = 'x;
         #1;
         check("reset, clock unknown");
 
@@ -65,6 +75,8 @@ module reset_bench;
         osc = 1'b0;
         count_lo = 16'd3000;
         count_hi = 16'd3400;
+        ratio_lo = 16'd5816;
+        ratio_hi = 16'd6062;
         clk = 1'b0;
         #5;
         rst_n = 1'b1;
@@ -77,18 +89,21 @@ module reset_bench;
         start = 1'b1;
         cycles(2, "start");
         start = 1'b0;
-        cycles(2500 + 80 * 50, "test");
+        cycles(2 * (2500 + 80 * 50), "test");
         if (!done)
             $fatal(1, "test after reset did not finish");
 
-        // RESET DURING A TEST
+        // RESET IN SETTING 2
         start = 1'b1;
-        cycles(3000, "second test");
+        cycles(2500 + 80 * 50 + 1000, "second test");
+        if (!qt)
+            $fatal(1, "second test not in setting 2 when reset");
         rst_n = 1'b0;
         #3;
         check("reset in a test");
-        if (busy || done || pass || fail || count != 0)
-            $fatal(1, "reset in a test left busy=%b done=%b pass=%b fail=%b count=%0d", busy, done, pass, fail, count);
+        if ({qt, busy, done, pass, fail, count_pass, ratio_pass} != 0 || count1 != 0 || count2 != 0)
+            $fatal(1, "reset in a test left qt=%b busy=%b done=%b pass=%b fail=%b screens=%b%b counts=%0d %0d",
+                   qt, busy, done, pass, fail, count_pass, ratio_pass, count1, count2);
 
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);

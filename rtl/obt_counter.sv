@@ -1,8 +1,8 @@
-// Oscillation test counter that counts CLK cycles over 64 OSC periods and checks the count against two limits.
+// Oscillation test counter that counts CLK cycles over 64 OSC periods in both test settings and judges the count and the count ratio.
 `timescale 1ns / 1ps
 
 module obt_counter #(
-    parameter int HOLDOFF_CYCLES = 2500,  // OSC ignored after start while the oscillation grows
+    parameter int HOLDOFF_CYCLES = 2500,  // OSC ignored after start, and after QT rises, while the oscillation settles
     parameter int TIMEOUT_CYCLES = 1000,  // longest wait for an OSC rising edge
     parameter int PERIODS = 64
 ) (
@@ -12,11 +12,17 @@ module obt_counter #(
     input  logic        osc,
     input  logic [15:0] count_lo,
     input  logic [15:0] count_hi,
+    input  logic [15:0] ratio_lo,  // units of 2^-12
+    input  logic [15:0] ratio_hi,
+    output logic        qt,
     output logic        busy,
     output logic        done,
     output logic        pass,
     output logic        fail,
-    output logic [15:0] count
+    output logic        count_pass,
+    output logic        ratio_pass,
+    output logic [15:0] count1,
+    output logic [15:0] count2
 );
 
     localparam logic [1:0] IDLE = 2'd0;
@@ -31,7 +37,16 @@ module obt_counter #(
     logic [2:0] start_sync;
     logic osc_rise;
     logic start_rise;
+    logic [15:0] count;
     logic [15:0] count_next;
+    logic [31:0] bound_lo;  // count1 * ratio_lo, built up cycle by cycle in setting 1
+    logic [31:0] bound_hi;
+    logic [31:0] scaled_count2;
+    logic count_inside;
+    logic ratio_inside;
+    logic last_period;
+    logic timed_out;
+    logic overflow;
 
     // SYNCHRONISERS
     // Both inputs come from outside the CLK domain: two flip-flops each, then a third for the edge.
@@ -47,27 +62,52 @@ module obt_counter #(
 
     assign osc_rise = osc_sync[1] & ~osc_sync[2];
     assign start_rise = start_sync[1] & ~start_sync[2];
+
+    // JUDGEMENT
+    // qt selects the setting being counted, so one incrementer serves both counts.
+    assign count = qt ? count2 : count1;
     assign count_next = count + 16'd1;
+    assign last_period = osc_rise && periods == 6'(PERIODS - 1);
+    assign count_inside = count_next >= count_lo && count_next <= count_hi;
+    assign scaled_count2 = {4'd0, count_next, 12'd0};
+    assign ratio_inside = scaled_count2 >= bound_lo && scaled_count2 <= bound_hi;
+
+    assign timed_out = timer == 12'(TIMEOUT_CYCLES - 1);
+
+    // A count that would wrap ends the test like a missing edge.
+    assign overflow = &count;
 
     // SEQUENCE
     // A rising edge of start begins a new test from any state, so a tester never waits on a hang.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
+            qt <= 1'b0;
             timer <= '0;
             periods <= '0;
-            count <= '0;
+            count1 <= '0;
+            count2 <= '0;
+            bound_lo <= '0;
+            bound_hi <= '0;
             done <= 1'b0;
             pass <= 1'b0;
             fail <= 1'b0;
+            count_pass <= 1'b0;
+            ratio_pass <= 1'b0;
         end else if (start_rise) begin
             state <= HOLD;
+            qt <= 1'b0;
             timer <= '0;
             periods <= '0;
-            count <= '0;
+            count1 <= '0;
+            count2 <= '0;
+            bound_lo <= '0;
+            bound_hi <= '0;
             done <= 1'b0;
             pass <= 1'b0;
             fail <= 1'b0;
+            count_pass <= 1'b0;
+            ratio_pass <= 1'b0;
         end else begin
             case (state)
                 HOLD: begin
@@ -83,8 +123,9 @@ module obt_counter #(
                     if (osc_rise) begin
                         state <= COUNT;
                         timer <= '0;
-                    end else if (timer == 12'(TIMEOUT_CYCLES - 1)) begin
+                    end else if (timed_out) begin
                         state <= IDLE;
+                        qt <= 1'b0;
                         done <= 1'b1;
                         fail <= 1'b1;
                     end else begin
@@ -93,22 +134,45 @@ module obt_counter #(
                 end
 
                 COUNT: begin
-                    count <= count_next;
-                    if (osc_rise) begin
-                        timer <= '0;
-                        periods <= periods + 6'd1;
-                        if (periods == 6'(PERIODS - 1)) begin
-                            state <= IDLE;
-                            done <= 1'b1;
-                            pass <= count_next >= count_lo && count_next <= count_hi;
-                            fail <= count_next < count_lo || count_next > count_hi;
-                        end
-                    end else if (timer == 12'(TIMEOUT_CYCLES - 1)) begin
+                    if (overflow) begin
                         state <= IDLE;
+                        qt <= 1'b0;
                         done <= 1'b1;
                         fail <= 1'b1;
                     end else begin
-                        timer <= timer + 12'd1;
+                        if (qt) begin
+                            count2 <= count_next;
+                        end else begin
+                            count1 <= count_next;
+                            bound_lo <= bound_lo + 32'(ratio_lo);
+                            bound_hi <= bound_hi + 32'(ratio_hi);
+                        end
+
+                        if (osc_rise) begin
+                            timer <= '0;
+                            periods <= periods + 6'd1;
+                        end else if (!timed_out) begin
+                            timer <= timer + 12'd1;
+                        end
+
+                        // Setting 1 ends in setting 2's holdoff, and setting 2 in the verdict.
+                        if (last_period && !qt) begin
+                            state <= HOLD;
+                            qt <= 1'b1;
+                            count_pass <= count_inside;
+                        end else if (last_period) begin
+                            state <= IDLE;
+                            qt <= 1'b0;
+                            done <= 1'b1;
+                            ratio_pass <= ratio_inside;
+                            pass <= count_pass && ratio_inside;
+                            fail <= !(count_pass && ratio_inside);
+                        end else if (!osc_rise && timed_out) begin
+                            state <= IDLE;
+                            qt <= 1'b0;
+                            done <= 1'b1;
+                            fail <= 1'b1;
+                        end
                     end
                 end
 

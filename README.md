@@ -112,11 +112,11 @@ difference (design review, cases Q6 and Q18). At seeds 57 and 89 outside CI the 
 | osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.720 | 0.671 | 0.733 | met |
 | startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.11 | 0.29 | 0.06 | met |
 | model_fosc, setting 1, model against transistors | -3 to +3 % | 0.086 | -0.037 | 0.124 | met, model |
-| logic_bench, failed checks around the model | 0 | 0 | | | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
-| flow_setup, worst of three corners | at least 0 ns | 9.077 | | | met |
-| flow_hold, worst of three corners | at least 0 ns | 0.109 | | | met |
-| flow_route, DRC and antenna violations | 0 | 0 | | | met |
+| logic_bench, failed checks around the model | 0 | 0 | | | open: met with tests/cases/counter_limits.txt, no value with study/limits.txt (Test counter) |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | open, as logic_bench |
+| flow_setup, worst of three corners | at least 0 ns | 4.122 | | | met (Test counter, flow) |
+| flow_hold, worst of three corners | at least 0 ns | 0.100 | | | met (Test counter, flow) |
+| flow_route, DRC and antenna violations | 0 | 0 | | | met (Test counter, flow) |
 
 The kit's res_high_po model has its voltage coefficient commented out and its MIM model is linear,
 so the THD figures hold the transistors' distortion alone. They are circuit distortion and not a
@@ -220,28 +220,102 @@ ss_cold.
 
 ## Test counter
 
-rtl/obt_counter.sv synchronises OSC and start, ignores OSC for 2500 CLK cycles after start, arms on
-the next OSC rising edge and counts CLK cycles up to the 64th rising edge after it, then raises done
-with pass or fail against count_lo and count_hi, both inclusive. A missing OSC edge for 1000 cycles
-ends a test with fail. The logic bench (benches/logic.py, cases in tests/cases/logic_cases.txt) runs
-the reset test in Icarus, eight cases of the compiled model with the counter in d_cosim (inside the
-limits, below, above, OSC stuck high and low, chatter after start, a start while the oscillation
-grows, an oscillation that dies while counting), and four exact counts in Icarus at count_lo - 1,
-count_lo, count_hi and count_hi + 1, each with its verdict. The planted fault arming_edge_period
-(the arming edge counted as the first period) fails it. flow/run.sh runs the stock OpenROAD flow on
-sky130hd at 50 MHz and times the routed counter at three Liberty corners, ss at 100 C and -40 C at
-1.60 V and ff at -40 C at 1.95 V, with a 5 % derate and a 0.1 ns hold margin. In CI's run the counter is 8,326 um2 of die with 3,631 um2 of cells, and its worst setup slack,
-9.08 ns, is at the cold ss corner (9.92 ns at 100 C).
+rtl/obt_counter.sv runs both test settings and drives the macro's QT pin itself, so a tester holds
+TEST high, raises start and waits for done. OSC and start each pass two synchronising flip-flops,
+and a rising edge of start begins a new test from any state. The counter then:
 
-The counter against the transistors, reading the macro's OSC from start to done in d_cosim, takes
-about an hour a run, so it is a make target outside CI (`make -j3 counter_runs`, with its own rows
-counter_count and counter_pass in sweeps/counter.toml) and stands in signoff/pending. In its runs
-at 9c725b7, against the limits of that time (2533 to 4291), the counter read 3293, 4085 and 2639 at
-tt, ss_cold and ff_hot, within 0.31, 0.39 and 0.52 of the CLK cycles over the same 64 output
-periods, and raised pass at each corner. Those runs were not repeated with the present limits.
+1. ignores OSC for 2500 CLK cycles while setting 1 grows and settles,
+2. arms on the next OSC rising edge and counts CLK cycles up to the 64th rising edge after it
+   (count1),
+3. raises qt one to three cycles after that edge and ignores OSC for another 2500 cycles while
+   setting 2 settles,
+4. counts setting 2 the same way (count2),
+5. lowers qt and raises done with the verdicts, which hold until the next start or reset.
 
-The counter does not yet read setting 2: its second count and ratio limits are the next
-milestone's, listed in signoff/pending.
+count1 passes when count_lo <= count1 <= count_hi, and the Q screen passes when
+count1 x ratio_lo <= count2 x 4096 <= count1 x ratio_hi, all inclusive, with the ratio limits in
+units of 2^-12 (1.42 is 5816). The products are built up without a multiplier: while setting 1
+counts, each CLK cycle adds ratio_lo and ratio_hi to two 32-bit sums, which equal count1 x ratio_lo
+and count1 x ratio_hi when setting 1 ends. pass needs both screens, and fail is its complement.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz, the macro's CLK |
+| rst_n | in | 1 | asynchronous reset, active low, clears every output |
+| start | in | 1 | a rising edge starts a test |
+| osc | in | 1 | the macro's OSC |
+| count_lo, count_hi | in | 16 | count limits for count1, held during a test |
+| ratio_lo, ratio_hi | in | 16 | ratio limits in units of 2^-12, held during a test |
+| qt | out | 1 | the macro's QT, high from the end of count1 until done |
+| busy | out | 1 | test in progress |
+| done | out | 1 | verdicts valid |
+| pass, fail | out | 1 | overall verdict |
+| count_pass | out | 1 | count1 within count_lo to count_hi |
+| ratio_pass | out | 1 | count2 against count1 within the ratio limits |
+| count1, count2 | out | 16 | CLK cycles over 64 OSC periods in each setting |
+
+A missing OSC rising edge for 1000 CLK cycles, while the counter arms or counts, ends the test with
+fail. In setting 1 it also leaves count_pass and ratio_pass low and skips setting 2, and in setting
+2 it leaves ratio_pass low. A count that would pass 65535 ends the test the same way, although the
+time-out bounds a count to 64,000 cycles. A stuck or dead OSC therefore ends a test about 70 us
+after start or after qt rises, a chattering OSC ends it early with a low count, and a start edge
+while counting lowers qt and begins the test again.
+
+A good part at the typical 0.97 MHz takes about 50 + 67 + 50 + 97 = 264 us from start to done.
+The slowest part that the limits can pass (count1 4067 and a ratio of 1.48) takes about 310 us,
+and a part with a ratio near 2.0 reads count2 near 8300, well inside the counters.
+
+### Logic bench
+
+The logic bench (benches/logic.py, cases in tests/cases/logic_cases.txt) runs the reset test in
+Icarus, 15 cases of the compiled model with the counter in d_cosim, and 8 exact counts in Icarus.
+The model cases are a good part, parts below and above the count limits, OSC stuck high and low,
+chatter after start, a start while the oscillation grows, an oscillation that dies in setting 1,
+Q 10 % high and low from RQ (x 1.1 and x 0.9) and from C1 (x 1.21 and x 0.81), a setting 2 that
+never starts (RX2 open), the macro's QT pulled low while count2 runs, and a second start while
+count2 runs. Each case checks both counts against the model's own OSC edges, qt's and done's
+timing, and each screen's verdict. The exact counts sit one count either side of count_lo,
+count_hi, ratio_lo and ratio_hi. The bench reads study/limits.txt and fails while a limit is
+missing there; `-D counter_limits=FILE` points it at another file. The model cases run on a
+digital CLK and see the count bits only once done is high, so the bench takes about a minute on
+two workers.
+
+| Run | Limits | bench_failures | reset_unknowns |
+|---|---|---|---|
+| `signoff sim signoff/biquad.toml logic -D counter_limits=tests/cases/counter_limits.txt --out build/signoff/counter.logic` | 2593..4067, 5816..6062 | 0 | 0 |
+| `signoff sim signoff/biquad.toml logic --out build/signoff/counter.logic_study` | study/limits.txt, no ratio limits yet | no value | no value |
+
+In the first run the model read count1 3296 and count2 4783 for the good part (ratio 1.451). The
+Q cases read ratios of 1.258 and 2.031 from RQ and 1.353 and 1.628 from C1, each failing the ratio
+screen alone. The planted fault arming_edge_period (the arming edge counted as the first period)
+fails every counted case of the bench, run by hand on a patched copy with the same limits.
+
+### Flow
+
+flow/run.sh runs the stock OpenROAD flow on sky130hd at 50 MHz and times the routed counter at
+three Liberty corners, ss at 100 C and -40 C at 1.60 V and ff at -40 C at 1.95 V, with a 5 % derate
+and a 0.1 ns hold margin (`signoff sim signoff/biquad.toml flow --out build/signoff/counter.flow`).
+
+| Figure | slow (ss, 100 C) | slow_cold (ss, -40 C) | fast (ff, -40 C) |
+|---|---|---|---|
+| setup slack (ns) | 5.960 | 4.122 | 13.796 |
+| hold slack (ns) | 0.560 | 0.576 | 0.100 |
+
+The router reports no DRC or antenna violation. The counter is 26,182 um2 of die with 10,973 um2
+of cells, against 8,326 and 3,631 for the counter of setting 1 alone. The two 32-bit sums and
+their comparators take most of the growth.
+
+### Counter against the transistors
+
+The counter reading the macro's OSC from start to done, with qt driving QT, runs outside CI:
+`make counter_q_runs` at tt, or `make -j3 counter_runs` at tt, ss_cold and ff_hot, each with the
+rows counter_count, counter_count2 and counter_pass of sweeps/counter.toml. One run simulates 250
+to 400 us of the macro and takes one to two hours of one core. While study/limits.txt holds no
+ratio limits, the run is started with `make counter_q_runs COUNTER_LIMITS=tests/cases/counter_limits.txt`.
+The two-setting run has not been made. In the runs of setting 1 alone at 9c725b7, against the
+limits of that time (2533 to 4291), the counter read 3293, 4085 and 2639 at tt, ss_cold and
+ff_hot, within 0.31, 0.39 and 0.52 of the CLK cycles over the same 64 output periods, and raised
+pass at each corner.
 
 ## Count limits
 
@@ -320,7 +394,8 @@ the network's unit is 2 kOhm (W = 2.85 um, L = 16.32 um), and RX and the limiter
 | `make study_inputs` | runs the model bench over sweeps/study.toml, the resistor unit and the osc bench's mismatch run, and copies their figures into study/inputs |
 | `make study` | runs the count-limit study and writes study/report.md, limits.txt and count_histogram.png |
 | `make curves` | runs the ac bench at three corners and the osc bench at tt, and writes the datasheet's plots |
-| `make -j3 counter_runs` | the counter against the transistors at tt, ss_cold and ff_hot, outside CI |
+| `make -j3 counter_runs` | the counter against the transistors through both settings at tt, ss_cold and ff_hot, outside CI |
+| `make counter_q_runs` | the same at tt alone |
 
 CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 

@@ -16,8 +16,8 @@ With QT high as well the test mode takes its second setting, which reads Q. The 
 RQ stays in through its filter-mode switch, a crossed RY = 2 RQ halves the net damping, and a
 crossed RX2 = R with a second limiter at the second virtual ground keeps the oscillation going. The
 frequency is then w0 sqrt(1 - 1/Qd^2) with Qd = 2Q, so the ratio of the two settings' counts,
-about 1.45, reads Q while the process spread of w0 cancels. The tester's ratio limits and the
-counter's second count are not built yet.
+about 1.45, reads Q while the process spread of w0 cancels. The counter runs both settings and
+judges the ratio against two limits, which the count-limit study has not set yet.
 
 ## Pins
 
@@ -40,11 +40,14 @@ The test counter obt_counter is a separate digital block on sky130hd, clocked by
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | a rising edge starts a test |
 | osc | in | 1 | OSC from the macro |
-| count_lo, count_hi | in | 16 | count limits, held during a test |
+| count_lo, count_hi | in | 16 | count limits for count1, held during a test |
+| ratio_lo, ratio_hi | in | 16 | ratio limits in units of 2^-12, held during a test |
+| qt | out | 1 | the macro's QT, high from the end of count1 until done |
 | busy | out | 1 | test in progress |
-| done | out | 1 | result valid |
-| pass, fail | out | 1 | verdict |
-| count | out | 16 | CLK cycles over 64 OSC periods |
+| done | out | 1 | verdicts valid |
+| pass, fail | out | 1 | overall verdict |
+| count_pass, ratio_pass | out | 1 | verdict of each screen |
+| count1, count2 | out | 16 | CLK cycles over 64 OSC periods in each setting |
 
 ## Modes
 
@@ -70,17 +73,21 @@ A test runs as follows:
   settles. At the crossings where the limiter conducts most at rest it settles within 14 us of
   TEST rising.
 - It arms on the first OSC rising edge after that and counts CLK cycles from there over the next
-  64 OSC periods.
+  64 OSC periods (count1).
+- It then raises qt, which drives the macro's QT, ignores OSC for another 2500 cycles while setting
+  2 settles, and counts setting 2 the same way (count2).
 - OSC and start each pass two synchronising flip-flops, and a rising edge of start begins a new
-  test from any state and clears done, pass, fail and count.
-- After the 64th OSC rising edge done rises, with pass when count_lo <= count <= count_hi and with
-  fail otherwise. done, pass, fail and count hold until the next start or reset.
+  test from any state, lowers qt and clears every verdict and count.
+- After setting 2's 64th OSC rising edge qt falls and done rises. count_pass is high when
+  count_lo <= count1 <= count_hi, ratio_pass when count1 x ratio_lo <= count2 x 4096 <=
+  count1 x ratio_hi, and pass when both are, with fail otherwise. The outputs hold until the next
+  start or reset.
 - If no OSC rising edge comes for 1000 CLK cycles (20 us) while the counter arms or counts, the
-  test ends with fail, so a dead or stuck oscillator ends a test about 70 us after start and never
-  hangs the tester.
+  test ends with fail, so a dead or stuck oscillator ends a test about 70 us after start, or after
+  qt rises, and never hangs the tester.
 - rst_n low clears every output asynchronously.
 
-At the typical 0.974 MHz a test takes about 50 + 1 + 66 = 117 us. A count is about
+At the typical 0.974 MHz a test takes about 50 + 67 + 50 + 97 = 264 us. A count is about
 64 x 50 / fosc[MHz] cycles (3285 at 0.974 MHz), and the start phase adds one count of quantisation.
 
 ### Test limits
@@ -116,10 +123,10 @@ The study's own report lists every misclassified part with its parameters.
 
 With QT high as well, the macro oscillates in its second setting near 0.69 w0, and the ratio of
 the two settings' counts over the same number of periods reads Q. The figures below are the
-transistors' (qratio and qscreen benches in CI's run at da50506); the counter's second count, the ratio limits
-and their study are not built yet.
+transistors' (qratio and qscreen benches in CI's run at da50506); the ratio limits and their study
+are not set yet.
 
-A test of both settings holds TEST high throughout and raises QT after the first count. Setting 2
+A test of both settings holds TEST high throughout, and the counter raises QT after the first count. Setting 2
 settles within 1 % of its amplitude 4.5 us after QT at every corner, and 6.8 us after TEST and QT
 rise together from filter mode (15.5 us for a part at Q -10 % from C2), well inside the counter's
 2500-cycle hold-off.
@@ -171,15 +178,17 @@ The model and the counter in the same run:
 | model_fosc2, setting 2 (%) | -3 to +3 | -0.273 | -0.425 | -0.143 | same |
 | model_ratio, count ratio (%) | -0.5 to +0.5 | 0.360 | 0.390 | 0.267 | same |
 | model_f3db, -3 dB corner (%) | -1 to +1 | -0.328 | -0.416 | -0.303 | same |
-| logic_bench, failed checks | 0 | 0 | | | RTL in Icarus around the model |
+| logic_bench, failed checks | 0 | 0 | | | RTL in Icarus around the model, with ratio limits 5816 to 6062 |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus |
-| flow_setup (ns) | at least 0 | 9.077 | | | routed counter, worst of three Liberty corners |
-| flow_hold (ns) | at least 0 | 0.109 | | | routed counter, worst of three Liberty corners |
+| flow_setup (ns) | at least 0 | 4.122 | | | routed counter of both settings, worst of three Liberty corners |
+| flow_hold (ns) | at least 0 | 0.100 | | | routed counter of both settings, worst of three Liberty corners |
 | flow_route, violations | 0 | 0 | | | routed counter |
 
-The counter's rows sit at one corner because its benches and flow are digital runs. The counter
-reading the transistor macro's OSC from start to done runs outside CI (`make -j3 counter_runs` at
-9c725b7, with the limits of that time, 2533 to 4291), because one run takes about an hour:
+The counter's rows sit at one corner because its benches and flow are digital runs, and its
+figures come from the runs named in the project's overview, "Test counter". The counter reading the
+transistor macro's OSC from start to done runs outside CI (`make -j3 counter_runs`), because one run
+through both settings takes one to two hours and has not been made. The runs at 9c725b7, with the
+counter of setting 1 alone and the limits of that time (2533 to 4291), read:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -214,7 +223,7 @@ writes the histogram.
 | Part | Area (um2) | Source |
 |---|---|---|
 | jb_ota with its CMFB, drawn | 12,970 (123.9 x 104.6 um) | signoff's area figure of the layout |
-| obt_counter | 8,326 die, 3,631 of cells | the stock flow on sky130hd, at 50 MHz |
+| obt_counter | 26,182 die, 10,973 of cells | the stock flow on sky130hd, at 50 MHz |
 | C1 and C2, 16 MIM units of 31.5 x 31.5 um | 15,876 | plate area alone |
 | R1, R2, R3, RQ, RY, RX2 and RL, 132 units of 2.85 x 16.32 um | 6,140 | body area alone |
 | RX, 14 segments of 1.41 x 85.65 um | 1,691 | body area alone |
@@ -238,7 +247,8 @@ control and the routing, none of which is drawn yet.
 - The limiter's conductance at rest reads 2.39 uS at ss, 1.62 V, 125 C and 3.69 uS at ff, 1.62 V,
   125 C against its own 2 uS budget, because IREF grows hot. The oscillation still starts and
   settles there.
-- The counter reads setting 1 alone; the Q screen's second count and ratio limits are not built.
+- The ratio limits are not set yet, so the counter's bench runs with limits of its own (1.42 to
+  1.48), and the counter against the transistors has not run through both settings.
 - The kit's res_high_po model has its voltage coefficient commented out and its MIM model is
   linear, so the THD figures hold the transistors' distortion alone.
 - ngspice's devices are silent in transient, so the noise figure comes from .noise alone.

@@ -550,3 +550,22 @@ loaded by the other benches it no longer finished. Alone at tt the two-macro ben
 10 minutes. The held macro now runs in its own short bench, power_hold (10 us, about a minute a
 corner), with its own row ipd_test_held at the specification's ipd bound, and the power bench is
 back to the two macros of its own rows.
+
+## Unknown outputs in the reset test
+
+With the outputs of both settings (39 bits of qt, flags and counts) the reset test counted an
+unknown output at every check after release, though each bit printed as 0 or 1, the same answer
+of Icarus 13's `$isunknown` that the exact-count bench had met, here without any plusargs. The
+reset test now also finds an unknown bit by the reduction `^{...} === 1'bx`.
+
+## Logic bench run time with both settings
+
+Once the counter ran both settings, each case of the model took about 50 s, so the bench would
+have taken six to eight minutes on two workers. The analog CLK source and the count bits, which
+toggle every cycle through their DAC bridges, set about 30 time points a CLK cycle, 650,000 over a
+case, where the model alone needs a few. The bench now takes CLK from a digital source, which the
+model (with no CLK pin) does not see, and each count bit reaches its bridge through an AND with
+done. A case takes about 7 s and reads the same counts to the cycle (3296 and 4783 for the good
+part with and without the change), and the whole bench about a minute. The bench of the counter
+against the transistors keeps its analog CLK, which the comparator needs, and gets the gated
+count bits.
