@@ -88,7 +88,7 @@ build/signoff/crossings.%/done: $(NETLISTS) $(EXTRACTED) build/model/jb_biquad.o
 	@touch $@
 
 # COUNTER AGAINST THE TRANSISTORS, OUTSIDE CI
-# One run goes through both settings and takes one to two hours, so `make -j3 counter_runs` runs the
+# One run goes through both settings and takes two to three hours, so `make -j3 counter_runs` runs the
 # three corners side by side and `make counter_q_runs` runs tt alone. COUNTER_LIMITS names another
 # limits file, for example tests/cases/counter_limits.txt while the study's file holds no ratio limits.
 COUNTER_LIMITS ?= study/limits.txt

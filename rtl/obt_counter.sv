@@ -151,7 +151,7 @@ module obt_counter #(
                         if (osc_rise) begin
                             timer <= '0;
                             periods <= periods + 6'd1;
-                        end else if (!timed_out) begin
+                        end else begin
                             timer <= timer + 12'd1;
                         end
 
@@ -159,6 +159,7 @@ module obt_counter #(
                         if (last_period && !qt) begin
                             state <= HOLD;
                             qt <= 1'b1;
+                            periods <= '0;
                             count_pass <= count_inside;
                         end else if (last_period) begin
                             state <= IDLE;

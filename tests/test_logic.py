@@ -501,14 +501,18 @@ def icarus(tmp_path_factory):
     return str(folder)
 
 
-@pytest.mark.parametrize("count1, count2, verdict", [
-    (3264, 4736, "pass"),
+@pytest.mark.parametrize("count1, count2, ratio_hi, verdict", [
+    (3264, 4736, 6062, "pass"),
     # 3072 * 5816 and 2048 * 6062 are 4362 and 3031 times 4096, exactly on the ratio limits
-    (3072, 4362, "pass"), (3072, 4361, "fail"), (2048, 3031, "pass"), (2048, 3032, "fail"),
-    (1999, 2900, "fail"),
+    (3072, 4362, 6062, "pass"), (3072, 4361, 6062, "fail"), (2048, 3031, 6062, "pass"), (2048, 3032, 6062, "fail"),
+    (1999, 2900, 6062, "fail"),
+    # The slowest part near count_hi with a ratio of 2.02, against a ratio limit of 2.05
+    (4100, 8300, 8400, "pass"),
+    # OSC chattering at 12.5 MHz in both settings
+    (256, 256, 6062, "fail"),
 ])
-def test_exact_bench_in_icarus(icarus, count1, count2, verdict):
-    limits = cosim.Limits(2000, 4400, 5816, 6062)
+def test_exact_bench_in_icarus(icarus, count1, count2, ratio_hi, verdict):
+    limits = cosim.Limits(2000, 4400, 5816, ratio_hi)
     case = exact_count.ExactCase("exact", verdict, count1, count2)
     values = exact_count.run_exact(case, limits, icarus)
     assert (values["count1"], values["count2"]) == (count1, count2)

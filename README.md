@@ -114,8 +114,8 @@ difference (design review, cases Q6 and Q18). At seeds 57 and 89 outside CI the 
 | model_fosc, setting 1, model against transistors | -3 to +3 % | 0.086 | -0.037 | 0.124 | met, model |
 | logic_bench, failed checks around the model | 0 | 0 | | | open: met with tests/cases/counter_limits.txt, no value with study/limits.txt (Test counter) |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | open, as logic_bench |
-| flow_setup, worst of three corners | at least 0 ns | 4.122 | | | met (Test counter, flow) |
-| flow_hold, worst of three corners | at least 0 ns | 0.100 | | | met (Test counter, flow) |
+| flow_setup, worst of three corners | at least 0 ns | 3.905 | | | met (Test counter, flow) |
+| flow_hold, worst of three corners | at least 0 ns | 0.111 | | | met (Test counter, flow) |
 | flow_route, DRC and antenna violations | 0 | 0 | | | met (Test counter, flow) |
 
 The kit's res_high_po model has its voltage coefficient commented out and its MIM model is linear,
@@ -227,16 +227,16 @@ and a rising edge of start begins a new test from any state. The counter then:
 1. ignores OSC for 2500 CLK cycles while setting 1 grows and settles,
 2. arms on the next OSC rising edge and counts CLK cycles up to the 64th rising edge after it
    (count1),
-3. raises qt one to three cycles after that edge and ignores OSC for another 2500 cycles while
+3. raises qt two to three cycles after that edge and ignores OSC for another 2500 cycles while
    setting 2 settles,
 4. counts setting 2 the same way (count2),
 5. lowers qt and raises done with the verdicts, which hold until the next start or reset.
 
 count1 passes when count_lo <= count1 <= count_hi, and the Q screen passes when
 count1 x ratio_lo <= count2 x 4096 <= count1 x ratio_hi, all inclusive, with the ratio limits in
-units of 2^-12 (1.42 is 5816). The products are built up without a multiplier: while setting 1
-counts, each CLK cycle adds ratio_lo and ratio_hi to two 32-bit sums, which equal count1 x ratio_lo
-and count1 x ratio_hi when setting 1 ends. pass needs both screens, and fail is its complement.
+units of 2^-12 (1.42 is 5816). The products need no multiplier. While setting 1 counts, each CLK
+cycle adds ratio_lo and ratio_hi to two 32-bit sums, which equal count1 x ratio_lo and
+count1 x ratio_hi when setting 1 ends. pass needs both screens, and fail is its complement.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -274,9 +274,10 @@ chatter after start, a start while the oscillation grows, an oscillation that di
 Q 10 % high and low from RQ (x 1.1 and x 0.9) and from C1 (x 1.21 and x 0.81), a setting 2 that
 never starts (RX2 open), the macro's QT pulled low while count2 runs, and a second start while
 count2 runs. Each case checks both counts against the model's own OSC edges, qt's and done's
-timing, and each screen's verdict. The exact counts sit one count either side of count_lo,
-count_hi, ratio_lo and ratio_hi. The bench reads study/limits.txt and fails while a limit is
-missing there; `-D counter_limits=FILE` points it at another file. The model cases run on a
+timing, and each screen's verdict. The exact counts put count1 on count_lo and on count_hi and one
+count outside each, and count2 on the last count that passes ratio_lo and ratio_hi and one count
+outside each. The bench reads study/limits.txt and fails while a limit is
+missing there, and `-D counter_limits=FILE` points it at another file. The model cases run on a
 digital CLK and see the count bits only once done is high, so the bench takes about a minute on
 two workers.
 
@@ -298,10 +299,10 @@ and a 0.1 ns hold margin (`signoff sim signoff/biquad.toml flow --out build/sign
 
 | Figure | slow (ss, 100 C) | slow_cold (ss, -40 C) | fast (ff, -40 C) |
 |---|---|---|---|
-| setup slack (ns) | 5.960 | 4.122 | 13.796 |
-| hold slack (ns) | 0.560 | 0.576 | 0.100 |
+| setup slack (ns) | 5.490 | 3.905 | 13.919 |
+| hold slack (ns) | 0.590 | 0.609 | 0.111 |
 
-The router reports no DRC or antenna violation. The counter is 26,182 um2 of die with 10,973 um2
+The router reports no DRC or antenna violation. The counter is 25,842 um2 of die with 10,809 um2
 of cells, against 8,326 and 3,631 for the counter of setting 1 alone. The two 32-bit sums and
 their comparators take most of the growth.
 
@@ -309,8 +310,10 @@ their comparators take most of the growth.
 
 The counter reading the macro's OSC from start to done, with qt driving QT, runs outside CI:
 `make counter_q_runs` at tt, or `make -j3 counter_runs` at tt, ss_cold and ff_hot, each with the
-rows counter_count, counter_count2 and counter_pass of sweeps/counter.toml. One run simulates 250
-to 400 us of the macro and takes one to two hours of one core. While study/limits.txt holds no
+rows counter_count, counter_count2 and counter_pass of sweeps/counter.toml. One run simulates 230
+to 300 us of the macro (ff_hot to ss_cold). A 3 us run of its deck at tt, made by hand with the
+stop moved, took 28 s of CPU per simulated us after the operating point and read OSC and the
+counter's outputs, so a whole run takes two to three hours of one core. While study/limits.txt holds no
 ratio limits, the run is started with `make counter_q_runs COUNTER_LIMITS=tests/cases/counter_limits.txt`.
 The two-setting run has not been made. In the runs of setting 1 alone at 9c725b7, against the
 limits of that time (2533 to 4291), the counter read 3293, 4085 and 2639 at tt, ss_cold and

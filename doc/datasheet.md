@@ -180,14 +180,14 @@ The model and the counter in the same run:
 | model_f3db, -3 dB corner (%) | -1 to +1 | -0.328 | -0.416 | -0.303 | same |
 | logic_bench, failed checks | 0 | 0 | | | RTL in Icarus around the model, with ratio limits 5816 to 6062 |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus |
-| flow_setup (ns) | at least 0 | 4.122 | | | routed counter of both settings, worst of three Liberty corners |
-| flow_hold (ns) | at least 0 | 0.100 | | | routed counter of both settings, worst of three Liberty corners |
+| flow_setup (ns) | at least 0 | 3.905 | | | routed counter of both settings, worst of three Liberty corners |
+| flow_hold (ns) | at least 0 | 0.111 | | | routed counter of both settings, worst of three Liberty corners |
 | flow_route, violations | 0 | 0 | | | routed counter |
 
 The counter's rows sit at one corner because its benches and flow are digital runs, and its
 figures come from the runs named in the project's overview, "Test counter". The counter reading the
 transistor macro's OSC from start to done runs outside CI (`make -j3 counter_runs`), because one run
-through both settings takes one to two hours and has not been made. The runs at 9c725b7, with the
+through both settings takes two to three hours and has not been made. The runs at 9c725b7, with the
 counter of setting 1 alone and the limits of that time (2533 to 4291), read:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
@@ -223,7 +223,7 @@ writes the histogram.
 | Part | Area (um2) | Source |
 |---|---|---|
 | jb_ota with its CMFB, drawn | 12,970 (123.9 x 104.6 um) | signoff's area figure of the layout |
-| obt_counter | 26,182 die, 10,973 of cells | the stock flow on sky130hd, at 50 MHz |
+| obt_counter | 25,842 die, 10,809 of cells | the stock flow on sky130hd, at 50 MHz |
 | C1 and C2, 16 MIM units of 31.5 x 31.5 um | 15,876 | plate area alone |
 | R1, R2, R3, RQ, RY, RX2 and RL, 132 units of 2.85 x 16.32 um | 6,140 | body area alone |
 | RX, 14 segments of 1.41 x 85.65 um | 1,691 | body area alone |
