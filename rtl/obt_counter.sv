@@ -1,4 +1,4 @@
-// Oscillation test counter that counts CLK cycles over 64 OSC periods in both test settings and judges the count and the count ratio.
+// Oscillation test counter for both test settings, judging the count and the count ratio.
 `timescale 1ns / 1ps
 
 module obt_counter #(
