@@ -951,3 +951,40 @@ other leaves as schematics.
        to the tester's Q screen, its study and fault campaign, listed in signoff/pending for the
        next milestone. RQ is a ratio of like units, so its spread is mismatch and defects.
      - signoff/pending.
+
+The test as built: review of the fourth milestone
+-------------------------------------------------
+
+Two reviewers read the circuit and the test side of the second damping setting as built, with
+their own short runs on copies. Cases R20 to R25 are theirs. Figures marked input_move, qratio, osc
+or qscreen are from ``signoff sim signoff/biquad.toml BENCH --corner X --samples 0`` on main after
+the repair, with jb_ota extracted and the other leaves as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - R1 stayed connected in test mode, and setting 2 has a DC gain of about 3 from the input to
+       OUT2, which drives the second limiter through RL. With 40 mV held at the input q_ratio read
+       +0.9 %, and with 100 mV held setting 2 stopped crossing zero, so a good part failed by
+       time-out. The input_move deck run on a copy of the earlier network at tt (100 mV
+       differential, common mode VDD/2 + 0.1 V) found no rising edge of setting 2 from 60 to
+       84 us.
+     - high
+     - R1's two switches at VG1 follow EN (TEST and not PD), so R1 opens in both test settings and
+       stays closed in filter mode and in power-down, where the network rests at the input common
+       mode through it. Setting 1 loses nothing: with R1's conductance gone from VG1 the first
+       integrator's excess phase falls, and setting 1 moved +0.6 % toward the -3 dB corner
+       (osc_error -1.65 to -1.13 % at tt). The netlist is symmetric, so every test-mode bench
+       holds 10 mV differential at the input from the start, which leaves the integrators a
+       state to grow from when TEST rises; a part's own offsets do the same on silicon. The
+       datasheet states the test-mode input condition.
+     - input_move at every corner in CI, rows osc_input_move and q_input_move (at most 0.2 %):
+       0.0000 and 0.0001 % at tt, ss_cold and ff_hot. qratio at tt: 1.4518 (1.4459 before),
+       setting 1 0.9786 MHz; osc at tt: osc_error -1.129 %; qscreen at tt: every row met.
