@@ -60,10 +60,25 @@ The test counter obt_counter is a separate digital block on sky130hd, clocked by
 | 1 | 1 | x | power-down | RX = 10 RQ, crossed | | off | low |
 
 In power-down the OTAs and the bias are off, and the network keeps a DC path to the input, so it
-rests at the input common mode. QT acts only with TEST high and PD low, so power-down holds the
+rests at the input common mode. In both test settings R1 is open (its switches follow TEST and not
+PD), so the oscillation does not see the input. QT acts only with TEST high and PD low, so power-down holds the
 network that TEST alone selects. Wake-up from PD release takes at most 0.50 us at any corner.
 
 ## Oscillation test
+
+### Input during the test
+
+INP and INN are disconnected from the oscillator in test mode. The driving stage may hold any DC
+level within the input common-mode range of VDD/2 +- 0.1 V, with up to 100 mV differential, or a
+signal that stays within that range. In the input_move bench (transistors, CI's corners) the input
+stepped from VDD/2 to 100 mV differential at a common mode of VDD/2 + 0.1 V while the macro
+oscillated, and setting 1's frequency and the count ratio moved by less than 0.001 % at tt,
+ss_cold and ff_hot, against the project's own bound of 0.2 %. A part needs no kick: its offsets,
+or any differential state the filter holds when TEST rises, start the oscillation. The testbenches
+hold 10 mV differential at the input before TEST rises, because the simulated netlist is exactly
+symmetric.
+
+### Sequence
 
 A test runs as follows:
 
