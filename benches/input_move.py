@@ -7,7 +7,7 @@ from oscillation import HYSTERESIS_V, SETTLED, read_wave, rising_edges, threshol
 import postrun
 from postrun import MeasurementError
 
-SETTLE_1 = 12e-6  # after TEST, the slowest setting 1 settles in about 11 us
+SETTLE_1 = 20e-6  # after TEST, setting 1 settles within 1 % in 17.5 us at the slow hot crossing
 SETTLE_2 = 8e-6   # after QT
 RECOVER = 2e-6    # after each input step
 STEP_LEVEL = 0.05  # V of differential input, halfway through the step

@@ -4,9 +4,9 @@
 
 .param rsource=200
 .param test_on=2u
-.param step_on=32u
-.param qt_on=52u
-.param step_off=84u
+.param step_on=40u
+.param qt_on=60u
+.param step_off=92u
 
 * Gear integration, as in the osc bench, so that the comparator's latch does not ring.
 .options method=gear
@@ -14,9 +14,9 @@
 * SEGMENTS
 *   from (us)  setting  input
 *   2          1        nominal, 10 mV differential held at VDD/2
-*   32         1        100 mV differential, common mode VDD/2 + 0.1 V
-*   52         2        100 mV differential, common mode VDD/2 + 0.1 V
-*   84         2        nominal
+*   40         1        100 mV differential, common mode VDD/2 + 0.1 V
+*   60         2        100 mV differential, common mode VDD/2 + 0.1 V
+*   92         2        nominal
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -49,7 +49,7 @@ xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vdd) v(test) v(qt) v(inp) v(inn) v(outp) v(outn)
-tran 1n 110u 0 5n
+tran 1n 118u 0 5n
 
 * PERIODS OF EACH SEGMENT, IN THE POST SCRIPT
 let differential = v(outp) - v(outn)

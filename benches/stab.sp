@@ -27,7 +27,7 @@ xbias vdd 0 pd_i pd_b ib1 ib2 vcm iref iref2 jb_bias
 xota1 vdd 0 vg1n vg1p drive1p drive1n vcm ib1 pd_i pd_b sense1 sense1_in jb_ota
 xota2 vdd 0 vg2n vg2p drive2p drive2n vcm ib2 pd_i pd_b sense2 sense2_in jb_ota
 xnetwork vdd 0 inp inn out1p out1n outp outn vg1p vg1n vg2p vg2n cross cross_b set2 set2_b en1 en1_b
-+ iref iref2 jb_network
++ iref iref2 en en_b jb_network
 xcomparator vdd 0 outp outn clk_cmp en osc jb_comparator
 cwire_clk_cmp clk_cmp 0 20f
 

@@ -11,10 +11,10 @@ import input_move  # noqa: E402
 SUPPLY = 1.8
 STEP = 2e-9
 TEST_ON = 2e-6
-STEP_ON = 32e-6
-QT_ON = 52e-6
-STEP_OFF = 84e-6
-END = 110e-6
+STEP_ON = 40e-6
+QT_ON = 60e-6
+STEP_OFF = 92e-6
+END = 118e-6
 
 
 def record(nominal_1, stepped_1, stepped_2, nominal_2, amplitude=0.4, tau=1e-6):
@@ -89,7 +89,7 @@ def test_step_that_never_returns_fails(tmp_path):
 
 
 def test_qt_before_the_step_fails(tmp_path):
-    write(tmp_path, *record(0.97e6, 0.97e6, 0.67e6, 0.67e6), qt_on=20e-6)
+    write(tmp_path, *record(0.97e6, 0.97e6, 0.67e6, 0.67e6), qt_on=30e-6)
     assert input_move.main(["input_move", str(tmp_path)]) == 1
 
 
