@@ -988,3 +988,84 @@ the repair, with jb_ota extracted and the other leaves as schematics.
      - input_move at every corner in CI, rows osc_input_move and q_input_move (at most 0.2 %):
        0.0000 and 0.0001 % at tt, ss_cold and ff_hot. qratio at tt: 1.4518 (1.4459 before),
        setting 1 0.9786 MHz; osc at tt: osc_error -1.129 %; qscreen at tt: every row met.
+
+Review of the input switches
+----------------------------
+
+The opening of R1 in test mode (case R20) was reviewed as built by a reviewer who read the
+specification, the plan and the change, and made short runs on copies. Figures are transistor runs
+(jb_ota extracted, the other leaves as schematics) unless a row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The change added EN and EN_B to jb_network's ports, but the stab bench instances the
+       network by hand and kept the old list, so ngspice stopped on "too few parameters" and every
+       stab row (ota_pm, cmfb_pm among them) read no value at every corner.
+     - high
+     - The stab deck passes en and en_b. tests/test_deck_ports.py holds every instance of our own
+       subcircuits in the benches and spice levels to the subcircuit's port count.
+     - stab at tt: ota_pm 76.51 deg, cmfb_pm 59.94 deg, every row met; the test in CI's pytest.
+   * - R27
+     - Opening R1 raised setting 1 by 0.50 to 0.60 % (0.9734 to 0.9788 MHz at tt) while the -3 dB
+       corner stayed, but the study's inputs were made before the change and its equations still
+       loaded VG1 with R1 in test mode. Rebuilt with R1 open on the old inputs (model, 100,000
+       parts, seed 1), the study's rule set 2579..4045 against the committed 2593..4067, so
+       count_hi stood 22 counts high and its guard band had shrunk from 0.73 to 0.19 %.
+     - high
+     - The study's equations open R1 in both test settings, its inputs are made again on the
+       network as changed, and the limits follow (section "Count limits and the Q screen" below).
+     - make study_inputs and make study; the study's tests.
+   * - R28
+     - R1's PMOS switches are lvt with their gates at VDD, so an input at or near VDD leaves them at
+       Vgs = 0. At ff_hot the current into VG1P is 0.58 nA for an R1 end from 0.3 to 1.5 V, 0.13 uA
+       at 1.74 V and 24 uA at 1.98 V. With INP at VDD and INN at VSS while oscillating, setting 2
+       moved from 0.8451 to 0.8171 MHz and the ratio from 1.4457 to 1.4953 (+3.4 %), outside the
+       q_ratio window, so R20's failure returns through the leakage. At INP = VDD - 0.25 V the move
+       is 0.001 %.
+     - medium
+     - The datasheet's test-mode input condition keeps each input within VDD - 0.25 V, which the
+       specification's input common-mode range of VDD/2 +- 0.1 V with 100 mV differential holds
+       with 0.6 V to spare; a driving stage that rails its output in power-down must not be in
+       power-down during the test. A T-switch (two switches in series with the middle node held at
+       VCM in test mode) would remove the condition; it is not built and stands in
+       signoff/pending.
+     - The reviewer's runs on copies (a DC sweep of the R1 end and an input_move deck stepped to
+       the rails at ff_hot); signoff/pending, input_rail_leak.
+   * - R29
+     - The input_move bench read setting 1 from 12 us after TEST, but at the slow hot crossing
+       setting 1 settles within 1 % only 17.5 us after TEST, so the crossing run stopped on
+       "the amplitude moves". From rest with no held input a nominal part at slow_hot settled
+       48.8 us after TEST (from about 5 uV left by the switching), and one mismatch sample (seed 1)
+       33.9 us after, against the counter's 50 us hold-off. Growth takes 3.7 us per e-fold at
+       slow_hot and 2.3 us at tt.
+     - low
+     - input_move reads setting 1 from 20 us after TEST, and its segments moved out to keep
+       18 us windows. The tester counts at 27 C, where growth is fastest; the datasheet gives the
+       settling from rest. At tt, four mismatch samples with the input held at exactly VDD/2 settled
+       10.5 to 12.6 us after TEST and read q_ratio 1.4526 to 1.4551 (copy of the qratio deck,
+       seed 5), so a part's own offsets start it.
+     - input_move at every corner in CI; the crossings run of input_move.
+   * - R30
+     - The datasheet did not say that R1 opens, gave no test-mode input condition and kept the
+       typical figures of the earlier network.
+     - low
+     - The datasheet's pins, modes and "Input during the test" follow the change, and its figures
+       come from this milestone's runs.
+     - doc/datasheet.md.
+
+The reviewer also checked and found sound: the control's timing at ss_cold (EN_B falls 1.8 ns after
+TEST, CROSS_B 2.5 ns, EN 4.1 ns, EN1 5.0 ns, CROSS 5.9 ns, so R1 never sits open without damping
+for more than a few ns); power-down, where EN_B is the NAND of TEST_I and PD_B, so R1 is closed
+whenever PD is high; the coupling through the off switch (0.16 fF, about 20 uV at OUT1 per volt of
+input); a 1 Vppd differential sine at 1.2 MHz at the input at ff_hot, which left both settings'
+frequencies unchanged to five digits; VG1's common mode in test mode (0.978 to 0.979 V at ff_hot
+for every input common mode tried); and the power bench's shorter power-down hold (ipd 2.872 against
+2.867 uA and wake 0.3773 us in both at ff_hot, held 10 and 20 us).
