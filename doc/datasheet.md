@@ -73,7 +73,11 @@ level within the input common-mode range of VDD/2 +- 0.1 V, with up to 100 mV di
 signal that stays within that range. In the input_move bench (transistors, CI's corners) the input
 stepped from VDD/2 to 100 mV differential at a common mode of VDD/2 + 0.1 V while the macro
 oscillated, and setting 1's frequency and the count ratio moved by less than 0.001 % at tt,
-ss_cold and ff_hot, against the project's own bound of 0.2 %. A part needs no kick: its offsets,
+ss_cold and ff_hot, against the project's own bound of 0.2 %. Each input must stay at least 0.25 V
+below VDD, because R1's open PMOS switches are low-threshold devices whose gates sit at VDD: at
+ff_hot an input at VDD leaks 24 uA into the first virtual ground and moved the count ratio +3.4 %
+(design review, case R28). A driving stage whose output rails in its own power-down must therefore
+stay powered during the test. A part needs no kick: its offsets,
 or any differential state the filter holds when TEST rises, start the oscillation. The testbenches
 hold 10 mV differential at the input before TEST rises, because the simulated netlist is exactly
 symmetric.
