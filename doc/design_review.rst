@@ -1069,3 +1069,102 @@ input); a 1 Vppd differential sine at 1.2 MHz at the input at ff_hot, which left
 frequencies unchanged to five digits; VG1's common mode in test mode (0.978 to 0.979 V at ff_hot
 for every input common mode tried); and the power bench's shorter power-down hold (ipd 2.872 against
 2.867 uA and wake 0.3773 us in both at ff_hot, held 10 and 20 us).
+
+Crossings with R1 open in test mode
+-----------------------------------
+
+``make -k -j3 crossings`` was run again on the network as changed for case R20 (R1 opening in test
+mode, the input-move bench added; ``sweeps/crossings.toml``, jb_ota extracted, the other leaves as
+schematics), for every bench of the list but the model bench, whose crossing runs feed the study's
+inputs (section "Count limits and the Q screen"). The stab runs were repeated after case R26's
+repair, and the input_move runs after case R29's. Misses are in bold and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 14
+
+   * - Row
+     - ss, 1.62 V, 125 C, passives high
+     - ff, 1.62 V, 125 C, passives low
+     - ff, 1.98 V, -40 C, passives low
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 125 C, passives high
+   * - f3db (MHz)
+     - **0.735**
+     - 1.234
+     - **1.343**
+     - **1.350**
+     - **0.730**
+   * - function, at OSC (MHz)
+     - **0.728**
+     - 1.221
+     - **1.327**
+     - **1.336**
+     - **0.723**
+   * - osc_error (%)
+     - -0.95
+     - -1.10
+     - -1.26
+     - -1.22
+     - -0.94
+   * - osc_amplitude (Vppd)
+     - 0.564
+     - 0.525
+     - 0.812
+     - 0.656
+     - 0.739
+   * - q_ratio
+     - 1.4425
+     - 1.4391
+     - 1.4584
+     - 1.4523
+     - 1.4493
+   * - osc_input_move, q_input_move (%)
+     - 0.0002, 0.0002
+     - 0.0000, 0.0000
+     - 0.0000, -0.0007
+     - 0.0001, 0.0003
+     - 0.0000, 0.0000
+   * - op_common_mode_ac, worst of three input common modes (mV)
+     - 12.3
+     - **22.0**
+     - 11.6
+     - 16.2
+     - 10.0
+   * - wake_common_mode, startup_common_mode (mV)
+     - 11.6, 11.5
+     - **21.0**, **20.9**
+     - 11.3, 11.3
+     - 15.5, 15.5
+     - 9.6, 9.6
+   * - limiter_rest (uS)
+     - **2.40**
+     - **3.68**
+     - 0.36
+     - 0.68
+     - 1.36
+   * - ota_pm, cmfb_pm (deg)
+     - 80.0, 60.8
+     - 71.4, 56.9
+     - 77.0, 58.0
+     - 71.7, 52.2
+     - 81.6, 65.1
+   * - ipd, ipd_test_held (uA)
+     - 0.63, 0.63
+     - 1.68, 1.76
+     - 0.68, 0.68
+     - 0.54, 0.54
+     - 2.87, 3.02
+
+- The -3 dB corner and the count leave the window at the same four crossings as before (case R9).
+  Opening R1 moved setting 1 toward the corner, so osc_error now reads -0.9 to -1.3 % there,
+  against -1.5 to -1.9 % before.
+- The input moves the count by less than 0.001 % at every crossing, and the count ratio holds
+  1.439 to 1.458.
+- At ff, 1.62 V, 125 C the CMFB's systematic offset puts the output common mode 20.9 to 22.0 mV
+  from VDD/2 in every bench that prints it, against the project's own 20 mV rows; its filter-mode
+  figures do not depend on R1's switches.
+- The comparator, comparator_noise, power_hold, qratio, startup and limiter benches met every other
+  row at every crossing (osc_runts and osc_band 0, the noise floor at least 75.0 uV, q_rail_margin at
+  least 0.54 V). iactive, held at tt alone by the specification, reads up to 2.19 mA at ff, 1.62 V,
+  125 C and is judged by no row there.
