@@ -148,7 +148,7 @@ build/signoff/study.osc_mismatch/done: $(STUDY_DECKS) benches/osc.sp benches/osc
 	@echo "$(MISMATCH_COMMAND)" > $(@D)/command.txt
 	@touch $@
 
-CURVE_RUNS := ac.tt ac.ss_cold ac.ff_hot osc.tt
+CURVE_RUNS := ac.tt ac.ss_cold ac.ff_hot osc.tt qscreen.tt
 
 curves: netlists layout extracted model
 	@mkdir -p build/signoff

@@ -32,6 +32,10 @@ def wave_path(runs):
     return os.path.join(runs, "curves.osc.tt", "spec", "osc", "tt", "osc_wave.txt")
 
 
+def setting_2_path(runs):
+    return os.path.join(runs, "curves.qscreen.tt", "spec", "qscreen", "tt", "qscreen_wave.txt")
+
+
 def corner_3db(frequency, gain):
     """First frequency at which the gain is 3 dB below its value at the lowest frequency."""
     drop = gain - gain[0] + 3
@@ -64,11 +68,16 @@ def plot_response(runs, path):
     plt.close(figure)
 
 
-def plot_oscillation(runs, path):
+def plot_oscillation(runs, path, record=None, end=None, window=(36, 40)):
+    """The whole run up to end (us) and a window of the output with OSC, for either setting."""
     import matplotlib.pyplot as plt
 
-    table = load(wave_path(runs), 6)
+    table = load(record or wave_path(runs), 6)
+    if end is not None:
+        table = table[table[:, 0] * 1e6 <= end]
     time, differential, osc = table[:, 0] * 1e6, table[:, 1], table[:, 3]
+    if time[-1] < window[1]:
+        raise PlotError(f"the record ends at {time[-1]:.1f} us, before the window's end at {window[1]} us")
     figure, (whole, detail) = plt.subplots(2, 1, figsize=(5.6, 4.2), dpi=100)
     step = max(1, time.size // 4000)
     whole.plot(time[::step], differential[::step], linewidth=0.6)
@@ -76,7 +85,7 @@ def plot_oscillation(runs, path):
     whole.set_ylabel("OUTP - OUTN (V)")
     whole.grid(True, linewidth=0.3)
 
-    window = (time >= 40) & (time <= 44)
+    window = (time >= window[0]) & (time <= window[1])
     detail.plot(time[window], differential[window], label="OUTP - OUTN", linewidth=0.8)
     other = detail.twinx()
     other.plot(time[window], osc[window], color="tab:orange", label="OSC", linewidth=0.8)
@@ -101,6 +110,9 @@ def main(argv=None):
     try:
         plot_response(args.runs, os.path.join(args.out, "frequency_response.png"))
         plot_oscillation(args.runs, os.path.join(args.out, "oscillation.png"))
+        # Setting 2 from rest is the qscreen run's first segment, with CLK running from 16 us.
+        plot_oscillation(args.runs, os.path.join(args.out, "oscillation_setting_2.png"), setting_2_path(args.runs),
+                         end=50, window=(40, 46))
     except PlotError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

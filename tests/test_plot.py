@@ -31,3 +31,12 @@ def test_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(plot.PlotError):
         plot.load(path, 2)
     assert plot.main([str(tmp_path), "--out", str(tmp_path)]) == 1
+
+
+def test_record_shorter_than_its_window_fails(tmp_path):
+    time = np.linspace(0, 30e-6, 3000)
+    table = np.column_stack([time, np.sin(2e6 * time), time, np.zeros_like(time), time, np.full_like(time, 1.8)])
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, table)
+    with pytest.raises(plot.PlotError):
+        plot.plot_oscillation(str(tmp_path), str(tmp_path / "out.png"), str(path), window=(36, 40))
