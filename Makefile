@@ -105,26 +105,31 @@ build/signoff/counter.%/done: $(NETLISTS) $(EXTRACTED) build/model/jb_biquad.osd
 study:
 	$(PYTHON) study/study.py
 
-# Inputs of the study, outside CI: the model bench at the process, temperature and supply runs of
-# sweeps/study.toml, the resistor unit over temperature, and the osc bench's mismatch run. Each run
-# keeps its command beside it, and study/collect.py copies the printed figures into study/inputs.
-# The model bench runs its transistors alongside its block runs and the mismatch run takes two
-# cores, so `make study_inputs` runs one target at a time.
+# Inputs of the study, outside CI: the model bench at the process, temperature, supply and passives
+# runs of sweeps/study.toml and at the crossings, the resistor unit over temperature, and the osc
+# bench's mismatch run. Each run keeps its command beside it, and study/collect.py copies the printed
+# figures into study/inputs. Run it as `make -j2 study_inputs` at most: the model bench runs its
+# transistors alongside its block runs, and the mismatch run, which waits for every other run, takes
+# two cores.
 STUDY_MODEL_RUNS := tt ss_nominal ff_nominal tt_cold_low_supply tt_cold tt_cold_high_supply tt_low_supply \
-	tt_high_supply tt_hot_low_supply tt_hot tt_hot_high_supply ss_cold ff_hot
-STUDY_RUNS := $(STUDY_MODEL_RUNS:%=build/signoff/study.model.%/done) build/signoff/study.resistor_unit/done \
-	build/signoff/study.osc_mismatch/done
+	tt_high_supply tt_hot_low_supply tt_hot tt_hot_high_supply ss_cold ff_hot \
+	res_high_nominal res_low_nominal res_high_hot res_low_hot res_high_cold res_low_cold $(CROSSINGS)
+STUDY_MODEL_DONE := $(STUDY_MODEL_RUNS:%=build/signoff/study.model.%/done)
+STUDY_RUNS := $(STUDY_MODEL_DONE) build/signoff/study.resistor_unit/done build/signoff/study.osc_mismatch/done
 UNIT_COMMAND := signoff sim sweeps/study.toml resistor_unit --corner tt,res_high_nominal,res_low_nominal \
 	--samples 0 -j 1 --at temp=-40,27,125
-STUDY_MODEL_COMMAND = signoff sim sweeps/study.toml model --corner $* --samples 0 -j 1
+STUDY_MODEL_COMMAND = signoff sim $(if $(filter $*,$(CROSSINGS)),sweeps/crossings.toml,sweeps/study.toml) model \
+	--corner $* --samples 0 -j 1
 MISMATCH_COMMAND := signoff sim $(CONFIG) osc --corner tt --samples 16 -j 2
+MODEL_BENCH := model/bench.py model/blocks.py model/compare.py model/ekv.py model/fits.py model/simulate.py
 
 study_inputs: $(STUDY_RUNS)
 	$(PYTHON) study/collect.py build/signoff study/inputs
 
 STUDY_DECKS := spice/jb_network.spice spice/jb_biquad.spice $(NETLISTS) $(EXTRACTED)
 
-build/signoff/study.model.%/done: $(STUDY_DECKS) build/model/jb_biquad.osdi model/fit.py sweeps/study.toml
+build/signoff/study.model.%/done: $(STUDY_DECKS) build/model/jb_biquad.osdi $(MODEL_BENCH) sweeps/study.toml \
+	sweeps/crossings.toml
 	@rm -f $@
 	$(STUDY_MODEL_COMMAND) --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
 	@echo "$(STUDY_MODEL_COMMAND)" > $(@D)/command.txt
@@ -136,7 +141,8 @@ build/signoff/study.resistor_unit/done: benches/resistor_unit.sp sweeps/study.to
 	@echo "$(UNIT_COMMAND)" > $(@D)/command.txt
 	@touch $@
 
-build/signoff/study.osc_mismatch/done: $(STUDY_DECKS) benches/osc.sp benches/oscillation.py
+build/signoff/study.osc_mismatch/done: $(STUDY_DECKS) benches/osc.sp benches/oscillation.py | $(STUDY_MODEL_DONE) \
+	build/signoff/study.resistor_unit/done
 	@rm -f $@
 	$(MISMATCH_COMMAND) --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
 	@echo "$(MISMATCH_COMMAND)" > $(@D)/command.txt

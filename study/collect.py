@@ -11,6 +11,13 @@ import population  # noqa: E402
 from population import StudyError  # noqa: E402
 
 GENERATOR = "study/collect.py (make study_inputs)"
+
+# Model bench runs beside the study's own (population.RUNS): tt with the passives at both ends at
+# 27 C and at both ends of the temperature range, all at 1.8 V, and the five crossings, on which the
+# study checks its map from model to transistors.
+PASSIVES = ("res_high_nominal", "res_low_nominal", "res_high_hot", "res_low_hot", "res_high_cold", "res_low_cold")
+CROSSINGS = ("slow_hot", "fast_hot_low_supply", "fast_cold", "slow_passives_low", "fast_passives_high")
+MODEL_RUNS = tuple(dict.fromkeys(population.RUNS + PASSIVES + CROSSINGS))
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 UNIT_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?[0-9.]+)$")
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(?P<sample>[0-9]+)$")
@@ -19,14 +26,19 @@ SIZE = re.compile(r"\bW=([0-9.]+)\s+L=([0-9.]+)")
 
 # RUN FOLDERS
 
-def command_of(run):
+def command_of(run, bench, corner):
+    """The run's command, which must run bench at corner (one of its comma-separated corners)."""
     path = os.path.join(run, "command.txt")
     if not os.path.isfile(path):
         raise StudyError(f"missing {path}: the make target writes the command of each run there")
     with open(path) as handle:
         command = handle.read().strip()
-    if not command.startswith("signoff sim "):
-        raise StudyError(f"{path}: expected a signoff sim command, got {command!r}")
+    words = command.split()
+    if words[:2] != ["signoff", "sim"] or len(words) < 4 or words[3] != bench:
+        raise StudyError(f"{path}: expected a signoff sim command of the {bench} bench, got {command!r}")
+    corners = [words[k + 1].split(",") for k, word in enumerate(words[:-1]) if word == "--corner"]
+    if len(corners) != 1 or corner not in corners[0]:
+        raise StudyError(f"{path}: the command does not run the corner {corner}: {command!r}")
     return command
 
 
@@ -70,7 +82,7 @@ def subfolders(folder, pattern):
 def model_input(runs, corner):
     run = os.path.join(runs, f"study.model.{corner}")
     lines = printed(os.path.join(run, "spec", "model", corner, "command.log"))
-    text = [f"# model bench at {corner}: {command_of(run)}",
+    text = [f"# model bench at {corner}: {command_of(run, 'model', corner)}",
             f"# copied as printed by {GENERATOR}"]
     return "\n".join(text + [f"{name} = {value}" for name, value in lines]) + "\n"
 
@@ -83,7 +95,7 @@ def unit_input(runs):
         values = [value for _, value in printed(os.path.join(run, "spec", "resistor_unit", name, "run.log"), names)]
         rows.append((match.group("corner"), float(match.group("temp")), values))
     rows.sort(key=lambda row: (row[0], row[1]))
-    text = [f"# resistor_unit bench: {command_of(run)}",
+    text = [f"# resistor_unit bench: {command_of(run, 'resistor_unit', 'tt')}",
             f"# copied as printed by {GENERATOR}",
             ",".join(population.UNIT_COLUMNS)]
     text += [",".join([corner, f"{temp:g}"] + values) for corner, temp, values in rows]
@@ -101,9 +113,10 @@ def mismatch_input(runs):
     rows.sort()
     if len(rows) < 4 or [sample for sample, _ in rows] != list(range(1, len(rows) + 1)):
         raise StudyError(f"{folder}: expected samples 1 to N, found {[sample for sample, _ in rows]}")
-    text = ["sample,f3db_mhz,osc_mhz,osc_error_pct"]
+    command = command_of(run, "osc", "tt")
+    text = [f"# osc bench, mismatch samples at tt: {command}", "sample,f3db_mhz,osc_mhz,osc_error_pct"]
     text += [",".join([str(sample)] + values) for sample, values in rows]
-    return "\n".join(text) + "\n", command_of(run)
+    return "\n".join(text) + "\n", command
 
 
 def network_input(path):
@@ -129,15 +142,17 @@ def runs_text(runs, corners, mismatch_command):
         "printed, with its command in the first line. The process runs (tt, ss_nominal, "
         "ff_nominal) are at 27 C and 1.8 V with typical passives, the tt_* runs are tt at the ends "
         "of the temperature and supply range, and ss_cold and ff_hot are the signoff corners, "
-        "which the study rebuilds as a check.",
+        "which the study rebuilds as a check. The res_* runs are tt at 1.8 V with resistors and "
+        "capacitors both high or both low, at 27 C (nominal), 125 C (hot) and -40 C (cold), and "
+        "the last five are the crossings of sweeps/crossings.toml.",
         "",
-        "| Run | model_fosc (%) | model_f3db (%) | f3db, transistors (MHz) |",
-        "|---|---|---|---|",
+        "| Run | model_fosc (%) | model_fosc2 (%) | model_ratio (%) | model_f3db (%) | f3db, transistors (MHz) |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in corners:
         values = dict(printed(os.path.join(runs, f"study.model.{corner}", "spec", "model", corner, "command.log")))
-        lines.append(f"| {corner} | {values['fosc_error_pct']} | {values['f3db_error_pct']} | "
-                     f"{values['f3db_transistor_mhz']} |")
+        lines.append(f"| {corner} | {values['fosc_error_pct']} | {values['fosc2_error_pct']} | "
+                     f"{values['ratio_error_pct']} | {values['f3db_error_pct']} | {values['f3db_transistor_mhz']} |")
     lines += [
         "",
         "resistor_unit.csv holds the resistance of one network unit and one RX segment that the "
@@ -145,17 +160,17 @@ def runs_text(runs, corners, mismatch_command):
         "first line.",
         "",
         "osc_mismatch.csv holds f3db_mhz from the ac part and osc_mhz and osc_error_pct from the "
-        f"post script of each sample of `{mismatch_command}`.",
+        f"post script of each sample of `{mismatch_command}`, with that command in its first line.",
     ]
     return "\n".join(lines) + "\n"
 
 
 def collect(runs, inputs, network=NETWORK):
-    outputs = {f"{corner}.txt": model_input(runs, corner) for corner in population.RUNS}
+    outputs = {f"{corner}.txt": model_input(runs, corner) for corner in MODEL_RUNS}
     outputs["network.txt"] = network_input(network)
     outputs["resistor_unit.csv"] = unit_input(runs)
     outputs["osc_mismatch.csv"], mismatch_command = mismatch_input(runs)
-    outputs["runs.md"] = runs_text(runs, population.RUNS, mismatch_command)
+    outputs["runs.md"] = runs_text(runs, MODEL_RUNS, mismatch_command)
 
     # Every file is read before any is written, so a failed collection leaves the inputs whole.
     os.makedirs(inputs, exist_ok=True)

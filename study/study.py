@@ -44,8 +44,10 @@ def read_mismatch(path):
     """Per-sample -3 dB corner and oscillation frequency of the osc bench's mismatch run, in MHz."""
     if not os.path.isfile(path):
         raise StudyError(f"missing mismatch record {path}")
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
     try:
-        table = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+        table = np.genfromtxt(lines, delimiter=",", names=True, dtype=None, encoding="utf-8")
     except ValueError as error:
         raise StudyError(f"{path}: unreadable: {error}") from error
     names = table.dtype.names or ()

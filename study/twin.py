@@ -1,4 +1,11 @@
+import os
+import sys
+
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+
+from ekv import limiter_current  # noqa: E402
 
 # Unknowns of the differential half circuit, in this order: VG1, OUT1, VG2, OUT2.
 VG1, OUT1, VG2, OUT2 = range(4)
@@ -154,21 +161,6 @@ PARAMETERS = NETWORK + ("cvg", "cvg_2", "rsw", "rsw_q", "rsw_x", "a0_1", "gbw_1"
 
 def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + 273.15) / CHARGE
-
-
-def ekv(x):
-    half = np.asarray(x, dtype=float) / 2
-    return np.where(half > 40, half * half, np.log1p(np.exp(np.minimum(half, 40))) ** 2)
-
-
-def limiter_current(vout, vground, p, vt):
-    """Current of one side of the limiter from OUT1 into VG1."""
-    ref = p["vcm"]
-    pmos = p["lim_ip"] * (ekv((vout - ref - p["lim_vh"]) / (p["lim_np"] * vt))
-                          - ekv((vground - ref - p["lim_vh"]) / (p["lim_np"] * vt)))
-    nmos = p["lim_in"] * (ekv((ref + p["lim_vl"] - vout) / (p["lim_nn"] * vt))
-                          - ekv((ref + p["lim_vl"] - vground) / (p["lim_nn"] * vt)))
-    return pmos - nmos
 
 
 def _derivatives(p, vt):

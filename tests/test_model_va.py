@@ -9,7 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-import fit  # noqa: E402
+import compare  # noqa: E402
+from simulate import load  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "jb_biquad.osdi")
 
@@ -23,8 +24,8 @@ DECK = """* model test
 vdd vdd 0 1.8
 vtest test 0 {test}
 vqt qt 0 {qt}
-vinp inp 0 dc 0.9 ac 0.5 pwl(0 0.9 2u 0.9 2.001u 0.905)
-vinn inn 0 dc 0.9 ac 0.5 180 pwl(0 0.9 2u 0.9 2.001u 0.895)
+vinp inp 0 dc 0.905 ac 0.5
+vinn inn 0 dc 0.895 ac 0.5 180
 ndut inp inn outp outn test qt osc vdd 0 dut
 cload_p outp 0 2p
 cload_n outn 0 2p
@@ -50,7 +51,7 @@ def test_filter_corner_and_gain(tmp_path):
     run(tmp_path, IDEAL, "0", "ac dec 400 1k 10meg\n"
         "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))\n"
         "let gain_re = real(gain)\nlet gain_im = imag(gain)\nwrdata gain.txt gain_re gain_im")
-    freq, values = fit.load(str(tmp_path), "gain.txt", 2)
+    freq, values = load(str(tmp_path), "gain.txt", 2)
     assert values[0, 0] == pytest.approx(1.0, rel=1e-3)
     gain = np.abs(values[:, 0] + 1j * values[:, 1])
     # Q = RQ/R = 0.7 puts the -3 dB corner at 0.98985 f0.
@@ -62,8 +63,8 @@ def test_filter_corner_and_gain(tmp_path):
 def test_oscillation_near_pole_and_osc_follows_output(tmp_path):
     run(tmp_path, IDEAL, "pwl(0 0 2u 0 2.0002u 1.8)", "tran 1n 40u 0 5n\n"
         "let differential = v(outp) - v(outn)\nwrdata wave.txt differential v(osc)")
-    time, values = fit.load(str(tmp_path), "wave.txt", 2)
-    hertz, vppd = fit.oscillation_frequency(time, values[:, 0], 22e-6)
+    time, values = load(str(tmp_path), "wave.txt", 2)
+    hertz, vppd = compare.oscillation_frequency(time, values[:, 0], 22e-6)
     f0 = 1 / (2 * math.pi * 20e3 * 8e-12)
     assert hertz == pytest.approx(f0, rel=0.005)
     assert 0.3 < vppd < 1.5
@@ -76,7 +77,7 @@ def test_oscillation_near_pole_and_osc_follows_output(tmp_path):
 
 def test_osc_low_in_filter_mode(tmp_path):
     run(tmp_path, IDEAL, "0", "tran 1n 5u 0 5n\nwrdata osc.txt v(osc)")
-    _, values = fit.load(str(tmp_path), "osc.txt", 1)
+    _, values = load(str(tmp_path), "osc.txt", 1)
     assert np.max(np.abs(values)) < 0.01
 
 
@@ -84,11 +85,12 @@ def test_finite_gbw_lowers_the_oscillation(tmp_path):
     run(tmp_path, IDEAL.replace("gbw_1=1e15", "gbw_1=50e6").replace("gbw_2=1e15", "gbw_2=50e6"),
         "pwl(0 0 2u 0 2.0002u 1.8)", "tran 1n 40u 0 5n\nlet differential = v(outp) - v(outn)\n"
         "wrdata wave.txt differential")
-    time, values = fit.load(str(tmp_path), "wave.txt", 1)
-    hertz, _ = fit.oscillation_frequency(time, values[:, 0], 22e-6)
+    time, values = load(str(tmp_path), "wave.txt", 1)
+    hertz, _ = compare.oscillation_frequency(time, values[:, 0], 22e-6)
     f0 = 1 / (2 * math.pi * 20e3 * 8e-12)
-    # The pole frequency of this network falls by 1.5 to 2.4 f0/GBW, 3 to 5% at 50 MHz.
-    assert 0.95 * f0 < hertz < 0.97 * f0
+    # With R1 open in test mode the oscillation falls by about 1.2 f0/GBW, 2.4 % at 50 MHz (4.5 % at 25 MHz
+    # and 1.3 % at 100 MHz).
+    assert 0.97 * f0 < hertz < 0.982 * f0
 
 
 # SETTING 2
@@ -96,10 +98,10 @@ def setting_2_ratio(tmp_path, parameters):
     """Frequency of setting 1 over that of setting 2, QT rising at 42 us."""
     run(tmp_path, parameters, "pwl(0 0 2u 0 2.0002u 1.8)", "tran 1n 84u 0 5n\n"
         "let differential = v(outp) - v(outn)\nwrdata wave.txt differential", qt="pwl(0 0 42u 0 42.0002u 1.8)")
-    time, values = fit.load(str(tmp_path), "wave.txt", 1)
+    time, values = load(str(tmp_path), "wave.txt", 1)
     first = time < 42e-6
-    setting_1, _ = fit.oscillation_frequency(time[first], values[first, 0], 22e-6)
-    setting_2, vppd = fit.oscillation_frequency(time, values[:, 0], 62e-6)
+    setting_1, _ = compare.oscillation_frequency(time[first], values[first, 0], 22e-6)
+    setting_2, vppd = compare.oscillation_frequency(time, values[:, 0], 62e-6)
     return setting_1 / setting_2, vppd
 
 
@@ -121,7 +123,7 @@ def test_qt_alone_leaves_filter_mode(tmp_path):
     run(tmp_path, IDEAL, "0", "ac dec 400 1k 10meg\n"
         "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))\n"
         "let gain_re = real(gain)\nlet gain_im = imag(gain)\nwrdata gain.txt gain_re gain_im", qt="1.8")
-    freq, values = fit.load(str(tmp_path), "gain.txt", 2)
+    freq, values = load(str(tmp_path), "gain.txt", 2)
     gain = np.abs(values[:, 0] + 1j * values[:, 1])
     f0 = 1 / (2 * math.pi * 20e3 * 8e-12)
     corner = freq[np.nonzero(gain < gain[0] / math.sqrt(2))[0][0]]
