@@ -10,7 +10,8 @@ TYPICAL := ac stab noise power power_hold osc thd startup comparator comparator_
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup osc power power_hold comparator comparator_noise limiter qratio input_move model
 
-.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs counter_q_runs study study_inputs curves test clean
+.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs counter_q_runs study study_inputs \
+	faults fault_transistors curves test clean
 
 all: netlists layout extracted model logic
 
@@ -153,6 +154,25 @@ build/signoff/study.osc_mismatch/done: $(STUDY_DECKS) benches/osc.sp benches/osc
 	$(MISMATCH_COMMAND) --out $(@D) > $(@D).log 2>&1 || { tail -5 $(@D).log; exit 1; }
 	@echo "$(MISMATCH_COMMAND)" > $(@D)/command.txt
 	@touch $@
+
+# FAULT CAMPAIGN ON THE MODEL, OUTSIDE CI
+# study/campaign.py runs every fault of study/fault_list.py in its own copy of the model under
+# build/faults, two ngspice runs at a time, and study/fault_report.py writes study/faults.md and
+# study/faults.png. fault_transistors reruns three of the faults on the transistors at tt.
+FAULT_TRANSISTOR_COMMAND := signoff sim sweeps/faults.toml transistor_faults --corner tt --samples 0 -j 1
+
+FAULT_TRANSISTORS := build/signoff/faults.transistors
+
+faults: build/model/jb_biquad.osdi
+	$(PYTHON) study/campaign.py build/faults
+	$(PYTHON) study/fault_report.py build/faults/results.csv \
+		$(if $(wildcard $(FAULT_TRANSISTORS)/command.txt),--transistors $(FAULT_TRANSISTORS))
+
+fault_transistors: $(STUDY_DECKS)
+	@mkdir -p build/signoff
+	$(FAULT_TRANSISTOR_COMMAND) --out $(FAULT_TRANSISTORS) > $(FAULT_TRANSISTORS).log 2>&1 \
+		|| { tail -5 $(FAULT_TRANSISTORS).log; exit 1; }
+	@echo "$(FAULT_TRANSISTOR_COMMAND)" > $(FAULT_TRANSISTORS)/command.txt
 
 CURVE_RUNS := ac.tt ac.ss_cold ac.ff_hot osc.tt
 

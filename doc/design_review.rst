@@ -873,7 +873,7 @@ other leaves as schematics.
        fitted lags are 5.6 to 7.0 ns on the second limiter and 5.5 to 9.1 ns on the first at the
        three corners.
      - model bench, model_ratio (figures under Q4); known-answer tests of the lag's fit
-       (tests/test_model_fit.py: a clipped sine through a 10 ns pole, no lag, a lead, a reversed
+       (tests/test_model_fits.py: a clipped sine through a 10 ns pole, no lag, a lead, a reversed
        current, a short or garbled run).
    * - Q10
      - The ratio's response per 1 % of Q differs between elements (RQ 0.5, C1 0.8, R2 and R3 1.2

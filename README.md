@@ -196,24 +196,34 @@ two integrators with their OTAs (a dominant pole from the fitted DC gain and GBW
 network with its switches' on-resistance, the virtual-ground capacitance, both limiters as
 common-gate pairs in an EKV form, each with its current behind one fitted pole, RL, both test
 settings under TEST and QT, and the comparator as a continuous function of the output. The model
-bench (model/fit.py, a command bench) runs the blocks at each corner through signoff (the resistor
+bench (model/bench.py, a command bench) runs the blocks at each corner through signoff (the resistor
 and capacitor strings, the switches in filter mode and in both settings, each OTA on its bias
 output loaded by 2 pF and two 20 kOhm branches a side, each limiter's I-V in its own setting and its
 current under a sine at that setting's frequency and swing), fits the parameters, runs the compiled
-model and the transistor macro with TEST rising at 2 us and QT at 42 us, and runs both in filter
-mode. It prints the error of each setting's frequency, of the count ratio and of the -3 dB corner
-with every fitted parameter:
+model and the transistor macro with TEST rising at 2 us and QT at 48 us, as the qratio bench does,
+and runs both in filter mode. Setting 1 is counted from 22 to 48 us and setting 2 from 58 to 96 us,
+which holds 19 periods at the slowest setting 2 seen (0.504 MHz at slow_hot) where 11 rising edges
+are needed. The bench's stages have a file each: model/blocks.py writes the block decks,
+model/fits.py fits them, model/compare.py runs and counts the model against the transistors, and
+model/ekv.py holds the limiters' EKV equations, which the study's twin imports as well. The bench
+prints the error of each setting's frequency, of the count ratio and of the -3 dB corner with every
+fitted parameter. The figures below come from its runs at 6acb569 outside CI
+(`signoff sim sweeps/study.toml model --corner CORNER --samples 0 -j 1`, the bench and corners of
+signoff/biquad.toml), not from CI's run:
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| setting 1's frequency, model against transistors (%) | 0.086 | -0.037 | 0.124 | model_fosc, -3 to +3 |
-| setting 2's frequency (%) | -0.273 | -0.425 | -0.143 | model_fosc2, -3 to +3 |
-| count ratio (%) | 0.360 | 0.390 | 0.267 | model_ratio, -0.5 to +0.5 |
-| -3 dB corner in filter mode (%) | -0.328 | -0.416 | -0.303 | model_f3db, -1 to +1 |
+| setting 1's frequency, model against transistors (%) | 0.096 | -0.038 | 0.132 | model_fosc, -3 to +3 |
+| setting 2's frequency (%) | -0.266 | -0.423 | -0.140 | model_fosc2, -3 to +3 |
+| count ratio (%) | 0.363 | 0.386 | 0.273 | model_ratio, -0.5 to +0.5 |
+| -3 dB corner in filter mode (%) | -0.374 | -0.447 | -0.353 | model_f3db, -1 to +1 |
+| on-resistance of the damping switch (Ohm) | 12.1 | 53.4 | 8.3 | model_damping_switch, at most 70 |
 
-At the five crossings outside CI the count ratio's error read 0.26 to 0.43 % and the corner's
--0.47 to -0.30 % (design review, "Crossings outside CI"). The limiters' lag came from a miss of the
-first model of setting 2, which read the ratio 0.63 to 0.80 % high (design notes).
+In the same runs at the five crossings the count ratio's error read 0.274 to 0.419 %, setting 2's
+-0.500 to -0.151 % and the corner's -0.508 to -0.337 %, and with the passives high and low at tt and
+1.8 V (at -40, 27 and 125 C) 0.277 to 0.439 %, -0.375 to -0.161 % and -0.403 to -0.349 %
+(study/inputs/runs.md). The limiters' lag came from a miss of the first model of setting 2, which
+read the ratio 0.63 to 0.80 % high (design notes).
 
 The fitted on-resistance of the damping switch has its own row (at most 70 Ohm, 0.5 % of RQ), and
 the planted fault damping_switch_standard_vt (standard-Vt devices in that switch) fails it at
@@ -333,7 +343,10 @@ part following the model bench's fits at each condition. The tester counts each 
 each of them within 0.9 % of a limit. Judged at 27 C and 1.8 V alone, the same rule would give 2522 to
 4306 and pass 14 parts that are bad at another temperature or supply (140 ppm). study/report.md lists every misclassified part. Its inputs are the fitted
 parameters of the model bench's runs in sweeps/study.toml, the resistor unit's run and the osc
-bench's mismatch run (`make study_inputs`), copied into study/inputs/ with their commands.
+bench's mismatch run (`make study_inputs`), copied into study/inputs/, each file with its own
+command in its first line. The inputs also hold model-bench runs at tt and 1.8 V with the passives
+high and low (at -40, 27 and 125 C) and at the five crossings, from which the study's map from model
+to transistors can be fitted in the passives and checked.
 
 ## Pins
 
@@ -397,7 +410,9 @@ the network's unit is 2 kOhm (W = 2.85 um, L = 16.32 um), and RX and the limiter
 | `make -k -j6 crossings` | the shortest benches at the five crossings, outside CI |
 | `make model` | compiles the Verilog-A model into build/model/jb_biquad.osdi |
 | `make logic` | compiles the counter and its benches for Icarus |
-| `make study_inputs` | runs the model bench over sweeps/study.toml, the resistor unit and the osc bench's mismatch run, and copies their figures into study/inputs |
+| `make -j2 study_inputs` | runs the model bench over sweeps/study.toml and the crossings, the resistor unit and then the osc bench's mismatch run, and copies their figures into study/inputs |
+| `make faults` | the fault campaign on the model, outside CI: writes study/faults.md and study/faults.png |
+| `make fault_transistors` | three of the campaign's faults on the transistors at tt, for the campaign's report |
 | `make study` | runs the count-limit study and writes study/report.md, limits.txt and count_histogram.png |
 | `make curves` | runs the ac bench at three corners and the osc bench at tt, and writes the datasheet's plots |
 | `make -j3 counter_runs` | the counter against the transistors through both settings at tt, ss_cold and ff_hot, outside CI |

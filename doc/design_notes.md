@@ -569,3 +569,23 @@ done. A case takes about 7 s and reads the same counts to the cycle (3296 and 47
 part with and without the change), and the whole bench about a minute. The bench of the counter
 against the transistors keeps its analog CLK, which the comparator needs, and gets the gated
 count bits.
+
+## Setting 2's window in the model bench
+
+The model bench counted setting 2 from 20 us after QT (42 us) to 84 us, which left 11 rising edges,
+the least it accepts, about 10 % above the periods at the slowest setting 2 seen (0.504 MHz at ss,
+1.62 V, 125 C with the passives high). A good part whose Q is 10 % low from RQ runs setting 2 near
+0.39 MHz and would have given no figure. QT now rises at 48 us, as in the qratio bench, setting 2
+is counted from 58 us and the run stops at 96 us: 19 periods at 0.504 MHz and 14 at 0.39 MHz.
+Setting 2 settles within 4.5 us of QT on the transistors (q_settle), so 10 us is enough. The runs at
+6acb569 read model_ratio 0.363, 0.386 and 0.273 % and model_fosc2 -0.266, -0.423 and -0.140 % at tt,
+ss_cold and ff_hot, within 0.01 points of the old window.
+
+## The study's twin with R1 open in test mode
+
+Since R1 opens in both test settings, the compiled model's setting 1 no longer sees R1 at VG1, but
+the study's twin (study/twin.py) still integrates the test mode with R1 held at the input common
+mode. Its fosc now reads about 0.1 % below the compiled model (0.12 % at tt, 0.11 % at
+ss_nominal), past the 2e-4 that tests/test_study_model.py allows, so its five cases fail.
+The twin's test-mode equations must drop R1 (g1) in both settings, as the model does, before the
+limits are set again from the new inputs.
