@@ -988,3 +988,21 @@ the repair, with jb_ota extracted and the other leaves as schematics.
      - input_move at every corner in CI, rows osc_input_move and q_input_move (at most 0.2 %):
        0.0000 and 0.0001 % at tt, ss_cold and ff_hot. qratio at tt: 1.4518 (1.4459 before),
        setting 1 0.9786 MHz; osc at tt: osc_error -1.129 %; qscreen at tt: every row met.
+   * - R22
+     - The study mapped the model to the transistors with typical passives alone and checked the map
+       only at ss_cold and ff_hot.
+     - medium
+     - The study's inputs hold model-bench runs at tt and 1.8 V with the passives high and low at
+       -40, 27 and 125 C and at the five crossings, each file led by its own command, which
+       study/collect.py checks names the file's own corner. Fitting the map in the passives and
+       checking it at the crossings belong to the study.
+     - study/inputs/runs.md at 2c3d740: model_f3db -0.403 to -0.349 % with the passives moved and
+       -0.508 to -0.337 % at the crossings; tests/test_collect.py.
+   * - R25 (model bench)
+     - The model bench counted setting 2 over at least 11 rising edges, about 10 % of margin at
+       0.504 MHz, and a good part with Q 10 % low from RQ would give no figure.
+     - low
+     - QT rises at 48 us as in the qratio bench, and setting 2 is counted from 58 to 96 us: 19
+       periods at 0.504 MHz and 14 at 0.39 MHz.
+     - model bench at 6acb569: model_ratio 0.363, 0.386 and 0.273 %, model_fosc2 -0.266, -0.423 and
+       -0.140 % at tt, ss_cold and ff_hot; slow_hot 0.288 and -0.202 %; tests/test_model_compare.py.

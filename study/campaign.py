@@ -92,17 +92,19 @@ def run_fault(entry, source, fitted, folder):
 
     simulate(folder, "model_ac", compare.model_response_deck(values, TEMP, VDD, osdi))
     freq, gain = read_response(folder, "model_ac.txt")
-    row["gain_db"] = float(20 * np.log10(abs(gain[0]))) if gain[0] != 0 else None
-    try:
-        row["corner_hz"] = compare.corner_frequency(freq, gain)
-    except MeasurementError as error:
-        row["corner_hz"] = None
-        notes.append(str(error))
-    try:
-        row["pole_hz"], row["quality"] = screen.quality_factor(freq, gain)
-    except screen.ScreenError as error:
-        row["pole_hz"] = row["quality"] = None
-        notes.append(str(error))
+    row["gain_db"] = row["corner_hz"] = row["pole_hz"] = row["quality"] = None
+    if not np.any(gain):
+        notes.append("no signal at the output in filter mode")
+    else:
+        row["gain_db"] = float(20 * np.log10(abs(gain[0])))
+        try:
+            row["corner_hz"] = compare.corner_frequency(freq, gain)
+        except MeasurementError as error:
+            notes.append(str(error))
+        try:
+            row["pole_hz"], row["quality"] = screen.quality_factor(freq, gain)
+        except screen.ScreenError as error:
+            notes.append(str(error))
     row["note"] = "; ".join(notes)
     return row
 

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import os
 import sys
 
@@ -82,7 +83,7 @@ def report(rows, limits, sources, results, nominal, parameters, transistors=None
     harmless = [row for row in product if not row["broken"]]
     caught_1 = sum(1 for row in breaking if row["test"] == screen.CAUGHT_1)
     caught = sum(1 for row in breaking if row["test"] != screen.MISSED)
-    lost = [row for row in test_only if row["test"] != screen.MISSED and not row["broken"]]
+    lost = [row for row in test_only if row["test"] in (screen.CAUGHT_1, screen.CAUGHT_2) and not row["broken"]]
     first, second, ratio = counts(nominal)
     where = {name: os.path.relpath(path, ROOT) for name, path in sources.items()}
 
@@ -118,13 +119,20 @@ def report(rows, limits, sources, results, nominal, parameters, transistors=None
               f"Of the faults in filter elements that break a window, setting 1 alone catches "
               f"{fraction(caught_1, len(breaking))} and both settings catch {fraction(caught, len(breaking))}.",
               "",
-              "## Misses", ""]
+              "## Misses", "",
+              "These misses break a window:", ""]
     misses = [row for row in rows if row["test"] == screen.MISSED]
-    for row in misses:
-        verdict = f"breaks the {' and '.join(row['broken'])} window" if row["broken"] else "harmless, both windows held"
+    for row in [row for row in misses if row["broken"]]:
+        verdict = f"breaks the {' and '.join(row['broken'])} window"
         if row["broken"] == ["passband"]:
             verdict = "the filter passes no signal"
         lines.append(f"- {row['name']} ({row['element']}, {row['kind']}): {verdict}.")
+    lines += ["", "These misses are harmless, because the filter keeps both windows (the passband gain is "
+              "given where it moves by more than 0.5 dB):", ""]
+    for row in [row for row in misses if not row["broken"]]:
+        moved = row["gain_db"] - nominal["gain_db"]
+        gain = f", passband gain {moved:+.1f} dB" if abs(moved) > 0.5 else ""
+        lines.append(f"- {row['name']} ({row['element']}, {row['kind']}{gain})")
     lines += ["", "## Yield lost to test circuitry", "",
               f"Test-only elements (RY, RX, RX2, RL, both limiters, SY, SX, SX2) hold {len(test_only)} of the "
               f"faults. {fraction(len(lost), len(test_only))} fail the test while the filter keeps both "
@@ -172,6 +180,8 @@ def read_transistors(run):
                     values[name] = float(value)
                 except ValueError:
                     raise screen.ScreenError(f"{log}: {name} is not a number: {value!r}") from None
+                if not math.isfinite(values[name]):
+                    raise screen.ScreenError(f"{log}: {name} is not finite")
     faults = {}
     for name in values:
         for figure_name in TRANSISTOR_FIGURES:
@@ -188,12 +198,17 @@ def read_transistors(run):
         return faults, handle.read().strip()
 
 
+def verdict_of(label):
+    return "passes" if label == screen.MISSED else label
+
+
 def transistor_text(rows, nominal, transistors, command):
     by_name = {row["name"]: row for row in [nominal] + rows}
     lines = ["", "## On the transistors", "",
              f"Three faults were run again on the transistors at tt (`{command}`), with the network's units "
              "altered as the qscreen bench does and the model bench's transistor decks (TEST at 2 us, QT "
-             "at 48 us, filter mode as the ac bench). Each cell gives the model, then the transistors.", "",
+             "at 48 us, filter mode as the ac bench). rq_open opens one of the seven units of RQ's P "
+             "string there. Each cell gives the model, then the transistors.", "",
              "| Fault | Setting 1 (MHz) | Setting 2 (MHz) | Ratio | -3 dB (MHz) | Q | Test, model | "
              "Test, transistors |",
              "|---|---|---|---|---|---|---|---|"]
@@ -203,12 +218,12 @@ def transistor_text(rows, nominal, transistors, command):
             raise screen.ScreenError(f"the transistor run has {name}, which the campaign did not run")
         row = by_name[name]
         model_ratio = "" if row["hertz_2"] is None or row["hertz_1"] is None else f"{row['hertz_1'] / row['hertz_2']:.4f}"
-        verdict = screen.judge_test(found["fosc_mhz"] * 1e6, found["fosc2_mhz"] * 1e6, limits)
+        verdict = verdict_of(screen.judge_test(found["fosc_mhz"] * 1e6, found["fosc2_mhz"] * 1e6, limits))
         lines.append(f"| {name} | {figure(row['hertz_1'], 1e-6, 4)}, {found['fosc_mhz']:.4f} | "
                      f"{figure(row['hertz_2'], 1e-6, 4)}, {found['fosc2_mhz']:.4f} | "
                      f"{model_ratio}, {found['ratio']:.4f} | {figure(row['corner_hz'], 1e-6, 4)}, "
                      f"{found['f3db_mhz']:.4f} | {figure(row['quality'], 1, 3)}, {found['q']:.3f} | "
-                     f"{screen.judge_test(row['hertz_1'], row['hertz_2'], limits)} | {verdict} |")
+                     f"{verdict_of(screen.judge_test(row['hertz_1'], row['hertz_2'], limits))} | {verdict} |")
     return lines
 
 
@@ -229,11 +244,12 @@ def chart(rows, path):
                          and row["broken"]) for element in elements]
     for k, number in enumerate(broken_misses):
         if number:
-            axes.annotate(f"{number} break a window", (k, bottom[k]), ha="center", va="bottom", fontsize=6)
+            axes.annotate(f"{number} harmful", (k, bottom[k]), ha="center", va="bottom", fontsize=7)
+    axes.set_ylim(0, max(bottom) + 1.5)
     axes.set_ylabel("faults")
-    axes.set_title("Fault campaign on the model, by element", fontsize=9)
+    axes.set_title("Fault campaign on the model, by element (harmful: a miss that breaks a window)", fontsize=9)
     axes.tick_params(axis="x", labelsize=7, rotation=45)
-    axes.legend(fontsize=7, frameon=False)
+    axes.legend(fontsize=7, frameon=False, ncol=4, loc="upper right")
     figure_.tight_layout()
     figure_.savefig(path, metadata={"Software": GENERATOR})
     plt.close(figure_)

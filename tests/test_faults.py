@@ -283,7 +283,7 @@ def test_report_of_a_small_campaign(tmp_path):
     assert "| filter elements, breaking a window | 3 | 1 | 1 | 1 | 0 |" in report
     assert "setting 1 alone catches 1 of 3 (33 %) and both settings catch 2 of 3 (67 %)" in report
     assert "- s1_open (S1, stuck open): the filter passes no signal." in report
-    assert "- rx_110 (RX, +10 %): harmless, both windows held." in report
+    assert "- rx_110 (RX, +10 %)\n" in report
     assert (tmp_path / "faults.png").stat().st_size > 1000
 
 
@@ -295,3 +295,33 @@ def test_report_stops_when_the_nominal_part_fails(tmp_path, capsys):
     assert fault_report.main([str(results), "--out", str(tmp_path)]) == 1
     assert "nominal part fails" in capsys.readouterr().err
     assert not (tmp_path / "faults.md").exists()
+
+
+def transistor_run(root, lines):
+    log = root / "spec" / "transistor_faults" / "tt"
+    log.mkdir(parents=True)
+    (log / "command.log").write_text("\n".join(lines) + "\n")
+    (root / "command.txt").write_text("signoff sim sweeps/faults.toml transistor_faults --corner tt\n")
+    return str(root)
+
+
+FIGURES = ["fosc_mhz = 0.97856", "fosc2_mhz = 0.67392", "ratio = 1.45205", "f3db_mhz = 0.99005", "q = 0.7312"]
+
+
+def test_transistor_figures_read_by_fault(tmp_path):
+    run = transistor_run(tmp_path, [f"nominal_{line}" for line in FIGURES] + [f"r3_80_{line}" for line in FIGURES])
+    faults, command = fault_report.read_transistors(run)
+    assert set(faults) == {"nominal", "r3_80"}
+    assert faults["r3_80"]["fosc2_mhz"] == 0.67392 and faults["nominal"]["q"] == 0.7312
+    assert command.startswith("signoff sim sweeps/faults.toml")
+
+
+def test_transistor_figures_incomplete_or_garbled_fail(tmp_path):
+    missing = transistor_run(tmp_path / "a", [f"nominal_{line}" for line in FIGURES] + ["r3_80_q = 0.82"])
+    with pytest.raises(screen.ScreenError, match="r3_80"):
+        fault_report.read_transistors(missing)
+    garbled = transistor_run(tmp_path / "b", [f"nominal_{line}" for line in FIGURES[:-1]] + ["nominal_q = nan"])
+    with pytest.raises(screen.ScreenError):
+        fault_report.read_transistors(garbled)
+    with pytest.raises(screen.ScreenError):
+        fault_report.read_transistors(str(tmp_path / "none"))

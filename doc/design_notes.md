@@ -587,5 +587,33 @@ Since R1 opens in both test settings, the compiled model's setting 1 no longer s
 the study's twin (study/twin.py) still integrates the test mode with R1 held at the input common
 mode. Its fosc now reads about 0.1 % below the compiled model (0.12 % at tt, 0.11 % at
 ss_nominal), past the 2e-4 that tests/test_study_model.py allows, so its five cases fail.
-The twin's test-mode equations must drop R1 (g1) in both settings, as the model does, before the
-limits are set again from the new inputs.
+The twin's test-mode equations must drop R1 (g1) in both settings, as the model does. The study's
+own branch does so (at 3026370), and this branch keeps the five failing cases until it merges.
+
+## Fault campaign on the model
+
+The campaign (study/faults.md) runs 80 faults in copies of the model fitted at tt. Of the 22 faults
+in filter elements that break the -3 dB or Q window, setting 1 alone catches 10 and both settings
+20. Three faults that break a window pass both settings:
+- R1's input switch stuck open leaves the filter without a signal, and R1 shorted on one side moves
+  Q to 0.623. Test mode opens R1 in both settings, so neither count sees the input path.
+- RY's switch stuck closed puts the crossed RY in filter mode, so Q reads 1.48 and the corner
+  1.378 MHz. RY meets RQ behind the damping switch, which setting 1 opens, and setting 2 closes
+  it anyway, so both counts read as a good part's.
+
+A gain check in filter mode at the tester, one point near f0, would catch all three (the passband
+gain reads no signal, +12.8 dB and a peak of Q 1.48), but it is not part of the test as built, and
+signoff/pending lists the misses. SX2 stuck closed runs away in setting 1 and breaks both windows,
+but the model has no rails, so the campaign gives it no verdict.
+
+The committed report takes its ratio limits from tests/cases/ratio_limits.txt (5816 to 6062, the
+q_ratio row's window). With the limits that the study's branch writes at 3026370 (count 2584 to
+4036, ratio 5618 to 6806) the coverage of window-breaking faults is the same, 10 and 20 of 22, while
+20 faults in filter elements that keep both windows pass instead of 10, and 8 faults in test-only
+elements fail a good filter instead of 11.
+
+Three faults rerun on the transistors at tt (RQ's P string open at one unit, R3 x 0.8 and C1 x 1.2)
+give the same verdict as the model, with the count ratio within 0.4 % for R3 and C1 and the
+-3 dB corner within 0.5 %. With RQ open the model's ratio reads 1.085 against 1.132, because
+setting 2 then swings past the rails (3.4 Vppd on the transistors), where the model does not clip.
+
