@@ -207,9 +207,9 @@ are needed. The bench's stages have a file each: model/blocks.py writes the bloc
 model/fits.py fits them, model/compare.py runs and counts the model against the transistors, and
 model/ekv.py holds the limiters' EKV equations, which the study's twin imports as well. The bench
 prints the error of each setting's frequency, of the count ratio and of the -3 dB corner with every
-fitted parameter. The figures below come from its runs at 6acb569 outside CI
-(`signoff sim sweeps/study.toml model --corner CORNER --samples 0 -j 1`, the bench and corners of
-signoff/biquad.toml), not from CI's run:
+fitted parameter. The figures below come from its runs at afa8fb8 outside CI, one corner at a time
+(`signoff sim signoff/biquad.toml model --corner CORNER --samples 0 -j 1`), not from CI's run; the
+study's runs of the same bench at 6acb569 read the same to the last digit:
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
