@@ -10,7 +10,7 @@ TYPICAL := ac stab noise power power_hold osc thd startup comparator comparator_
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup osc power power_hold comparator comparator_noise limiter qratio model
 
-.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs study study_inputs curves test clean
+.PHONY: all netlists layout extracted model logic plot typical crossings counter_runs study study_mutations study_inputs curves test clean
 
 all: netlists layout extracted model logic
 
@@ -102,8 +102,14 @@ build/signoff/counter.%/done: $(NETLISTS) $(EXTRACTED) build/model/jb_biquad.osd
 
 # COUNT-LIMIT STUDY AND DATASHEET CURVES
 # The study writes study/report.md, study/limits.txt and study/count_histogram.png, all committed.
+# It runs on two cores and takes about ten minutes.
 study:
 	$(PYTHON) study/study.py
+
+# The study's tests against eight kinds of mutation of its code, each on a scratch copy; writes
+# study/mutations.md, which the report takes in.
+study_mutations:
+	$(PYTHON) study/mutations.py
 
 # Inputs of the study, outside CI: the model bench at the process, temperature and supply runs of
 # sweeps/study.toml, the resistor unit over temperature, and the osc bench's mismatch run. Each run

@@ -628,13 +628,11 @@ when the network changes.
        over the lowest corner of each part. The study's figures are scaled to the transistors'
        by each run's transistors-to-model ratio. The OTA's second pole, which sat at its bound,
        is dropped (design notes).
-     - study/report.md: limits 2593..4067, test escape 0 (at most 30 ppm), yield loss 13 parts,
-       130 ppm (at most 206.7 ppm), every loss listed. With the window at 27 C alone the same
-       population gives 2522..4306 and 14 escapes (140 ppm). The ss_cold and ff_hot corners
-       rebuilt from the process and drift runs read 0.7997 and 1.2342 MHz against the transistors'
-       0.7989 and 1.2343 MHz. Known-answer tests of the good-part rule (tests/cases/good_parts.csv:
-       good at 27 C and bad at 125 C, bad only at -40 C, bad only at 1.62 V, conditions in both
-       orders) and of the limits from unequal ratios in both orders.
+     - study/report.md at the study's rework for the Q screen (below): limits 2584..4036, no
+       escape in the plain population and 14 losses, every one listed. Known-answer tests of the
+       good-part rule (tests/cases/good_parts.csv: good at 27 C and bad at 125 C, bad only at
+       -40 C, bad only at 1.62 V, conditions in both orders) and of the limits from unequal ratios
+       in both orders.
    * - R15
      - The study's good or bad call rests on the model's -3 dB corner, which no row compared with
        the transistors.
@@ -658,6 +656,50 @@ when the network changes.
      - study/inputs/resistor_unit.csv; the map agrees within 1.3e-4 at the sheet corners. The
        typical part's window at 27 C and 1.8 V is 0.7942 to 1.2644 MHz. Known-answer tests of
        the map (tests/cases/resistor_unit.csv) and of a part moved to 125 C.
+
+   * - R21
+     - The study's escape figure was its population's size: 19 bad parts among 100,000 read no
+       escape with the guard band or without it.
+     - high
+     - The passives' draws are turned into u along the RC product and v across it. Shells of u
+       whose box (both ends of the shell, v and x_fet to 6 sigma, every mismatch term to 6 sigma
+       with linear sensitivities) holds every part good and passing add only their mass outside
+       the box; every other shell gets 5,000 to 40,000 draws of its own, weighted by its exact
+       mass. Parts beyond the Q window are drawn along Q's gradient in the mismatch terms, 31 and
+       41 sigma out. Escape per passed part and per bad part and yield loss, with 95 % bounds, for
+       guard bands of 0 to 3 sigma and for each screen ("Analog and Mixed-Signal Test", section 5).
+     - study/report.md: at 3 sigma, escape per passed part at most 4.86 ppm, per bad part at most
+       2.65 %, yield loss 154.5 ppm (at most 167.3 ppm); at 0 sigma 4.96 ppm (at most 11.6 ppm),
+       so the bound now tells the guard bands apart. The goal (escape below 10 ppm at a loss below
+       100 ppm) is met with 1 sigma, not with 3 (signoff/pending). Known-answer tests of the
+       strata, the truncated draws and the bounds.
+   * - R22
+     - The map from model to transistors ignored the passives and was checked only at ss_cold and
+       ff_hot.
+     - medium
+     - The map takes tt runs with both passives high and low at the condition's temperature, along
+       (x_res + x_cap) / 2, and the study rebuilds every corner of the inputs, the five crossings
+       among them, through the population's path and gives each one's error.
+     - study/report.md, "Model and transistors"; known-answer tests of the map over the passives
+       and of a rebuilt corner. The present inputs hold neither the passive runs nor the
+       crossings (signoff/pending).
+   * - R23
+     - The study counted every part at exactly 27.0 C and 1.8 V.
+     - medium
+     - The tester's condition, 27 +- 3 C and 1.8 V +- 1 %, is a stated input. Nine parts (process
+       and passives at -3, 0 and +3 sigma) are counted at its four corners with the fits
+       interpolated between the runs, and each limit moves inwards by its largest shift toward it.
+     - study/report.md: count1 moves at most 0.161 % (count_lo up) and 0.152 % (count_hi down), the
+       ratio at most 0.005 %. Known-answer tests of the interpolation and the shift rule.
+   * - R24
+     - No test failed on eight mutations of the code that sets the limits, nor on an input file
+       holding another run.
+     - medium
+     - Known-answer tests of the count and ratio rules (synthetic populations with exact counts,
+       in both orders), the mismatch bound (1.437 at 16 samples), the harmonic shift and its map,
+       the transistors' map and the corner check; every input file's first line must name its own
+       corner. ``make study_mutations`` runs the tests against each mutation on a scratch copy.
+     - study/mutations.md, copied into study/report.md: every mutation fails at least one test.
 
 Cases from the review of milestones 2 and 3
 -------------------------------------------
@@ -883,7 +925,9 @@ other leaves as schematics.
        next milestone builds. With RY, RQ reads about 1.3 % per 1 % of Q (Q +10 % from RQ moves
        the ratio -13 %), against 0.6 to 1 % from R2, R3, C1 and C2. The bench moves every element: RQ +-10 %, R2 and R3 x0.8, C1 x0.81
        and x1.2, C2 x1.2 and x1.235.
-     - qscreen at every corner; the fault campaign is listed in signoff/pending.
+     - qscreen at every corner; the study's element table (study/report.md, "Q screen per
+       element"): with ratio limits 5618..6806, RQ trips them at Q -5.4 and +3.2 %, R2, R3 and C2
+       near -10.3 and +6.8 %, C1 at -10.0 and +6.5 % (model).
    * - Q11
      - The counter has no second count and no ratio limits, so nothing checks the ratio's verdict.
      - medium

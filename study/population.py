@@ -3,8 +3,8 @@ import os
 
 import numpy as np
 
-NETWORK = ("r1", "r2", "r3", "rq", "rx", "c1", "c2")
-RESISTORS = ("r1", "r2", "r3", "rq", "rx")
+NETWORK = ("r1", "r2", "r3", "rq", "rx", "ry", "rx2", "rl", "c1", "c2")
+RESISTORS = ("r1", "r2", "r3", "rq", "rx", "ry", "rx2", "rl")
 CAPACITORS = ("c1", "c2")
 
 # Model bench runs: the transistors' process at the tester's condition, 27 C and 1.8 V with
@@ -116,7 +116,8 @@ def unit_capacitor_sigma(side=MIM_SIDE):
     return 4.7e-3 / (side + 0.15)
 
 
-# Units per side: R1, R2, R3 ten units, RQ seven, RX seven segments, C1 and C2 four.
+# Units per side: R1, R2, R3 and RX2 ten units, RQ seven, RY fourteen, RL five, RX seven segments, C1
+# and C2 four.
 def mismatch_sigmas():
     """Relative sigma of each network element as the differential half circuit sees it.
 
@@ -128,6 +129,9 @@ def mismatch_sigmas():
         "r3": unit_resistor_sigma() / math.sqrt(10),
         "rq": unit_resistor_sigma() / math.sqrt(7),
         "rx": unit_resistor_sigma(SEGMENT_WIDTH, SEGMENT_LENGTH) / math.sqrt(7),
+        "ry": unit_resistor_sigma() / math.sqrt(14),
+        "rx2": unit_resistor_sigma() / math.sqrt(10),
+        "rl": unit_resistor_sigma() / math.sqrt(5),
         "c1": unit_capacitor_sigma() / math.sqrt(4),
         "c2": unit_capacitor_sigma() / math.sqrt(4),
     }
@@ -200,6 +204,13 @@ def map_spread(rows, temperatures=(-40.0, 125.0), reference=27.0):
 
 # POPULATION
 
+def total_sigmas(extra_sigmas=None):
+    sigmas = dict(mismatch_sigmas())
+    for name, extra in (extra_sigmas or {}).items():
+        sigmas[name] = math.hypot(sigmas.get(name, 0.0), extra)
+    return sigmas
+
+
 def split_normal(x, high, low):
     """Factor 1 + x high/3 above the median and 1 + x low/3 below, so a corner sits at 3 sigma."""
     return 1 + np.where(x > 0, x * high / 3, x * low / 3)
@@ -224,12 +235,12 @@ def draw(runs, parts, seed, names, extra_sigmas=None, fixed=None, mismatch=True)
     local mismatch.
 
     names are the parameters to draw. fixed replaces some of the normal draws (x_res, x_cap, x_fet,
-    m_NAME). Returns the parameters of every part and the draws behind them.
+    m_NAME). extra_sigmas add to an element's own mismatch in quadrature. Returns the parameters of
+    every part and the draws behind them.
     """
     rng = np.random.default_rng(seed)
     typical, slow, fast = (runs[name] for name in PROCESS)
-    sigmas = dict(mismatch_sigmas())
-    sigmas.update(extra_sigmas or {})
+    sigmas = total_sigmas(extra_sigmas)
     draw_names = ["x_res", "x_cap", "x_fet"] + ["m_" + name for name in sigmas]
     draws = {name: rng.standard_normal(parts) for name in draw_names}
     draws.update(fixed or {})

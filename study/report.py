@@ -1,269 +1,187 @@
 import numpy as np
 
 import counts
+import limits
 import population
+import report_checks
+from population import CONDITIONS, TESTER
+from report_format import condition, ppm, ratio_text, share, table
+
+SCREENS = {"corner": "corner (count_lo, count_hi)", "q": "Q (ratio_lo, ratio_hi)", "both": "both"}
 
 
-def write_limits(path, count_lo, count_hi, generator):
-    with open(path, "w") as handle:
-        handle.write(f"# written by {generator}\n")
-        handle.write(f"count_lo = {count_lo}\n")
-        handle.write(f"count_hi = {count_hi}\n")
+# SECTIONS
 
-
-def histogram(path, readings, good, count_lo, count_hi, generator):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    low = min(readings.min(), count_lo) - 150
-    high = max(readings.max(), count_hi) + 150
-    edges = np.arange(low, high + 20, 20)
-    axes.hist([readings[good], readings[~good]], bins=edges, stacked=True, log=True,
-              color=["tab:blue", "tab:red"], label=["good part", "corner outside 0.75 to 1.30 MHz at a temperature or supply"])
-    axes.set_xlim(low, high)
-    top = axes.get_ylim()[1]
-    axes.axvline(count_lo, color="black", linewidth=1)
-    axes.text(count_lo, top, f" count_lo\n {count_lo}", va="top", ha="left", fontsize=8)
-    axes.axvline(count_hi, color="black", linewidth=1)
-    axes.text(count_hi, top, f"count_hi \n{count_hi} ", va="top", ha="right", fontsize=8)
-    axes.set_xlabel("count, CLK cycles in 64 OSC periods")
-    axes.set_ylabel("parts")
-    axes.legend(fontsize=8, loc="lower center")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": generator})
-    plt.close(figure)
-
-
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
-def _ppm(value, bound):
-    return f"{value:.1f} ppm (at most {bound:.1f} ppm)"
-
-
-def _condition(name):
-    temp, vdd = population.CONDITIONS[name]
-    return f"{temp:g} C, {vdd:g} V"
-
-
-def write_report(path, s):
-    result, alone = s["result"], s["alone_result"]
-    names = list(population.CONDITIONS)
-    tester = names.index(population.TESTER)
-    runs, unit_map = s["runs"], s["unit_map"]
-    sigmas = population.mismatch_sigmas()
-    sigmas.update(s["extra_sigmas"])
-    f3db = s["f3db"]
-    typical = s["typical_corners"]
-    window_high = counts.WINDOW_HZ[1] / 1e6 * typical[tester] / typical.max()
-    window_low = counts.WINDOW_HZ[0] / 1e6 * typical[tester] / typical.min()
-    lines = [
-        f"<!-- written by {s['generator']} from the files in study/inputs; edit those, not this -->",
-        "",
-        "# Count limits of the oscillation test",
-        "",
-        f"We draw {result['parts']:,} parts of the Verilog-A model (seed {s['seed']}) and evaluate each "
-        "from the model's own equations. The tester counts each part at 27 C and 1.8 V. Each part's "
-        "count is CLK at "
-        f"{counts.CLOCK_HZ / 1e6:.0f} MHz over {counts.PERIODS} periods of its oscillation at that "
-        "condition, floored after a uniform random start phase. The oscillation frequency is the "
-        "one at which the limiter's conductance holds a pair of poles on the imaginary axis, "
-        "multiplied by the shift that the limiter's harmonics cause, taken from time integrations "
-        "of the test mode.",
-        "",
-        "A part is good when its -3 dB corner lies within 0.75 to 1.30 MHz at every temperature "
-        "and supply. We judge it at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V, from the "
-        "filter-mode transfer function. Test escape is the share of passed parts that are bad, "
-        "and yield loss is the share of good parts that fail. Bounds are one-sided 95 % "
-        "Clopper-Pearson bounds.",
-        "",
+def limits_section(s):
+    chosen, shift = s["chosen"], s["tester"]
+    count_lo, count_hi = chosen["count"]
+    ratio_lo, ratio_hi = chosen["ratio"]
+    rows = [
+        ["count_lo, from 1.30 MHz", count_lo, f"{chosen['count_medians'][0]:.5f}",
+         f"{100 * chosen['count_margins'][0]:.3f} %", f"{100 * shift['count'][0]:.3f} %"],
+        ["count_hi, from 0.75 MHz", count_hi, f"{chosen['count_medians'][1]:.5f}",
+         f"{100 * chosen['count_margins'][1]:.3f} %", f"{100 * shift['count'][1]:.3f} %"],
+        [f"ratio_lo, from Q = {counts.Q_WINDOW[1]:.4f}", ratio_text(ratio_lo), f"{chosen['ratio_medians'][0]:.5f}",
+         f"{100 * chosen['ratio_margins'][0]:.3f} %", f"{100 * shift['ratio'][0]:.4f} %"],
+        [f"ratio_hi, from Q = {counts.Q_WINDOW[0]:.4f}", ratio_text(ratio_hi), f"{chosen['ratio_medians'][1]:.5f}",
+         f"{100 * chosen['ratio_margins'][1]:.3f} %", f"{100 * shift['ratio'][1]:.4f} %"],
+    ]
+    untested = s["untested"]
+    return [
         "## Limits",
         "",
-        _table(["Figure", "Value"], [
-            ["median fosc at 27 C, 1.8 V over the highest f3db", f"{s['ratios'][0]:.5f}"],
-            ["median fosc at 27 C, 1.8 V over the lowest f3db", f"{s['ratios'][1]:.5f}"],
-            ["guard band at count_lo", f"{100 * s['margins'][0]:.3f} % ({s['guard']} sigma of its ratio)"],
-            ["guard band at count_hi", f"{100 * s['margins'][1]:.3f} % ({s['guard']} sigma of its ratio)"],
-            ["count_lo, from 1.30 MHz", s["count_lo"]],
-            ["count_hi, from 0.75 MHz", s["count_hi"]],
-            ["window at 27 C, 1.8 V of the typical part",
-             f"{window_low:.4f} to {window_high:.4f} MHz"],
-        ]),
+        table(["Limit", "Value", "Median of the part's ratio", f"Guard band ({chosen['guard']} sigma)",
+                "Tester's shift"], rows),
         "",
-        "A part whose highest corner over temperature and supply is 1.30 MHz counts 64 x 50 MHz "
-        "over 1.30 MHz times its fosc / highest f3db, so count_lo maps the window's upper end "
-        "through the median of that ratio and count_hi maps its lower end through the median of "
-        "fosc / lowest f3db. Each is moved inwards by a guard band of three times its ratio's "
-        "relative sigma, then rounded inwards. The temperature drift of the network's resistors "
-        "is deterministic, so it narrows the window that one count at 27 C must hold, and costs "
-        "yield, not escapes.",
+        "count_lo maps the window's upper end through the median of fosc1 over the part's highest "
+        "-3 dB corner (over temperature and supply), and count_hi maps its lower end through the "
+        "median of fosc1 over its lowest. ratio_lo maps the Q window's upper end through the ideal "
+        "ratio 1/sqrt(1 - 1/(4 Q^2)) and the median of the part's count ratio over the ideal ratio "
+        "at its highest Q, and ratio_hi the window's lower end likewise at the lowest Q. Each limit "
+        "moves inwards by its guard band, three times the relative sigma of its ratio, and by its "
+        "worst shift over the tester's own condition, then rounds inwards. The ratio limits are in "
+        "units of 2^-12 and inclusive: a part passes when count1 ratio_lo <= 4096 count2 <= "
+        "count1 ratio_hi.",
         "",
-        "## Result",
-        "",
-        _table(["Figure", "Value"], [
-            ["parts", f"{result['parts']:,}"],
-            ["good parts", f"{result['good']:,}"],
-            ["passed parts", f"{result['passed']:,}"],
-            ["test escapes", result["escapes"]],
-            ["yield losses", result["losses"]],
-            ["test escape", _ppm(result["escape_ppm"], result["escape_bound_ppm"])],
-            ["yield loss", _ppm(result["loss_ppm"], result["loss_bound_ppm"])],
-        ]),
-        "",
-        f"With the same rule applied to the window at 27 C and 1.8 V alone, the limits would be "
-        f"{s['alone'][0]} to {s['alone'][1]}, and {alone['escapes']} passed parts would be bad at "
-        f"another temperature or supply (test escape {_ppm(alone['escape_ppm'], alone['escape_bound_ppm'])}).",
-        "",
-        "![Counts of the population with the limits](count_histogram.png)",
-        "",
-        "## Misclassified parts",
+        f"Without the tester's shift the same rule gives {untested['count'][0]} to {untested['count'][1]} "
+        f"and {untested['ratio'][0]} to {untested['ratio'][1]}.",
         "",
     ]
-    missed = np.nonzero(s["good"] != s["passed"])[0]
+
+
+def tester_section(s):
+    rows = [[f"{temp:g} C", f"{vdd:.3f} V", f"{100 * count:.3f}", f"{100 * ratio:.4f}"]
+            for temp, vdd, count, ratio in s["tester"]["rows"]]
+    temp, temp_tolerance = limits.TESTER_CELSIUS
+    vdd, vdd_tolerance = limits.TESTER_SUPPLY
+    return [
+        "## Tester's condition",
+        "",
+        f"The tester counts each part at {temp:g} +- {temp_tolerance:g} C and {vdd:g} V +- "
+        f"{100 * vdd_tolerance / vdd:g} %, what a production handler holds. Nine parts (process "
+        "and passives each at -3, 0 and +3 sigma) are counted at the four corners of that "
+        "condition, with the model bench's fits interpolated between 27 C and the ends of the "
+        "range and R(T) of the unit along its parabola. The largest move of the count of setting 1 "
+        "and of the count ratio over those parts is:",
+        "",
+        table(["Temperature", "Supply", "count1, largest move (%)", "ratio, largest move (%)"], rows),
+        "",
+        "Each limit moves inwards by the largest move toward it. The harmonic shift is taken at "
+        "27 C at every corner of the condition.",
+        "",
+    ]
+
+
+def plain_section(s):
+    verdict, plain = s["verdict"], s["plain"]
+    rows = []
+    for screen, label in SCREENS.items():
+        good, passed = verdict[screen]
+        rows.append([label, f"{int(good.sum()):,}", f"{int(passed.sum()):,}", int((passed & ~good).sum()),
+                     int((good & ~passed).sum())])
+    lines = [
+        "## The plain population",
+        "",
+        f"Of {s['parts']:,} parts drawn with seed {s['seed']}, judged with the limits above:",
+        "",
+        table(["Screen", "Good", "Passed", "Escapes", "Losses"], rows),
+        "",
+        "![Counts and count ratios of the population with the limits](count_histogram.png)",
+        "",
+    ]
+    good, passed = verdict["both"]
+    missed = np.nonzero(good != passed)[0]
     if missed.size == 0:
-        lines += ["No part is misclassified.", ""]
-    else:
-        draws = s["draws"]
-        header = ["part", "kind", "f3db at 27 C, 1.8 V (MHz)", "lowest f3db (MHz)", "at", "highest f3db (MHz)",
-                  "at", "fosc (MHz)", "count", "x_res", "x_cap", "x_fet"]
-        rows = []
-        for index in missed:
-            low, high = int(np.argmin(f3db[index])), int(np.argmax(f3db[index]))
-            rows.append([
-                index, "escape" if s["passed"][index] else "loss", f"{f3db[index, tester] / 1e6:.5f}",
-                f"{f3db[index, low] / 1e6:.5f}", _condition(names[low]),
-                f"{f3db[index, high] / 1e6:.5f}", _condition(names[high]),
-                f"{s['fosc'][index] / 1e6:.5f}", s["readings"][index],
-                f"{draws['x_res'][index]:+.3f}", f"{draws['x_cap'][index]:+.3f}", f"{draws['x_fet'][index]:+.3f}",
-            ])
-        lines += [_table(header, rows), "",
-                  "Every part's draws reproduce it: `population.draw` with the same seed and part index.", ""]
-
-    lines += [
-        "## Temperature and supply",
+        return lines + ["No part of the plain population is misclassified.", ""]
+    names = list(CONDITIONS)
+    f3db, quality, draws = plain["f3db"], plain["q"], plain["draws"]
+    header = ["part", "kind", "lowest f3db (MHz)", "at", "highest f3db (MHz)", "at", "Q range", "count1",
+              "count2", "x_res", "x_cap", "x_fet"]
+    misclassified = []
+    for index in missed:
+        low, high = int(np.argmin(f3db[index])), int(np.argmax(f3db[index]))
+        misclassified.append([
+            index, "escape" if passed[index] else "loss", f"{f3db[index, low] / 1e6:.5f}", condition(names[low]),
+            f"{f3db[index, high] / 1e6:.5f}", condition(names[high]),
+            f"{quality[index].min():.4f} to {quality[index].max():.4f}", verdict["count1"][index],
+            verdict["count2"][index], f"{draws['x_res'][index]:+.3f}", f"{draws['x_cap'][index]:+.3f}",
+            f"{draws['x_fet'][index]:+.3f}",
+        ])
+    return lines + [
+        "Every misclassified part of the plain population, by both screens:",
         "",
-        "The network's resistors follow R(T) of one unit "
-        f"(res_high_po, W = {population.UNIT_WIDTH} um, L = {population.UNIT_LENGTH} um) from the "
-        "resistor_unit bench, the capacitors and every transistor parameter of the model follow "
-        "the model bench's fits at tt from 27 C and 1.8 V to each condition, and the OTAs' GBW "
-        "follows the fits' GBW times RC over each part's own RC. The table gives the typical part.",
+        table(header, misclassified),
         "",
-        _table(["Condition", "R(T) / R(27 C)", "f3db (MHz)", "f3db / f3db at 27 C, 1.8 V",
-                "model_f3db of the run (%)"],
-               [[_condition(name), f"{unit_map[population.CONDITIONS[name][0]]:.5f}",
-                 f"{typical[k] / 1e6:.5f}", f"{typical[k] / typical[tester]:.5f}",
-                 f"{100 * (runs[name]['f3db_model_mhz'] / runs[name]['f3db_transistor_mhz'] - 1):+.3f}"]
-                for k, name in enumerate(names)]),
-        "",
-        f"The unit's R(T) / R(27 C) is {unit_map[-40.0]:.4f} at -40 C and {unit_map[125.0]:.4f} at "
-        f"125 C, against {1 + 0.514e-3 * (-67):.4f} and {1 + 0.514e-3 * 98:.4f} from the body's tc1 "
-        "alone. In the kit's continuous models, which signoff simulates, the body also has "
-        "tc2 = 1.22e-6/K^2 (tnom 30 C) and the heads have no temperature coefficient, so the heads "
-        "dilute the body's drift by their share of the unit. The map differs by at most "
-        f"{s['unit_spread']:.1e} between the runs at typical, high and low sheet resistance, so "
-        "one map serves every part.",
-        "",
-        "The model bench's fits at the two signoff corners check that process, passives, "
-        "temperature and supply can be combined this way. Each corner is rebuilt from the process "
-        "runs at 27 C (x_fet = -3 for ss, +3 for ff), the passives at 3 sigma, and the drift at tt:",
-        "",
-        _table(["Corner", "rebuilt, model (MHz)", "fitted model at the corner (MHz)",
-                "rebuilt, transistors (MHz)", "transistors at the corner (MHz)"],
-               [[row["corner"], f"{row['rebuilt_model_mhz']:.5f}", f"{row['fitted_model_mhz']:.5f}",
-                 f"{row['rebuilt_mhz']:.5f}", f"{row['transistor_mhz']:.5f}"] for row in s["checks"]]),
-        "",
-        "## Population",
-        "",
-        "The global spread puts the kit's corners at 3 sigma. The kit's own Monte Carlo sheet "
-        "resistance sigma is 3.5 %, which would put its corners near 4 sigma, so this population "
-        "is wider than the kit's. Resistors and capacitors are drawn apart, and every transistor "
-        "parameter of the model moves with one draw x_fet toward its value in the ss run "
-        "(x_fet = -3) or the ff run (x_fet = +3), both at 27 C and 1.8 V with typical passives. "
-        "The OTAs' GBW follows 1/RC from the beta multiplier, so GBW times RC is spread and each "
-        "part's GBW is that over its own RC. The output common mode vcm is VDD/2 and moves with the "
-        "supply alone.",
-        "",
-        _table(["Spread", "Sigma"], [
-            ["res_high_po, global", f"+{100 * population.RES_HIGH / 3:.2f} % / -{100 * population.RES_LOW / 3:.2f} %"],
-            ["cap_mim_m3_1, global", f"+{100 * population.CAP_HIGH / 3:.2f} % / -{100 * population.CAP_LOW / 3:.2f} %"],
-            ["transistor parameters, global", "ss_nominal and ff_nominal at -3 and +3 sigma"],
-        ] + [[f"{name}, mismatch", f"{100 * sigma:.4f} %"] for name, sigma in sigmas.items()]),
-        "",
-        "Mismatch of the network comes from the kit's coefficients for each unit (body, head and "
-        f"MIM area) and the number of units in each element: ten units of W = {population.UNIT_WIDTH} um, "
-        f"L = {population.UNIT_LENGTH} um in R1, R2 and R3, seven in RQ, seven segments of "
-        f"W = {population.SEGMENT_WIDTH} um, L = {population.SEGMENT_LENGTH} um in RX and four MIM "
-        "units in C1 and C2. The differential half circuit sees the mean of the two sides.",
-        "",
-        _mismatch_text(s["spread"], s["extra_sigmas"], s["median_ratio"]),
-        "",
-        "## Model and transistors",
-        "",
-        "Each model bench run gives the fitted model's and the transistors' -3 dB corner and "
-        "oscillation frequency. A part's corner and oscillation from the model's equations are "
-        "multiplied by the transistors' figure over the model's, drawn over the process with "
-        "x_fet like a transistor parameter and, for the corner, moved to each condition. The good "
-        "or bad call and the count then rest on the transistors' figures, and the model carries "
-        "the spread between the runs. The rows model_fosc (3 %) and model_f3db (1 %) hold the model "
-        "itself.",
-        "",
-        _table(["Run", "transistors / model, f3db", "transistors / model, fosc"],
-               [[name, f"{runs[name]['f3db_transistor_mhz'] / runs[name]['f3db_model_mhz']:.5f}",
-                 f"{runs[name]['fosc_transistor_mhz'] / runs[name]['fosc_model_mhz']:.5f}"]
-                for name in population.RUNS]),
-        "",
-        "## Inputs",
-        "",
-        _network_text(s["network"]),
-        "",
-        s["inputs_text"],
-        "",
-        "## Agreement of the equations",
-        "",
-        f"The harmonic shift over the grid of x_res and x_fet from {s['grid'][0]} to {s['grid'][-1]} "
-        f"lies between {100 * (s['shift'].min() - 1):+.3f} % and {100 * (s['shift'].max() - 1):+.3f} %. "
-        f"On {len(s['checked'])} parts drawn at random, with their capacitors and mismatch, the "
-        "interpolated frequency differs from a full integration by at most "
-        f"{100 * np.abs(s['errors']).max():.4f} %.",
-        "",
-        "The equations are checked against the compiled model in ngspice by tests/test_study_model.py.",
-        "",
-        "## Limits of the study",
-        "",
-        "- The transistors' process spread is one draw at 27 C and 1.8 V, and the drift over "
-        "temperature and supply is taken at tt and applied to every part. The rebuilt signoff "
-        "corners above show how well the two combine.",
-        "- Temperature and supply are judged at their ends and at 27 C and 1.8 V. R(T) of the "
-        "unit rises monotonically over the range, so the corner's extremes lie at the ends.",
-        "- The count holds the one-count quantisation of the start phase and no comparator noise "
-        "or jitter.",
-        "- The transistors' mismatch enters as one extra term on rq, sized from 16 samples.",
+        "Every part's draws reproduce it: `population.draw` with the same seed and part index.",
         "",
     ]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
 
 
-def _mismatch_text(spread, extra_sigmas, median_ratio):
-    shift_pct = 100 * (median_ratio / spread["mean_ratio"] - 1)
-    return (
-        f"The transistors' mismatch is taken from the osc bench's fixed-seed run of "
-        f"{spread['samples']} samples at tt, whose fosc / f3db has a relative sigma of "
-        f"{100 * spread['measured']:.3f} % ({100 * spread['bound']:.3f} % at the upper 95 % bound). "
-        f"The network's mismatch alone gives {100 * spread['network']:.3f} % in the model. "
-        + (f"The rest is drawn as an extra sigma of {100 * spread['rq_sigma']:.3f} % on rq, "
-           f"which moves the corner {spread['sensitivity']:.2f} times as much and leaves the "
-           "oscillation in place, as the OTAs' excess phase does."
-           if extra_sigmas else "Nothing is left for the transistors, so no extra term is drawn.")
-        + f" The same run's mean fosc / f3db is {spread['mean_ratio']:.5f}, {-shift_pct:+.3f} % from the "
-        "population's median at 27 C and 1.8 V."
-    )
+def outcome_section(s):
+    rows = []
+    for guard in limits.GUARDS:
+        limit_set = s["limit_sets"][guard]
+        for screen, label in SCREENS.items():
+            result = s["outcomes"][guard][screen]
+            rows.append([guard, label, f"{limit_set['count'][0]}..{limit_set['count'][1]}" if screen != "q" else "",
+                         f"{limit_set['ratio'][0]}..{limit_set['ratio'][1]}" if screen != "corner" else "",
+                         ppm(*result["escape_passed"]),
+                         share(*result["escape_bad"]) if result["bad_parts"] else "no bad part drawn",
+                         ppm(*result["loss"]),
+                         f"{result['escapes']} / {result['losses']} / {result['bad_parts']}"])
+    chosen = s["outcomes"][limits.GUARD_SIGMAS]["both"]
+    escape_bound, loss = chosen["escape_passed"][1], chosen["loss"][0]
+    meets = escape_bound < 10e-6 and chosen["loss"][1] < 100e-6
+    meeting = [guard for guard in limits.GUARDS if s["outcomes"][guard]["both"]["escape_passed"][1] < 10e-6
+               and s["outcomes"][guard]["both"]["loss"][1] < 100e-6]
+    where = (f"Both bounds meet it with a guard band of {' or '.join(str(guard) for guard in meeting)} sigma."
+             if meeting else "No guard band tried meets both bounds.")
+    return [
+        "## Escape and yield loss",
+        "",
+        "Over the strata, for each guard band (in sigmas of the ratio behind each limit), with the "
+        "tester's shift in every one. Escape per passed part and yield loss per good part are in "
+        "ppm, escape per bad part in %, each with its 95 % upper bound; the last column counts the "
+        "drawn parts, plain and tails together.",
+        "",
+        table(["Guard", "Screen", "Counts", "Ratios", "Escape per passed part (ppm)", "Escape per bad part",
+                "Yield loss (ppm)", "Escapes / losses / bad, drawn"], rows),
+        "",
+        f"The project's goal is an escape bound below 10 ppm at a yield loss below 100 ppm. With "
+        f"both screens at {limits.GUARD_SIGMAS} sigma the escape per passed part is at most "
+        f"{1e6 * escape_bound:.2f} ppm and the yield loss {1e6 * loss:.1f} ppm (at most "
+        f"{1e6 * chosen['loss'][1]:.1f} ppm), so the goal is {'met' if meets else 'not met'} there. {where}",
+        "",
+    ] + q_tail_lines(s)
+
+
+def q_tail_lines(s):
+    rows = []
+    for guard in limits.GUARDS:
+        for figures, (value, bound, hits, trials) in zip(s["q_figures"], s["q_outcomes"][guard]):
+            rows.append([guard, figures["side"], f"{figures['distance']:.1f}", f"1e{figures['log10_mass']:.0f}",
+                         trials, hits, share(value, bound) if trials else "no bad part drawn"])
+    gradient = ", ".join(f"{name} {value:+.5f}" for name, value in s["gradient"].items() if abs(value) > 1e-6)
+    return [
+        "Q moves with the mismatch alone: every R and every C of the network are ratios of like "
+        "units, and the process moves them together. Its spread over the plain population is "
+        f"{100 * np.std(s['plain']['q'][:, list(CONDITIONS).index(TESTER)]) / np.mean(s['plain']['q'][:, list(CONDITIONS).index(TESTER)]):.3f} % "
+        "at the tester's condition, so no box holds a part outside the Q window, and the Q "
+        "screen's escape per passed part is bounded by the boxes alone. Parts outside the Q window "
+        "lie tens of sigmas out along Q's gradient in the mismatch terms (ln Q per sigma: "
+        f"{gradient}). They are drawn there: the coordinate along the gradient from its normal "
+        "tail beyond the typical part's distance to each end of the window, every other term from "
+        "its own distribution. The escape per bad part among them follows, for the most likely "
+        "way to a bad Q; the element table below gives the others.",
+        "",
+        table(["Guard", "Side", "Distance (sigma)", "Mass", "Bad parts drawn", "Passed", "Escape per bad part"], rows),
+        "",
+    ]
+
+
+def _bare(text):
+    """A generated file's text without its own first-line comment."""
+    return "\n".join(line for line in text.splitlines() if not line.startswith("<!--")).strip()
 
 
 def _network_text(network):
@@ -276,3 +194,64 @@ def _network_text(network):
             "network's values in those runs, and the fits' GBW times RC, belong to the other units. "
             "The resistor map, the sheet corners and the mismatch are the study's units. The inputs "
             "must be made again with `make study_inputs` once the network holds the study's units.")
+
+
+def write_report(path, s):
+    data = s["data"]
+    lines = [
+        f"<!-- written by {s['generator']} from the files in study/inputs; edit those, not this -->",
+        "",
+        "# Count and ratio limits of the oscillation test",
+        "",
+        f"We draw {s['parts']:,} parts of the Verilog-A model (seed {s['seed']}), and more in the "
+        "tails, and evaluate each from the model's own equations. The tester counts each part in "
+        "both test settings at 27 C and 1.8 V: CLK at 50 MHz over 64 periods of the oscillation, "
+        "floored after a uniform random start phase. Each setting's frequency is the one at which "
+        "its limiter holds a pair of poles on the imaginary axis (the first at VG1, the second at "
+        "VG2 behind RL, each behind its fitted lag), moved by the shift of the limiter's "
+        "harmonics, taken from time integrations of the model's equations. R1 is open in both "
+        "settings.",
+        "",
+        "A part is good when its -3 dB corner lies within 0.75 to 1.30 MHz and its Q within "
+        f"{counts.Q_WINDOW[0]:.4f} to {counts.Q_WINDOW[1]:.4f} (0.707 +- 10 %, from the filter-mode "
+        "poles) at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V. The corner screen judges "
+        "count1 against count_lo and count_hi and the Q screen count2 over count1 against ratio_lo "
+        "and ratio_hi. Test escape is the share of passed parts that are bad, and yield loss the "
+        "share of good parts that fail.",
+        "",
+    ]
+    for section in (limits_section, tester_section, plain_section, outcome_section, report_checks.tails_section,
+                    report_checks.element_section, report_checks.map_section, report_checks.agreement_section,
+                    report_checks.conditions_section, report_checks.population_section):
+        lines += section(s)
+    lines += [
+        "## Tests of the study",
+        "",
+        "tests/test_study.py and tests/test_study_rules.py hold known answers of the limit rules, "
+        "the mismatch bound, the harmonic shift, the transistors' map, the corner check and the "
+        "tails, and refuse an input file whose command names another run. `make study_mutations` "
+        "runs them against each mutation of the study's code on a scratch copy:",
+        "",
+    ] + ([_bare(s["mutations"])] if s["mutations"] else ["The mutations have not been run on this code."]) + [
+        "",
+        "## Inputs",
+        "",
+        _network_text(data["network"]),
+        "",
+        _bare(data["runs_text"]),
+        "",
+        "## Limits of the study",
+        "",
+        "- The transistors' process spread is one draw at 27 C and 1.8 V, and the drift over "
+        "temperature and supply is taken at tt and applied to every part.",
+        "- Q is the model's, not mapped to the transistors; the model's corner is 0.3 to 0.4 % "
+        "below the transistors' in every run, which the corner's map carries.",
+        "- The count holds the one-count quantisation of each start phase and no comparator noise "
+        "or jitter.",
+        "- The transistors' mismatch enters as one extra term on RQ, sized from 16 samples of "
+        "setting 1 and the filter.",
+        "- The boxes take every figure as monotonic in u and linear in each mismatch term.",
+        "",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))

@@ -11,8 +11,11 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "study"))
 import collect  # noqa: E402
 import counts  # noqa: E402
+import parts  # noqa: E402
 import population  # noqa: E402
+import records  # noqa: E402
 import study  # noqa: E402
+import transistors  # noqa: E402
 import twin  # noqa: E402
 from population import StudyError  # noqa: E402
 
@@ -31,13 +34,15 @@ F0 = 1 / (2 * math.pi * R * C)
 
 def ideal(q=1 / math.sqrt(2)):
     """The biquad with near-ideal OTAs, no switches and no virtual-ground capacitance."""
-    return {
-        "r1": R, "r2": R, "r3": R, "rq": q * R, "rx": 10 * q * R, "c1": C, "c2": C, "cvg": 0.0, "cvg_2": 0.0,
-        "rsw": 0.0, "rsw_q": 0.0, "rsw_x": 0.0,
-        "a0_1": 1e9, "gbw_1": 1e15, "fp2_1": 1e15, "a0_2": 1e9, "gbw_2": 1e15, "fp2_2": 1e15,
+    values = {
+        "r1": R, "r2": R, "r3": R, "rq": q * R, "rx": 10 * q * R, "ry": 2 * q * R, "rx2": R, "rl": R / 2,
+        "c1": C, "c2": C, "cvg": 0.0, "cvg_2": 0.0, "rsw": 0.0, "rsw_q": 0.0, "rsw_x": 0.0, "rsw_y": 0.0,
+        "rsw_x2": 0.0, "a0_1": 1e9, "gbw_1": 1e15, "fp2_1": 1e15, "a0_2": 1e9, "gbw_2": 1e15, "fp2_2": 1e15,
         "vcm": 0.9, "lim_ip": 2e-6, "lim_vh": 0.15, "lim_np": 1.3, "lim_in": 2e-6, "lim_vl": -0.15,
         "lim_nn": 1.3, "lim_tau": 0.0,
     }
+    values.update({name.replace("lim_", "lim2_"): value for name, value in values.items() if name.startswith("lim_")})
+    return values
 
 
 def lowpass_corner(q):
@@ -78,17 +83,27 @@ def test_finite_gbw_lowers_oscillation_more_than_corner():
     params = dict(ideal(0.70), a0_1=3000.0, a0_2=3000.0, gbw_1=90e6, gbw_2=90e6)
     frequency, _ = twin.fosc(params)
     assert frequency < F0
-    assert frequency / twin.f3db(params) == pytest.approx(0.988, abs=0.003)
+    assert frequency / twin.f3db(params) == pytest.approx(0.995, abs=0.002)
+
+
+def test_input_resistor_is_open_in_both_test_settings():
+    params = dict(ideal(0.70), a0_1=3000.0, a0_2=3000.0, gbw_1=90e6, gbw_2=90e6)
+    doubled = dict(params, r1=2 * R)
+    for setting in (twin.SETTING_1, twin.SETTING_2):
+        assert twin.fosc(doubled, setting)[0] == twin.fosc(params, setting)[0]
+    assert twin.f3db(doubled) != pytest.approx(twin.f3db(params), rel=1e-6)
 
 
 def test_twin_takes_arrays_of_parts():
     params = ideal()
-    for name in ("r1", "r2", "r3", "rq", "rx"):
+    for name in population.RESISTORS:
         params[name] = np.array([1.0, 2.0]) * params[name]
     corner = twin.f3db(params)
     assert corner[1] / corner[0] == pytest.approx(0.5, rel=1e-6)
     frequency, _ = twin.fosc(params)
     assert frequency[1] / frequency[0] == pytest.approx(0.5, rel=1e-6)
+    second, _ = twin.fosc(params, twin.SETTING_2)
+    assert second[1] / second[0] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_time_integration_settles_near_the_linear_frequency():
@@ -259,7 +274,8 @@ def test_outcome_refuses_unequal_lengths():
 
 # POPULATION
 
-FIGURES = {"f3db_model_mhz": 1.0, "f3db_transistor_mhz": 1.0, "fosc_model_mhz": 1.0, "fosc_transistor_mhz": 1.0}
+FIGURES = {"f3db_model_mhz": 1.0, "f3db_transistor_mhz": 1.0, "fosc_model_mhz": 1.0, "fosc_transistor_mhz": 1.0,
+           "fosc2_model_mhz": 1.0, "fosc2_transistor_mhz": 1.0, "ratio_model": 1.0, "ratio_transistor": 1.0}
 
 
 def runs():
@@ -401,7 +417,9 @@ def test_corner_of_ideal_parts_follows_the_unit():
         values[name] = dict(ideal(), **FIGURES)
     for name in population.PROCESS:
         values[name] = dict(ideal(), **FIGURES)
-    corners = study.corners_over_conditions(values, unit_map, part, np.zeros(2))
+    draws = {name: np.zeros(2) for name in ("x_res", "x_cap", "x_fet")}
+    corners, quality = parts.corners_over_conditions(values, unit_map, part, draws)
+    assert quality == pytest.approx(np.full(quality.shape, 1 / math.sqrt(2)), rel=1e-4)
     tester = list(population.CONDITIONS).index("tt")
     for k, (temp, _) in enumerate(population.CONDITIONS.values()):
         assert corners[0, k] == pytest.approx(corners[0, tester] / unit_map[temp], rel=1e-5)
@@ -412,9 +430,9 @@ def test_model_figures_scaled_to_the_transistors():
     values["ss_nominal"] = dict(values["ss_nominal"], f3db_transistor_mhz=1.004)
     values["ff_nominal"] = dict(values["ff_nominal"], f3db_transistor_mhz=1.001)
     values["tt_hot"] = dict(values["tt_hot"], f3db_transistor_mhz=1.003)
-    assert study.to_transistors(values, "f3db", np.array([0.0, -3.0, 3.0])) == pytest.approx([1.0, 1.004, 1.001])
-    assert study.to_transistors(values, "f3db", np.array([-3.0]), "tt_hot") == pytest.approx([1.004 * 1.003])
-    assert study.to_transistors(values, "fosc", np.array([-3.0]), "tt_hot") == pytest.approx([1.0])
+    assert transistors.to_transistors(values, "f3db", np.array([0.0, -3.0, 3.0])) == pytest.approx([1.0, 1.004, 1.001])
+    assert transistors.to_transistors(values, "f3db", np.array([-3.0]), "tt_hot") == pytest.approx([1.004 * 1.003])
+    assert transistors.to_transistors(values, "fosc1", np.array([-3.0]), "tt_hot") == pytest.approx([1.0])
 
 
 # INPUTS THAT MUST FAIL
@@ -452,13 +470,16 @@ def test_missing_run_fails():
         population.check_parameters(values, twin.PARAMETERS)
 
 
+RUNS_TEXT = "osc_mismatch.csv holds ... of each sample of `signoff sim signoff/biquad.toml osc --corner tt --samples 16 -j 2`."
+
+
 def test_mismatch_record_needs_its_columns(tmp_path):
     path = tmp_path / "osc_mismatch.csv"
     path.write_text("sample,f3db_mhz\n1,0.98\n2,0.99\n3,0.97\n4,0.98\n")
     with pytest.raises(StudyError, match="osc_mhz"):
-        study.read_mismatch(path)
+        records.read_mismatch(path, RUNS_TEXT)
     with pytest.raises(StudyError):
-        study.read_mismatch(tmp_path / "none.csv")
+        records.read_mismatch(tmp_path / "none.csv", RUNS_TEXT)
 
 
 def test_study_stops_on_a_garbled_input(tmp_path, capsys):
@@ -510,7 +531,8 @@ def test_collected_inputs(tmp_path):
         ("res_high_nominal", -40.0), ("res_high_nominal", 27.0), ("res_high_nominal", 125.0),
         ("tt", -40.0), ("tt", 27.0), ("tt", 125.0)]
     assert rows[0]["unit_ohm"] == 2002.08 and rows[0]["unit_length_um"] == 16.32
-    f3db, fosc = study.read_mismatch(tmp_path / "inputs" / "osc_mismatch.csv")
+    runs_text = (tmp_path / "inputs" / "runs.md").read_text()
+    f3db, fosc = records.read_mismatch(tmp_path / "inputs" / "osc_mismatch.csv", runs_text)
     assert list(f3db) == [0.989159] * 4 and list(fosc) == [0.97183] * 4
 
 

@@ -16,8 +16,8 @@ the project's own at tt, ss_cold and ff_hot and over 16 mismatch samples. One OT
 extraction. The other leaves are still schematics. A Verilog-A model fitted from block runs
 follows the transistors' frequency in both test settings, the count ratio and the -3 dB corner;
 the test counter obt_counter is SystemVerilog taken through the stock OpenROAD flow, and a
-count-limit study over 100,000 model parts, each judged at three temperatures and three supplies,
-sets its limits. The datasheet is doc/datasheet.md.
+count-limit study over 100,000 model parts and their tails, each judged at three temperatures and
+three supplies, sets its count and ratio limits. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -246,16 +246,30 @@ milestone's, listed in signoff/pending.
 ## Count limits
 
 The study (`make study`, study/) draws 100,000 parts of the model with the kit's global spread of
-resistors, capacitors and transistors and the mismatch of the osc bench's 16-sample run. A part is
-good when its -3 dB corner lies within 0.75 to 1.30 MHz at -40, 27 and 125 C, each at 1.62, 1.8 and
-1.98 V, with the resistors following R(T) of a simulated res_high_po unit and the transistors'
-part following the model bench's fits at each condition. The tester counts each part at 27 C and
-1.8 V. It sets count_lo = 2593 and count_hi = 4067 (study/limits.txt), and finds no test escape
-(at most 30 ppm at 95 % confidence) and a yield loss of 130 ppm, 13 parts (at most 206.7 ppm), all
-each of them within 0.9 % of a limit. Judged at 27 C and 1.8 V alone, the same rule would give 2522 to
-4306 and pass 14 parts that are bad at another temperature or supply (140 ppm). study/report.md lists every misclassified part. Its inputs are the fitted
-parameters of the model bench's runs in sweeps/study.toml, the resistor unit's run and the osc
-bench's mismatch run (`make study_inputs`), copied into study/inputs/ with their commands.
+resistors, capacitors and transistors and the mismatch of the osc bench's 16-sample run, and further
+parts in the tails near both ends of the -3 dB window and beyond both ends of the Q window. A part
+is good when its -3 dB corner lies within 0.75 to 1.30 MHz and its Q within 0.707 +- 10 % at -40, 27
+and 125 C, each at 1.62, 1.8 and 1.98 V. The tester counts both settings at 27 +- 3 C and 1.8 V +- 1 %,
+and each limit moves inwards by its largest shift over that condition as well as by a guard band of
+3 sigma of the ratio behind it. study/limits.txt holds the limits, study/report.md the figures
+and every misclassified part.
+
+| Limit | Value |
+|---|---|
+| count_lo | 2584 |
+| count_hi | 4036 |
+| ratio_lo, in units of 2^-12 | 5618 (1.3716) |
+| ratio_hi, in units of 2^-12 | 6806 (1.6616) |
+
+With both screens at the 3-sigma guard band the escape per passed part is at most 4.9 ppm (95 %
+bound) and the yield loss 154 ppm (at most 167 ppm). The project's goal of an escape bound below
+10 ppm at a yield loss below 100 ppm is met with a 1-sigma guard band (escape at most 6.0 ppm, loss
+60 ppm, at most 70 ppm) and not with the 3-sigma band. Q moves with the mismatch alone, so no part
+of the population leaves the Q window, and the ratio limits act as a defect screen: RQ trips them at
+Q errors of -5.4 and +3.2 %, and R2, R3, C1 and C2 at about -10 and +6.5 % (model). These figures
+are the model's with the inputs made before R1 opened in test mode, which read setting 1 about
+0.55 % slower than the model as it is now (study/report.md, "Agreement of the equations"), so the
+limits must be set again from remade inputs.
 
 ## Pins
 
@@ -319,6 +333,7 @@ the network's unit is 2 kOhm (W = 2.85 um, L = 16.32 um), and RX and the limiter
 | `make logic` | compiles the counter and its benches for Icarus |
 | `make study_inputs` | runs the model bench over sweeps/study.toml, the resistor unit and the osc bench's mismatch run, and copies their figures into study/inputs |
 | `make study` | runs the count-limit study and writes study/report.md, limits.txt and count_histogram.png |
+| `make study_mutations` | runs the study's tests against mutations of its code and writes study/mutations.md |
 | `make curves` | runs the ac bench at three corners and the osc bench at tt, and writes the datasheet's plots |
 | `make -j3 counter_runs` | the counter against the transistors at tt, ss_cold and ff_hot, outside CI |
 

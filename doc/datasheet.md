@@ -87,37 +87,41 @@ At the typical 0.974 MHz a test takes about 50 + 1 + 66 = 117 us. A count is abo
 
 The limits come from the count-limit study, which draws 100,000 parts of the Verilog-A model with
 the kit's global spread of resistors, capacitors and transistors and the mismatch of the osc
-bench's 16-sample run. A good part has its -3 dB corner within 0.75 to 1.30 MHz at every
-temperature and supply of the specification, judged at -40, 27 and 125 C, each at 1.62, 1.8 and
-1.98 V. The tester counts each part once, at 27 C and 1.8 V. The resistors' drift over temperature
+bench's 16-sample run, and further parts in the tails of both windows. A good part has its -3 dB
+corner within 0.75 to 1.30 MHz and its Q within 0.707 +- 10 % at every temperature and supply of
+the specification, judged at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V. The tester counts
+each part in both settings at 27 +- 3 C and 1.8 V +- 1 %. The resistors' drift over temperature
 is deterministic, so one count at 27 C screens it: the study maps the window's ends through the
-population's median of fosc at 27 C over the highest and over the lowest corner of each part, and
-moves each in by a guard band of 3 sigma of that ratio.
+population's median of fosc at 27 C over the highest and over the lowest corner of each part,
+and the Q window's ends through the ideal ratio and the median of the part's ratio over it. Each
+limit moves in by a guard band of 3 sigma of its ratio and by its largest shift over the tester's
+condition. A part passes when count_lo <= count1 <= count_hi and count1 ratio_lo <= 4096 count2
+<= count1 ratio_hi.
 
-| Limit | Count |
+| Limit | Value |
 |---|---|
-| count_lo | 2593 |
-| count_hi | 4067 |
+| count_lo | 2584 |
+| count_hi | 4036 |
+| ratio_lo | 5618 (1.3716) |
+| ratio_hi | 6806 (1.6616) |
 
-| Figure | Study | 95 % upper bound |
+| Figure, both screens | Study | 95 % upper bound |
 |---|---|---|
-| test escape, per passed part | 0 ppm (0 parts) | 30.0 ppm |
-| yield loss, per good part | 130 ppm (13 parts) | 206.7 ppm |
+| test escape, per passed part | 0 ppm | 4.86 ppm |
+| test escape, per bad part | 0 % | 2.65 % |
+| yield loss, per good part | 154.5 ppm | 167.3 ppm |
 
-The guard bands are 0.73 % at each end. The 13 lost parts count within 0.9 % of a limit: six have
-their highest corner at 1.287 to 1.299 MHz at -40 C, 1.8 V, and seven their lowest at 0.750 to
-0.757 MHz at 125 C, 1.62 V. Nineteen of the 100,000 parts are bad and all of them fail. Judged at
-27 C and 1.8 V alone, the same rule would set 2522 and 4306 and pass 14 parts that leave the window
-at another temperature or supply (140 ppm).
-
-The study's own report lists every misclassified part with its parameters.
+The bounds come from the tails drawn on purpose, not from the population's size. With a 1-sigma
+guard band the escape is at most 6.0 ppm and the yield loss 60 ppm (at most 70 ppm). The figures
+are the model's with inputs made before R1 opened in test mode, and will move when the inputs are
+made again. The study's own report lists every misclassified part with its parameters.
 
 ### Q screen
 
 With QT high as well, the macro oscillates in its second setting near 0.69 w0, and the ratio of
 the two settings' counts over the same number of periods reads Q. The figures below are the
-transistors' (qratio and qscreen benches in CI's run at da50506); the counter's second count, the ratio limits
-and their study are not built yet.
+transistors' (qratio and qscreen benches in CI's run at da50506). The ratio limits come from the
+count-limit study above.
 
 A test of both settings holds TEST high throughout and raises QT after the first count. Setting 2
 settles within 1 % of its amplitude 4.5 us after QT at every corner, and 6.8 us after TEST and QT
@@ -136,8 +140,9 @@ rise together from filter mode (15.5 us for a part at Q -10 % from C2), well ins
 | ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +39.8, -9.6, -9.5, -6.1, +9.9 | +39.4, -9.6, -9.5, -6.0, +9.8 | +39.4, -9.4, -9.3, -6.2, +10.3 | qscreen |
 | OSC edges against output periods in setting 2 | 0 | 0 | 0 | 0 | qscreen |
 
-The ratio limits of the tester, which must map a Q window onto these moves, belong to the Q
-screen's study.
+Q moves with the mismatch alone, so the ratio limits act as a defect screen. In the study's
+equations RQ trips them at Q errors of -5.4 and +3.2 %, and R2, R3, C1 and C2 at about -10 and
++6.5 % (study/report.md, "Q screen per element").
 
 ## Results
 
@@ -202,7 +207,7 @@ osc bench at tt:
 
 ![Oscillation and OSC](oscillation.png)
 
-The counts of the study's population with the limits:
+The counts and count ratios of the study's population with the limits:
 
 ![Count histogram](../study/count_histogram.png)
 

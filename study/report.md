@@ -1,89 +1,250 @@
 <!-- written by study/study.py (make study) from the files in study/inputs; edit those, not this -->
 
-# Count limits of the oscillation test
+# Count and ratio limits of the oscillation test
 
-We draw 100,000 parts of the Verilog-A model (seed 1) and evaluate each from the model's own equations. The tester counts each part at 27 C and 1.8 V. Each part's count is CLK at 50 MHz over 64 periods of its oscillation at that condition, floored after a uniform random start phase. The oscillation frequency is the one at which the limiter's conductance holds a pair of poles on the imaginary axis, multiplied by the shift that the limiter's harmonics cause, taken from time integrations of the test mode.
+We draw 100,000 parts of the Verilog-A model (seed 1), and more in the tails, and evaluate each from the model's own equations. The tester counts each part in both test settings at 27 C and 1.8 V: CLK at 50 MHz over 64 periods of the oscillation, floored after a uniform random start phase. Each setting's frequency is the one at which its limiter holds a pair of poles on the imaginary axis (the first at VG1, the second at VG2 behind RL, each behind its fitted lag), moved by the shift of the limiter's harmonics, taken from time integrations of the model's equations. R1 is open in both settings.
 
-A part is good when its -3 dB corner lies within 0.75 to 1.30 MHz at every temperature and supply. We judge it at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V, from the filter-mode transfer function. Test escape is the share of passed parts that are bad, and yield loss is the share of good parts that fail. Bounds are one-sided 95 % Clopper-Pearson bounds.
+A part is good when its -3 dB corner lies within 0.75 to 1.30 MHz and its Q within 0.6364 to 0.7778 (0.707 +- 10 %, from the filter-mode poles) at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V. The corner screen judges count1 against count_lo and count_hi and the Q screen count2 over count1 against ratio_lo and ratio_hi. Test escape is the share of passed parts that are bad, and yield loss the share of good parts that fail.
 
 ## Limits
 
-| Figure | Value |
-|---|---|
-| median fosc at 27 C, 1.8 V over the highest f3db | 0.95652 |
-| median fosc at 27 C, 1.8 V over the lowest f3db | 1.04136 |
-| guard band at count_lo | 0.728 % (3 sigma of its ratio) |
-| guard band at count_hi | 0.730 % (3 sigma of its ratio) |
-| count_lo, from 1.30 MHz | 2593 |
-| count_hi, from 0.75 MHz | 4067 |
-| window at 27 C, 1.8 V of the typical part | 0.7942 to 1.2644 MHz |
+| Limit | Value | Median of the part's ratio | Guard band (3 sigma) | Tester's shift |
+|---|---|---|---|---|
+| count_lo, from 1.30 MHz | 2584 | 0.96174 | 0.781 % | 0.161 % |
+| count_hi, from 0.75 MHz | 4036 | 1.04704 | 0.783 % | 0.152 % |
+| ratio_lo, from Q = 0.7778 | 5618 (1.3716) | 1.04177 | 0.834 % | 0.0051 % |
+| ratio_hi, from Q = 0.6364 | 6806 (1.6616) | 1.03650 | 0.821 % | 0.0020 % |
 
-A part whose highest corner over temperature and supply is 1.30 MHz counts 64 x 50 MHz over 1.30 MHz times its fosc / highest f3db, so count_lo maps the window's upper end through the median of that ratio and count_hi maps its lower end through the median of fosc / lowest f3db. Each is moved inwards by a guard band of three times its ratio's relative sigma, then rounded inwards. The temperature drift of the network's resistors is deterministic, so it narrows the window that one count at 27 C must hold, and costs yield, not escapes.
+count_lo maps the window's upper end through the median of fosc1 over the part's highest -3 dB corner (over temperature and supply), and count_hi maps its lower end through the median of fosc1 over its lowest. ratio_lo maps the Q window's upper end through the ideal ratio 1/sqrt(1 - 1/(4 Q^2)) and the median of the part's count ratio over the ideal ratio at its highest Q, and ratio_hi the window's lower end likewise at the lowest Q. Each limit moves inwards by its guard band, three times the relative sigma of its ratio, and by its worst shift over the tester's own condition, then rounds inwards. The ratio limits are in units of 2^-12 and inclusive: a part passes when count1 ratio_lo <= 4096 count2 <= count1 ratio_hi.
 
-## Result
+Without the tester's shift the same rule gives 2580 to 4043 and 5617 to 6806.
 
-| Figure | Value |
-|---|---|
-| parts | 100,000 |
-| good parts | 99,981 |
-| passed parts | 99,968 |
-| test escapes | 0 |
-| yield losses | 13 |
-| test escape | 0.0 ppm (at most 30.0 ppm) |
-| yield loss | 130.0 ppm (at most 206.7 ppm) |
+## Tester's condition
 
-With the same rule applied to the window at 27 C and 1.8 V alone, the limits would be 2522 to 4306, and 14 passed parts would be bad at another temperature or supply (test escape 140.0 ppm (at most 218.9 ppm)).
+The tester counts each part at 27 +- 3 C and 1.8 V +- 1 %, what a production handler holds. Nine parts (process and passives each at -3, 0 and +3 sigma) are counted at the four corners of that condition, with the model bench's fits interpolated between 27 C and the ends of the range and R(T) of the unit along its parabola. The largest move of the count of setting 1 and of the count ratio over those parts is:
 
-![Counts of the population with the limits](count_histogram.png)
+| Temperature | Supply | count1, largest move (%) | ratio, largest move (%) |
+|---|---|---|---|
+| 24 C | 1.782 V | 0.133 | 0.0051 |
+| 24 C | 1.818 V | 0.152 | 0.0020 |
+| 30 C | 1.782 V | 0.161 | 0.0045 |
+| 30 C | 1.818 V | 0.139 | 0.0018 |
 
-## Misclassified parts
+Each limit moves inwards by the largest move toward it. The harmonic shift is taken at 27 C at every corner of the condition.
 
-| part | kind | f3db at 27 C, 1.8 V (MHz) | lowest f3db (MHz) | at | highest f3db (MHz) | at | fosc (MHz) | count | x_res | x_cap | x_fet |
+## The plain population
+
+Of 100,000 parts drawn with seed 1, judged with the limits above:
+
+| Screen | Good | Passed | Escapes | Losses |
+|---|---|---|---|---|
+| corner (count_lo, count_hi) | 99,981 | 99,967 | 0 | 14 |
+| Q (ratio_lo, ratio_hi) | 100,000 | 100,000 | 0 | 0 |
+| both | 99,981 | 99,967 | 0 | 14 |
+
+![Counts and count ratios of the population with the limits](count_histogram.png)
+
+Every misclassified part of the plain population, by both screens:
+
+| part | kind | lowest f3db (MHz) | at | highest f3db (MHz) | at | Q range | count1 | count2 | x_res | x_cap | x_fet |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 2943 | loss | 1.25714 | 1.18722 | 125 C, 1.62 V | 1.29255 | -40 C, 1.8 V | 1.23467 | 2592 | -1.435 | -3.964 | +0.866 |
-| 5560 | loss | 0.79765 | 0.75336 | 125 C, 1.62 V | 0.82011 | -40 C, 1.8 V | 0.78507 | 4076 | +2.950 | +2.237 | +0.511 |
-| 31104 | loss | 0.80095 | 0.75642 | 125 C, 1.62 V | 0.82349 | -40 C, 1.8 V | 0.78467 | 4078 | +1.810 | +3.641 | -1.077 |
-| 37433 | loss | 0.79450 | 0.75040 | 125 C, 1.62 V | 0.81687 | -40 C, 1.8 V | 0.78315 | 4086 | +2.357 | +2.921 | +2.202 |
-| 39632 | loss | 1.25371 | 1.18392 | 125 C, 1.62 V | 1.28904 | -40 C, 1.8 V | 1.23980 | 2581 | -2.600 | -2.619 | +0.186 |
-| 49458 | loss | 0.80033 | 0.75590 | 125 C, 1.62 V | 0.82286 | -40 C, 1.8 V | 0.78611 | 4071 | +3.416 | +1.720 | +0.735 |
-| 50793 | loss | 1.25355 | 1.18377 | 125 C, 1.62 V | 1.28886 | -40 C, 1.8 V | 1.23524 | 2591 | -3.068 | -1.940 | +0.747 |
-| 52720 | loss | 1.26307 | 1.19259 | 125 C, 1.62 V | 1.29865 | -40 C, 1.8 V | 1.24475 | 2570 | -2.031 | -3.309 | -2.692 |
-| 67950 | loss | 0.79517 | 0.75099 | 125 C, 1.62 V | 0.81754 | -40 C, 1.8 V | 0.78015 | 4102 | +2.787 | +2.624 | -0.536 |
-| 70359 | loss | 0.80112 | 0.75664 | 125 C, 1.62 V | 0.82366 | -40 C, 1.8 V | 0.78560 | 4073 | +2.222 | +3.024 | +1.665 |
-| 76170 | loss | 1.25126 | 1.18160 | 125 C, 1.62 V | 1.28652 | -40 C, 1.8 V | 1.23652 | 2588 | -2.975 | -2.052 | +0.220 |
-| 77547 | loss | 0.79830 | 0.75396 | 125 C, 1.62 V | 0.82077 | -40 C, 1.8 V | 0.78625 | 4070 | +2.514 | +2.686 | +0.337 |
-| 97242 | loss | 1.25612 | 1.18615 | 125 C, 1.62 V | 1.29150 | -40 C, 1.8 V | 1.23870 | 2584 | -3.603 | -1.207 | +0.042 |
+| 2943 | loss | 1.18742 | 125 C, 1.62 V | 1.29277 | -40 C, 1.8 V | 0.7156 to 0.7194 | 2577 | 3723 | -1.435 | -3.964 | +0.866 |
+| 5560 | loss | 0.75329 | 125 C, 1.62 V | 0.82002 | -40 C, 1.8 V | 0.7132 to 0.7170 | 4054 | 5904 | +2.950 | +2.237 | +0.511 |
+| 22230 | loss | 0.75677 | 125 C, 1.62 V | 0.82384 | -40 C, 1.8 V | 0.7150 to 0.7187 | 4045 | 5859 | +3.254 | +1.918 | -1.218 |
+| 31104 | loss | 0.75651 | 125 C, 1.62 V | 0.82358 | -40 C, 1.8 V | 0.7168 to 0.7206 | 4056 | 5854 | +1.810 | +3.641 | -1.077 |
+| 37433 | loss | 0.75011 | 125 C, 1.62 V | 0.81655 | -40 C, 1.8 V | 0.7120 to 0.7158 | 4064 | 5934 | +2.357 | +2.921 | +2.202 |
+| 39632 | loss | 1.18348 | 125 C, 1.62 V | 1.28855 | -40 C, 1.8 V | 0.7102 to 0.7140 | 2567 | 3761 | -2.600 | -2.619 | +0.186 |
+| 49458 | loss | 0.75596 | 125 C, 1.62 V | 0.82292 | -40 C, 1.8 V | 0.7147 to 0.7186 | 4049 | 5875 | +3.416 | +1.720 | +0.735 |
+| 50793 | loss | 1.18377 | 125 C, 1.62 V | 1.28885 | -40 C, 1.8 V | 0.7131 to 0.7169 | 2576 | 3743 | -3.068 | -1.940 | +0.747 |
+| 52720 | loss | 1.19241 | 125 C, 1.62 V | 1.29845 | -40 C, 1.8 V | 0.7130 to 0.7167 | 2557 | 3723 | -2.031 | -3.309 | -2.692 |
+| 67950 | loss | 0.75112 | 125 C, 1.62 V | 0.81768 | -40 C, 1.8 V | 0.7157 to 0.7195 | 4080 | 5890 | +2.787 | +2.624 | -0.536 |
+| 70359 | loss | 0.75684 | 125 C, 1.62 V | 0.82387 | -40 C, 1.8 V | 0.7160 to 0.7199 | 4050 | 5861 | +2.222 | +3.024 | +1.665 |
+| 76170 | loss | 1.18114 | 125 C, 1.62 V | 1.28602 | -40 C, 1.8 V | 0.7107 to 0.7145 | 2573 | 3771 | -2.975 | -2.052 | +0.220 |
+| 77547 | loss | 0.75381 | 125 C, 1.62 V | 0.82060 | -40 C, 1.8 V | 0.7127 to 0.7165 | 4048 | 5897 | +2.514 | +2.686 | +0.337 |
+| 97242 | loss | 1.18593 | 125 C, 1.62 V | 1.29126 | -40 C, 1.8 V | 0.7125 to 0.7163 | 2570 | 3744 | -3.603 | -1.207 | +0.042 |
 
 Every part's draws reproduce it: `population.draw` with the same seed and part index.
 
+## Escape and yield loss
+
+Over the strata, for each guard band (in sigmas of the ratio behind each limit), with the tester's shift in every one. Escape per passed part and yield loss per good part are in ppm, escape per bad part in %, each with its 95 % upper bound; the last column counts the drawn parts, plain and tails together.
+
+| Guard | Screen | Counts | Ratios | Escape per passed part (ppm) | Escape per bad part | Yield loss (ppm) | Escapes / losses / bad, drawn |
+|---|---|---|---|---|---|---|---|
+| 0 | corner (count_lo, count_hi) | 2564..4068 |  | 4.96 (at most 11.63) | 2.591 % (at most 6.334 %) | 26.25 (at most 33.38) | 122 / 662 / 23183 |
+| 0 | Q (ratio_lo, ratio_hi) |  | 5571..6862 | 0.00 (at most 0.03) | no bad part drawn | 0.00 (at most 0.03) | 0 / 0 / 0 |
+| 0 | both | 2564..4068 | 5571..6862 | 4.96 (at most 11.63) | 2.591 % (at most 6.334 %) | 26.25 (at most 33.38) | 122 / 662 / 23183 |
+| 1 | corner (count_lo, count_hi) | 2571..4058 |  | 0.68 (at most 6.02) | 0.355 % (at most 3.281 %) | 60.36 (at most 69.77) | 17 / 1504 / 23183 |
+| 1 | Q (ratio_lo, ratio_hi) |  | 5587..6843 | 0.00 (at most 0.03) | no bad part drawn | 0.00 (at most 0.03) | 0 / 0 / 0 |
+| 1 | both | 2571..4058 | 5587..6843 | 0.68 (at most 6.02) | 0.355 % (at most 3.281 %) | 60.36 (at most 69.77) | 17 / 1504 / 23183 |
+| 2 | corner (count_lo, count_hi) | 2577..4047 |  | 0.04 (at most 4.95) | 0.021 % (at most 2.697 %) | 101.69 (at most 112.85) | 1 / 2511 / 23183 |
+| 2 | Q (ratio_lo, ratio_hi) |  | 5602..6824 | 0.00 (at most 0.03) | no bad part drawn | 0.00 (at most 0.03) | 0 / 0 / 0 |
+| 2 | both | 2577..4047 | 5602..6824 | 0.04 (at most 4.95) | 0.021 % (at most 2.697 %) | 101.69 (at most 112.85) | 1 / 2511 / 23183 |
+| 3 | corner (count_lo, count_hi) | 2584..4036 |  | 0.00 (at most 4.86) | 0.000 % (at most 2.648 %) | 154.48 (at most 167.35) | 0 / 3755 / 23183 |
+| 3 | Q (ratio_lo, ratio_hi) |  | 5618..6806 | 0.00 (at most 0.03) | no bad part drawn | 0.00 (at most 0.03) | 0 / 0 / 0 |
+| 3 | both | 2584..4036 | 5618..6806 | 0.00 (at most 4.86) | 0.000 % (at most 2.648 %) | 154.48 (at most 167.35) | 0 / 3755 / 23183 |
+
+The project's goal is an escape bound below 10 ppm at a yield loss below 100 ppm. With both screens at 3 sigma the escape per passed part is at most 4.86 ppm and the yield loss 154.5 ppm (at most 167.3 ppm), so the goal is not met there. Both bounds meet it with a guard band of 1 sigma.
+
+Q moves with the mismatch alone: every R and every C of the network are ratios of like units, and the process moves them together. Its spread over the plain population is 0.267 % at the tester's condition, so no box holds a part outside the Q window, and the Q screen's escape per passed part is bounded by the boxes alone. Parts outside the Q window lie tens of sigmas out along Q's gradient in the mismatch terms (ln Q per sigma: r1 -0.00000, r2 -0.00042, r3 -0.00041, rq +0.00259, c1 +0.00003, c2 -0.00003). They are drawn there: the coordinate along the gradient from its normal tail beyond the typical part's distance to each end of the window, every other term from its own distribution. The escape per bad part among them follows, for the most likely way to a bad Q; the element table below gives the others.
+
+| Guard | Side | Distance (sigma) | Mass | Bad parts drawn | Passed | Escape per bad part |
+|---|---|---|---|---|---|---|
+| 0 | high | 31.2 | 1e-213 | 3919 | 0 | 0.000 % (at most 0.076 %) |
+| 0 | low | 41.2 | 1e-370 | 1142 | 0 | 0.000 % (at most 0.262 %) |
+| 1 | high | 31.2 | 1e-213 | 3919 | 0 | 0.000 % (at most 0.076 %) |
+| 1 | low | 41.2 | 1e-370 | 1142 | 0 | 0.000 % (at most 0.262 %) |
+| 2 | high | 31.2 | 1e-213 | 3919 | 0 | 0.000 % (at most 0.076 %) |
+| 2 | low | 41.2 | 1e-370 | 1142 | 0 | 0.000 % (at most 0.262 %) |
+| 3 | high | 31.2 | 1e-213 | 3919 | 0 | 0.000 % (at most 0.076 %) |
+| 3 | low | 41.2 | 1e-370 | 1142 | 0 | 0.000 % (at most 0.262 %) |
+
+## Tails
+
+Bad parts are rare, so the escape figure of the plain population is its own size, not the test's. The tails near both ends of the -3 dB window are therefore drawn on purpose and weighted back to the true distribution, as statistical blockade biases its draws toward the tails ("Analog and Mixed-Signal Test", section 5, Probabilistic Test Metrics Estimation).
+
+The corner moves with the RC product, so the passives' draws are turned into u, along the RC product (u > 0 with both passives high, a low f0), and v across it, both standard normal. The line of u is cut into strata. A stratum's mass is exact, and its parts are drawn from u's normal distribution within it and every other draw from its own distribution, so each stratum is a plain sample of itself. The plain population's parts join the stratum they fall in.
+
+Where the box of a stratum holds, no draws are needed. The box takes both ends of the stratum in u, v from -6 to +6 in seven steps, x_fet at -6, -3, 0, 3 and 6, and every mismatch term within 6 sigma, from each point's own figures and its sensitivity to each term, taken as linear. When every figure over the box stays in its window and passes every guard band's limits, the stratum adds at most its mass times the share of parts outside the box, 2.37e-08. The box of every level of u:
+
+| u | f3db (MHz) | Q | count1, true | ratio | good | passes (3 sigma) |
+|---|---|---|---|---|---|---|
+| -4.5 | 1.2203 to 1.5236 | 0.6986 to 0.7343 | 2223 to 2455 | 1.3895 to 1.5090 | no | no |
+| -4 | 1.1777 to 1.4628 | 0.6986 to 0.7342 | 2315 to 2544 | 1.3898 to 1.5095 | no | no |
+| -3.5 | 1.1373 to 1.4057 | 0.6986 to 0.7342 | 2410 to 2634 | 1.3902 to 1.5099 | no | no |
+| -3.25 | 1.1179 to 1.3785 | 0.6986 to 0.7342 | 2457 to 2680 | 1.3903 to 1.5102 | no | no |
+| -3 | 1.0990 to 1.3521 | 0.6986 to 0.7342 | 2506 to 2726 | 1.3904 to 1.5104 | no | no |
+| -2.75 | 1.0806 to 1.3265 | 0.6986 to 0.7342 | 2554 to 2773 | 1.3906 to 1.5106 | no | no |
+| -2.5 | 1.0626 to 1.3016 | 0.6986 to 0.7342 | 2603 to 2820 | 1.3907 to 1.5108 | no | yes |
+| -2.25 | 1.0451 to 1.2775 | 0.6985 to 0.7341 | 2652 to 2867 | 1.3908 to 1.5110 | yes | yes |
+| -2 | 1.0280 to 1.2540 | 0.6985 to 0.7341 | 2702 to 2915 | 1.3909 to 1.5112 | yes | yes |
+| +2 | 0.8026 to 0.9665 | 0.6985 to 0.7340 | 3510 to 3734 | 1.3928 to 1.5124 | yes | yes |
+| +2.25 | 0.7910 to 0.9530 | 0.6985 to 0.7339 | 3559 to 3789 | 1.3929 to 1.5124 | yes | yes |
+| +2.5 | 0.7797 to 0.9397 | 0.6985 to 0.7339 | 3610 to 3844 | 1.3931 to 1.5124 | yes | yes |
+| +2.75 | 0.7687 to 0.9268 | 0.6985 to 0.7339 | 3660 to 3899 | 1.3932 to 1.5125 | yes | yes |
+| +3 | 0.7579 to 0.9141 | 0.6985 to 0.7339 | 3711 to 3955 | 1.3933 to 1.5125 | yes | yes |
+| +3.25 | 0.7473 to 0.9016 | 0.6985 to 0.7339 | 3762 to 4011 | 1.3934 to 1.5125 | no | yes |
+| +3.5 | 0.7369 to 0.8894 | 0.6985 to 0.7339 | 3814 to 4068 | 1.3935 to 1.5125 | no | no |
+| +4 | 0.7168 to 0.8658 | 0.6985 to 0.7339 | 3918 to 4182 | 1.3938 to 1.5126 | no | no |
+| +4.5 | 0.6975 to 0.8431 | 0.6985 to 0.7339 | 4024 to 4297 | 1.3940 to 1.5126 | no | no |
+
+| Stratum of u | Mass | Bounded by | Parts |
+|---|---|---|---|
+| -inf to -4.5 | 3.398e-06 | drawn | 5000 |
+| -4.5 to -4 | 2.827e-05 | drawn | 5003 |
+| -4 to -3.5 | 2.010e-04 | drawn | 5020 |
+| -3.5 to -3.25 | 3.444e-04 | drawn | 5033 |
+| -3.25 to -3 | 7.729e-04 | drawn | 7805 |
+| -3 to -2.75 | 1.630e-03 | drawn | 16476 |
+| -2.75 to -2.5 | 3.230e-03 | drawn | 32634 |
+| -2.5 to -2.25 | 6.015e-03 | drawn | 40550 |
+| -2.25 to -2 | 1.053e-02 | box |  |
+| -2 to 2 | 9.545e-01 | box |  |
+| 2 to 2.25 | 1.053e-02 | box |  |
+| 2.25 to 2.5 | 6.015e-03 | box |  |
+| 2.5 to 2.75 | 3.230e-03 | box |  |
+| 2.75 to 3 | 1.630e-03 | box |  |
+| 3 to 3.25 | 7.729e-04 | drawn | 7816 |
+| 3.25 to 3.5 | 3.444e-04 | drawn | 5035 |
+| 3.5 to 4 | 2.010e-04 | drawn | 5020 |
+| 4 to 4.5 | 2.827e-05 | drawn | 5003 |
+| 4.5 to inf | 3.398e-06 | drawn | 5000 |
+
+Each figure's bound splits its confidence evenly over the drawn strata. Escape per passed part and per bad part and yield loss per good part each take the upper bound of their numerator and the lower bound of their denominator, at 97.5 % each.
+
+## Q screen per element
+
+Each element of the typical part moved alone until the count ratio reaches a limit, in the study's own equations (model, 27 C, 1.8 V), with the Q error that the move causes (from the filter-mode poles). RY sets no Q, so its move is given alone.
+
+| Element | Factor | Limit reached | Q error (%) |
+|---|---|---|---|
+| R2 | 0.8820 | 5618 (1.3716) | +6.82 |
+| R2 | 1.2334 | 6806 (1.6616) | -10.36 |
+| R3 | 0.8794 | 5618 (1.3716) | +6.82 |
+| R3 | 1.2385 | 6806 (1.6616) | -10.36 |
+| RQ | 0.9472 | 6806 (1.6616) | -5.38 |
+| RQ | 1.0317 | 5618 (1.3716) | +3.24 |
+| C1 | 0.8070 | 6806 (1.6616) | -9.97 |
+| C1 | 1.1362 | 5618 (1.3716) | +6.47 |
+| C2 | 0.8807 | 5618 (1.3716) | +6.77 |
+| C2 | 1.2353 | 6806 (1.6616) | -10.27 |
+| RY | 0.9419 | 5618 (1.3716) | none |
+| RY | 1.1252 | 6806 (1.6616) | none |
+
+RQ reads about twice as strongly as R2, R3, C1 and C2, because RQ and RY take their difference in setting 2, so no pair of ratio limits is Q +- 10 % for every element. Beside the transistors, the same moves as CI's qscreen bench at da50506 (README, "Q screen" table, rows q_sign_* and q_high_reads, q_low_reads, transistors at tt, ss_cold and ff_hot), timed in full in the model's equations at tt:
+
+| Row | Move | Q error (%) | Model, tt | Transistors, tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| q_sign_rq | RQ x 0.9 | -10.2 | +40.8% | +39.8, +39.4, +39.4% |
+| q_sign_r2 | R2 x 0.8 | +12.5 | -9.8% | -9.6, -9.6, -9.4% |
+| q_sign_r3 | R3 x 0.8 | +12.2 | -9.6% | -9.5, -9.5, -9.3% |
+| q_sign_c1 | C1 x 1.2 | +9.4 | -6.3% | -6.1, -6.0, -6.2% |
+| q_sign_c2 | C2 x 1.2 | -8.9 | +10.2% | +9.9, +9.8, +10.3% |
+| q_high_reads | RQ x 1.1 | +10.2 | 1.262 | 1.256, 1.260, 1.251 |
+| q_low_reads | C1 x 0.81 | -9.8 | 1.635 | 1.612, 1.614, 1.611 |
+
+The typical part's ratio reads 1.4517 through the study's shift and map, and 1.4570 timed in full in the model's equations.
+
+## Model and transistors
+
+Each model bench run gives the fitted model's and the transistors' -3 dB corner and frequency of each setting. A part's figure from the model's equations is multiplied by the transistors' figure over the model's, drawn over the process with x_fet like a transistor parameter, moved to each condition and, where the inputs hold runs with both passives high and low, drawn over the passives along (x_res + x_cap) / 2.
+
+The inputs hold no run with the passives high or low, so the map follows x_fet and the condition alone and the passives are left at typical in it.
+
+Each check corner is rebuilt through the population's own path (process and passives at 3 sigma, moved to the corner's temperature and supply) and set against the transistors in the model bench's run there. Errors in %:
+
+| Corner | f3db rebuilt (MHz) | f3db, transistors (MHz) | f3db | fosc1 | fosc2 | ratio |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.7997 | 0.7989 | +0.102 | +0.716 | +0.431 | +0.283 |
+| ff_hot | 1.2342 | 1.2343 | -0.008 | +0.533 | -0.156 | +0.691 |
+
+The inputs hold no model bench run at slow_hot, fast_hot_low_supply, fast_cold, slow_passives_low, fast_passives_high, so the map is not checked there.
+
+## Agreement of the equations
+
+tests/test_study_model.py holds the study's equations to the compiled model in ngspice within 0.02 % in the corner and in each setting's frequency, with the inputs' fitted parameters (setting 1 at tt, ss_nominal, ff_nominal, ss_cold and ff_hot, setting 2 at tt and ss_cold).
+
+The study's equations with each run's fitted parameters, the corner from the filter-mode response and each setting's frequency timed in full, against what the model bench printed for the compiled model in the same run (%):
+
+| Run | f3db | fosc1 | fosc2 | ratio |
+|---|---|---|---|---|
+| tt | +0.002 | +0.571 | +0.170 | +0.401 |
+| ss_nominal | +0.002 | +0.559 | +0.165 | +0.394 |
+| ff_nominal | +0.003 | +0.583 | +0.172 | +0.410 |
+| tt_cold_low_supply | +0.001 | +0.648 | +0.201 | +0.446 |
+| tt_cold | +0.001 | +0.606 | +0.189 | +0.416 |
+| tt_cold_high_supply | +0.001 | +0.572 | +0.179 | +0.391 |
+| tt_low_supply | +0.002 | +0.603 | +0.180 | +0.423 |
+| tt_high_supply | +0.002 | +0.545 | +0.163 | +0.383 |
+| tt_hot_low_supply | +0.001 | +0.565 | +0.163 | +0.401 |
+| tt_hot | +0.001 | +0.540 | +0.150 | +0.390 |
+| tt_hot_high_supply | +0.001 | +0.519 | +0.143 | +0.375 |
+| ss_cold | +0.001 | +0.624 | +0.193 | +0.428 |
+| ff_hot | +0.001 | +0.560 | +0.162 | +0.397 |
+
+The equations read setting 1 higher than the printed figures in every run. R1 is open in test mode in the equations and in the model today, and was closed in the model when these inputs were made, so the inputs must be made again (`make study_inputs`) before the limits stand.
+
+The harmonic shift over the grid of x_res and x_fet lies between -0.251 and -0.188 % in setting 1 and between -2.553 and -2.222 % in setting 2, and setting 2's own term over RQ from x 0.9 to x 1.1 between +0.000 and +0.217 %. On 6 parts drawn at random, with their capacitors and mismatch, the interpolated frequency differs from a full integration by at most 0.0007 % in setting 1 and 0.0253 % in setting 2.
+
 ## Temperature and supply
 
-The network's resistors follow R(T) of one unit (res_high_po, W = 2.85 um, L = 16.32 um) from the resistor_unit bench, the capacitors and every transistor parameter of the model follow the model bench's fits at tt from 27 C and 1.8 V to each condition, and the OTAs' GBW follows the fits' GBW times RC over each part's own RC. The table gives the typical part.
+The network's resistors follow R(T) of one unit from the resistor_unit bench, the capacitors and every transistor parameter follow the model bench's fits at tt from 27 C and 1.8 V to each condition, and GBW follows the fits' GBW times RC over each part's own RC. The unit's map differs by at most 1.3e-04 between its sheet corners. The typical part:
 
-| Condition | R(T) / R(27 C) | f3db (MHz) | f3db / f3db at 27 C, 1.8 V | model_f3db of the run (%) |
+| Condition | R(T) / R(27 C) | f3db (MHz) | over 27 C, 1.8 V | Q |
 |---|---|---|---|---|
-| -40 C, 1.62 V | 0.97313 | 1.01762 | 1.02782 | -0.379 |
-| -40 C, 1.8 V | 0.97313 | 1.01794 | 1.02815 | -0.345 |
-| -40 C, 1.98 V | 0.97313 | 1.01774 | 1.02795 | -0.322 |
-| 27 C, 1.62 V | 1.00000 | 0.98993 | 0.99986 | -0.354 |
-| 27 C, 1.8 V | 1.00000 | 0.99007 | 1.00000 | -0.327 |
-| 27 C, 1.98 V | 1.00000 | 0.98993 | 0.99986 | -0.314 |
-| 125 C, 1.62 V | 1.05793 | 0.93502 | 0.94440 | -0.328 |
-| 125 C, 1.8 V | 1.05793 | 0.93524 | 0.94462 | -0.310 |
-| 125 C, 1.98 V | 1.05793 | 0.93520 | 0.94458 | -0.302 |
-
-The unit's R(T) / R(27 C) is 0.9731 at -40 C and 1.0579 at 125 C, against 0.9656 and 1.0504 from the body's tc1 alone. In the kit's continuous models, which signoff simulates, the body also has tc2 = 1.22e-6/K^2 (tnom 30 C) and the heads have no temperature coefficient, so the heads dilute the body's drift by their share of the unit. The map differs by at most 1.3e-04 between the runs at typical, high and low sheet resistance, so one map serves every part.
-
-The model bench's fits at the two signoff corners check that process, passives, temperature and supply can be combined this way. Each corner is rebuilt from the process runs at 27 C (x_fet = -3 for ss, +3 for ff), the passives at 3 sigma, and the drift at tt:
-
-| Corner | rebuilt, model (MHz) | fitted model at the corner (MHz) | rebuilt, transistors (MHz) | transistors at the corner (MHz) |
-|---|---|---|---|---|
-| ss_cold | 0.79671 | 0.79559 | 0.79972 | 0.79890 |
-| ff_hot | 1.23058 | 1.23061 | 1.23424 | 1.23434 |
+| -40 C, 1.62 V | 0.97313 | 1.01762 | 1.02782 | 0.7179 |
+| -40 C, 1.8 V | 0.97313 | 1.01794 | 1.02815 | 0.7167 |
+| -40 C, 1.98 V | 0.97313 | 1.01774 | 1.02795 | 0.7157 |
+| 27 C, 1.62 V | 1.00000 | 0.98993 | 0.99986 | 0.7166 |
+| 27 C, 1.8 V | 1.00000 | 0.99007 | 1.00000 | 0.7157 |
+| 27 C, 1.98 V | 1.00000 | 0.98993 | 0.99986 | 0.7149 |
+| 125 C, 1.62 V | 1.05793 | 0.93502 | 0.94440 | 0.7153 |
+| 125 C, 1.8 V | 1.05793 | 0.93524 | 0.94462 | 0.7147 |
+| 125 C, 1.98 V | 1.05793 | 0.93520 | 0.94458 | 0.7141 |
 
 ## Population
 
-The global spread puts the kit's corners at 3 sigma. The kit's own Monte Carlo sheet resistance sigma is 3.5 %, which would put its corners near 4 sigma, so this population is wider than the kit's. Resistors and capacitors are drawn apart, and every transistor parameter of the model moves with one draw x_fet toward its value in the ss run (x_fet = -3) or the ff run (x_fet = +3), both at 27 C and 1.8 V with typical passives. The OTAs' GBW follows 1/RC from the beta multiplier, so GBW times RC is spread and each part's GBW is that over its own RC. The output common mode vcm is VDD/2 and moves with the supply alone.
+The global spread puts the kit's corners at 3 sigma, which makes this population wider than the kit's own Monte Carlo (sheet resistance sigma 3.5 %). Resistors and capacitors are drawn apart, and every transistor parameter of the model moves with one draw x_fet toward its value in the ss run (x_fet = -3) or the ff run (x_fet = +3), both at 27 C and 1.8 V with typical passives. The OTAs' GBW follows 1/RC from the beta multiplier.
 
 | Spread | Sigma |
 |---|---|
@@ -93,34 +254,35 @@ The global spread puts the kit's corners at 3 sigma. The kit's own Monte Carlo s
 | r1, mismatch | 0.0797 % |
 | r2, mismatch | 0.0797 % |
 | r3, mismatch | 0.0797 % |
-| rq, mismatch | 0.2363 % |
+| rq, mismatch | 0.2548 % |
 | rx, mismatch | 0.0520 % |
+| ry, mismatch | 0.0673 % |
+| rx2, mismatch | 0.0797 % |
+| rl, mismatch | 0.1127 % |
 | c1, mismatch | 0.0053 % |
 | c2, mismatch | 0.0053 % |
 
-Mismatch of the network comes from the kit's coefficients for each unit (body, head and MIM area) and the number of units in each element: ten units of W = 2.85 um, L = 16.32 um in R1, R2 and R3, seven in RQ, seven segments of W = 1.41 um, L = 85.65 um in RX and four MIM units in C1 and C2. The differential half circuit sees the mean of the two sides.
+Mismatch of the network comes from the kit's coefficients for each unit and the number of units in each element (ten in R1, R2, R3 and RX2, seven in RQ, fourteen in RY, five in RL, seven RX segments, four MIM units in C1 and C2), halved in variance for the differential half circuit. The osc bench's fixed-seed run of 16 samples at tt has fosc / f3db with a relative sigma of 0.181 % (0.259 % at the upper 95 % bound, sqrt(15 / chi2) = 1.437 times). The network alone gives 0.110 %, and the rest is drawn as an extra sigma of 0.236 % on RQ, added to its own in quadrature, which moves the corner as the OTAs' excess phase does. In setting 2 it moves the ratio as an RQ error would, so the population's count ratio has a relative sigma of 0.522 % over every spread, against 0.31 % over the qratio bench's 16 mismatch samples at tt (README, "Q screen" table, row q_ratio_mismatch, transistors).
 
-The transistors' mismatch is taken from the osc bench's fixed-seed run of 16 samples at tt, whose fosc / f3db has a relative sigma of 0.181 % (0.259 % at the upper 95 % bound). The network's mismatch alone gives 0.110 % in the model. The rest is drawn as an extra sigma of 0.236 % on rq, which moves the corner 0.99 times as much and leaves the oscillation in place, as the OTAs' excess phase does. The same run's mean fosc / f3db is 0.98345, -0.000 % from the population's median at 27 C and 1.8 V.
+## Tests of the study
 
-## Model and transistors
+tests/test_study.py and tests/test_study_rules.py hold known answers of the limit rules, the mismatch bound, the harmonic shift, the transistors' map, the corner check and the tails, and refuse an input file whose command names another run. `make study_mutations` runs them against each mutation of the study's code on a scratch copy:
 
-Each model bench run gives the fitted model's and the transistors' -3 dB corner and oscillation frequency. A part's corner and oscillation from the model's equations are multiplied by the transistors' figure over the model's, drawn over the process with x_fet like a transistor parameter and, for the corner, moved to each condition. The good or bad call and the count then rest on the transistors' figures, and the model carries the spread between the runs. The rows model_fosc (3 %) and model_f3db (1 %) hold the model itself.
+<!-- written by study/mutations.py (make study_mutations) -->
 
-| Run | transistors / model, f3db | transistors / model, fosc |
-|---|---|---|
-| tt | 1.00328 | 0.99915 |
-| ss_nominal | 1.00325 | 0.99911 |
-| ff_nominal | 1.00323 | 0.99919 |
-| tt_cold_low_supply | 1.00381 | 0.99997 |
-| tt_cold | 1.00346 | 0.99949 |
-| tt_cold_high_supply | 1.00323 | 0.99922 |
-| tt_low_supply | 1.00355 | 0.99948 |
-| tt_high_supply | 1.00315 | 0.99892 |
-| tt_hot_low_supply | 1.00329 | 0.99921 |
-| tt_hot | 1.00311 | 0.99897 |
-| tt_hot_high_supply | 1.00302 | 0.99876 |
-| ss_cold | 1.00417 | 1.00037 |
-| ff_hot | 1.00304 | 0.99877 |
+| Mutation | Tests that fail on it |
+|---|---|
+| guard band 3 to 0 sigma | test_count_rule_in_the_other_order_of_conditions, test_count_rule_of_a_known_population, test_count_rule_takes_the_tester_shift_inwards, test_ratio_rule_of_a_known_population |
+| guard band 3 to 6 sigma | test_count_rule_in_the_other_order_of_conditions, test_count_rule_of_a_known_population, test_count_rule_takes_the_tester_shift_inwards, test_ratio_rule_of_a_known_population |
+| the two medians swapped in the count limits | test_count_rule_in_the_other_order_of_conditions, test_count_rule_of_a_known_population, test_count_rule_of_each_guard_band, test_count_rule_takes_the_tester_shift_inwards |
+| the two medians swapped in the ratio limits | test_ratio_rule_of_a_known_population |
+| chi-square bound turned from upper to lower | test_extra_mismatch_from_the_bound, test_mismatch_bound_of_sixteen_samples |
+| harmonic shift divided instead of multiplied | test_shift_multiplies_the_linear_frequency |
+| transistor ratio inverted | test_map_defaults_to_the_tester, test_map_over_the_passives, test_model_figures_scaled_to_the_transistors, test_transistor_ratio_is_transistors_over_model |
+| tester at -40 C (its condition) | test_good_part_at_every_temperature_and_supply, test_map_defaults_to_the_tester, test_tester_is_at_27_c_and_1v8 |
+| tester at -40 C (the harmonic shift's temperature) | test_tester_is_at_27_c_and_1v8 |
+| extra RQ mismatch dropped | test_extra_mismatch_from_the_bound |
+| input file tt_cold.txt holding the run at tt_hot | test_study_inputs_hold_their_own_runs |
 
 ## Inputs
 
@@ -150,15 +312,10 @@ resistor_unit.csv holds the resistance of one network unit and one RX segment th
 
 osc_mismatch.csv holds f3db_mhz from the ac part and osc_mhz and osc_error_pct from the post script of each sample of `signoff sim signoff/biquad.toml osc --corner tt --samples 16 -j 2`.
 
-## Agreement of the equations
-
-The harmonic shift over the grid of x_res and x_fet from -4.5 to 4.5 lies between -0.248 % and -0.185 %. On 8 parts drawn at random, with their capacitors and mismatch, the interpolated frequency differs from a full integration by at most 0.0012 %.
-
-The equations are checked against the compiled model in ngspice by tests/test_study_model.py.
-
 ## Limits of the study
 
-- The transistors' process spread is one draw at 27 C and 1.8 V, and the drift over temperature and supply is taken at tt and applied to every part. The rebuilt signoff corners above show how well the two combine.
-- Temperature and supply are judged at their ends and at 27 C and 1.8 V. R(T) of the unit rises monotonically over the range, so the corner's extremes lie at the ends.
-- The count holds the one-count quantisation of the start phase and no comparator noise or jitter.
-- The transistors' mismatch enters as one extra term on rq, sized from 16 samples.
+- The transistors' process spread is one draw at 27 C and 1.8 V, and the drift over temperature and supply is taken at tt and applied to every part.
+- Q is the model's, not mapped to the transistors; the model's corner is 0.3 to 0.4 % below the transistors' in every run, which the corner's map carries.
+- The count holds the one-count quantisation of each start phase and no comparator noise or jitter.
+- The transistors' mismatch enters as one extra term on RQ, sized from 16 samples of setting 1 and the filter.
+- The boxes take every figure as monotonic in u and linear in each mismatch term.
