@@ -139,10 +139,10 @@ def outcome_section(s):
     return [
         "## Escape and yield loss",
         "",
-        "Over the strata, for each guard band (in sigmas of the ratio behind each limit), with the "
-        "tester's shift in every one. Escape per passed part and yield loss per good part are in "
-        "ppm, escape per bad part in %, each with its 95 % upper bound; the last column counts the "
-        "drawn parts, plain and tails together.",
+        "The table gives the figures over the strata for each guard band (in sigmas of the ratio "
+        "behind each limit), each with the tester's shift. Escape per passed part and yield loss "
+        "per good part are in ppm and escape per bad part in %, each with its 95 % upper bound. "
+        "The last column counts the drawn parts, plain and tails together.",
         "",
         table(["Guard", "Screen", "Counts", "Ratios", "Escape per passed part (ppm)", "Escape per bad part",
                 "Yield loss (ppm)", "Escapes / losses / bad, drawn"], rows),
@@ -156,6 +156,7 @@ def outcome_section(s):
 
 
 def q_tail_lines(s):
+    tester_q = s["plain"]["q"][:, list(CONDITIONS).index(TESTER)]
     rows = []
     for guard in limits.GUARDS:
         for figures, (value, bound, hits, trials) in zip(s["q_figures"], s["q_outcomes"][guard]):
@@ -165,14 +166,14 @@ def q_tail_lines(s):
     return [
         "Q moves with the mismatch alone: every R and every C of the network are ratios of like "
         "units, and the process moves them together. Its spread over the plain population is "
-        f"{100 * np.std(s['plain']['q'][:, list(CONDITIONS).index(TESTER)]) / np.mean(s['plain']['q'][:, list(CONDITIONS).index(TESTER)]):.3f} % "
+        f"{100 * np.std(tester_q) / np.mean(tester_q):.3f} % "
         "at the tester's condition, so no box holds a part outside the Q window, and the Q "
         "screen's escape per passed part is bounded by the boxes alone. Parts outside the Q window "
         "lie tens of sigmas out along Q's gradient in the mismatch terms (ln Q per sigma: "
         f"{gradient}). They are drawn there: the coordinate along the gradient from its normal "
         "tail beyond the typical part's distance to each end of the window, every other term from "
         "its own distribution. The escape per bad part among them follows, for the most likely "
-        "way to a bad Q; the element table below gives the others.",
+        "way to a bad Q. The element table below gives the others.",
         "",
         table(["Guard", "Side", "Distance (sigma)", "Mass", "Bad parts drawn", "Passed", "Escape per bad part"], rows),
         "",
@@ -198,6 +199,8 @@ def _network_text(network):
 
 def write_report(path, s):
     data = s["data"]
+    errors = [100 * (values["f3db_model_mhz"] / values["f3db_transistor_mhz"] - 1) for values in data["runs"].values()]
+    corner_errors = (min(errors), max(errors))
     lines = [
         f"<!-- written by {s['generator']} from the files in study/inputs; edit those, not this -->",
         "",
@@ -244,8 +247,9 @@ def write_report(path, s):
         "",
         "- The transistors' process spread is one draw at 27 C and 1.8 V, and the drift over "
         "temperature and supply is taken at tt and applied to every part.",
-        "- Q is the model's, not mapped to the transistors; the model's corner is 0.3 to 0.4 % "
-        "below the transistors' in every run, which the corner's map carries.",
+        "- Q is the model's and is not mapped to the transistors. The model's corner differs from "
+        f"the transistors' by {corner_errors[0]:+.2f} to {corner_errors[1]:+.2f} % over the runs, which "
+        "the corner's map carries.",
         "- The count holds the one-count quantisation of each start phase and no comparator noise "
         "or jitter.",
         "- The transistors' mismatch enters as one extra term on RQ, sized from 16 samples of "

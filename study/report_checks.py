@@ -66,10 +66,10 @@ def element_section(s):
     check = []
     for row in s["qscreen_rows"]:
         unit = "%" if row["kind"] == "move" else ""
-        fmt = "{:+.1f}" if row["kind"] == "move" else "{:.3f}"
+        pattern = "{:+.1f}" if row["kind"] == "move" else "{:.3f}"
         check.append([row["row"], f"{row['element'].upper()} x {row['factor']:g}", f"{100 * row['q_error']:+.1f}",
-                      fmt.format(row["model"]) + unit,
-                      ", ".join(fmt.format(value) for value in row["transistors"]) + unit])
+                      pattern.format(row["model"]) + unit,
+                      ", ".join(pattern.format(value) for value in row["transistors"]) + unit])
     return [
         "## Q screen per element",
         "",

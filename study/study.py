@@ -286,7 +286,8 @@ def main(argv=None):
     report.write_report(os.path.join(args.out, "report.md"), {
         "generator": GENERATOR, "seed": args.seed, "parts": args.parts, "data": data, "plain": plain,
         "verdict": verdict, "limit_sets": limit_sets, "chosen": chosen, "untested": untested,
-        "tester": shift, "extra_sigmas": extra_sigmas, "spread": spread, "tables": tables, "boxes": found, "outside": outside,
+        "tester": shift, "extra_sigmas": extra_sigmas, "spread": spread, "tables": tables, "boxes": found,
+        "outside": outside,
         "chosen_strata": chosen_strata,
         "outcomes": outcomes, "q_outcomes": q_outcomes, "q_figures": q_figures, "gradient": gradient,
         "stratum": stratum, "bounds": bounds, "typical_f3db": typical_f3db[0], "typical_q": typical_q[0],

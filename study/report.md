@@ -67,7 +67,7 @@ Every part's draws reproduce it: `population.draw` with the same seed and part i
 
 ## Escape and yield loss
 
-Over the strata, for each guard band (in sigmas of the ratio behind each limit), with the tester's shift in every one. Escape per passed part and yield loss per good part are in ppm, escape per bad part in %, each with its 95 % upper bound; the last column counts the drawn parts, plain and tails together.
+The table gives the figures over the strata for each guard band (in sigmas of the ratio behind each limit), each with the tester's shift. Escape per passed part and yield loss per good part are in ppm and escape per bad part in %, each with its 95 % upper bound. The last column counts the drawn parts, plain and tails together.
 
 | Guard | Screen | Counts | Ratios | Escape per passed part (ppm) | Escape per bad part | Yield loss (ppm) | Escapes / losses / bad, drawn |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Over the strata, for each guard band (in sigmas of the ratio behind each limit),
 
 The project's goal is an escape bound below 10 ppm at a yield loss below 100 ppm. With both screens at 3 sigma the escape per passed part is at most 4.86 ppm and the yield loss 154.5 ppm (at most 167.3 ppm), so the goal is not met there. Both bounds meet it with a guard band of 1 sigma.
 
-Q moves with the mismatch alone: every R and every C of the network are ratios of like units, and the process moves them together. Its spread over the plain population is 0.267 % at the tester's condition, so no box holds a part outside the Q window, and the Q screen's escape per passed part is bounded by the boxes alone. Parts outside the Q window lie tens of sigmas out along Q's gradient in the mismatch terms (ln Q per sigma: r1 -0.00000, r2 -0.00042, r3 -0.00041, rq +0.00259, c1 +0.00003, c2 -0.00003). They are drawn there: the coordinate along the gradient from its normal tail beyond the typical part's distance to each end of the window, every other term from its own distribution. The escape per bad part among them follows, for the most likely way to a bad Q; the element table below gives the others.
+Q moves with the mismatch alone: every R and every C of the network are ratios of like units, and the process moves them together. Its spread over the plain population is 0.267 % at the tester's condition, so no box holds a part outside the Q window, and the Q screen's escape per passed part is bounded by the boxes alone. Parts outside the Q window lie tens of sigmas out along Q's gradient in the mismatch terms (ln Q per sigma: r1 -0.00000, r2 -0.00042, r3 -0.00041, rq +0.00259, c1 +0.00003, c2 -0.00003). They are drawn there: the coordinate along the gradient from its normal tail beyond the typical part's distance to each end of the window, every other term from its own distribution. The escape per bad part among them follows, for the most likely way to a bad Q. The element table below gives the others.
 
 | Guard | Side | Distance (sigma) | Mass | Bad parts drawn | Passed | Escape per bad part |
 |---|---|---|---|---|---|---|
@@ -268,8 +268,6 @@ Mismatch of the network comes from the kit's coefficients for each unit and the 
 
 tests/test_study.py and tests/test_study_rules.py hold known answers of the limit rules, the mismatch bound, the harmonic shift, the transistors' map, the corner check and the tails, and refuse an input file whose command names another run. `make study_mutations` runs them against each mutation of the study's code on a scratch copy:
 
-<!-- written by study/mutations.py (make study_mutations) -->
-
 | Mutation | Tests that fail on it |
 |---|---|
 | guard band 3 to 0 sigma | test_count_rule_in_the_other_order_of_conditions, test_count_rule_of_a_known_population, test_count_rule_takes_the_tester_shift_inwards, test_ratio_rule_of_a_known_population |
@@ -287,8 +285,6 @@ tests/test_study.py and tests/test_study_rules.py hold known answers of the limi
 ## Inputs
 
 The model bench runs simulated the network with the study's units of W = 2.85 um, L = 16.32 um and RX segments of W = 1.41 um, L = 85.65 um.
-
-<!-- written by study/collect.py (make study_inputs) -->
 
 Each CORNER.txt holds the figures that the model bench printed at that corner, copied as printed, with its command in the first line. The process runs (tt, ss_nominal, ff_nominal) are at 27 C and 1.8 V with typical passives, the tt_* runs are tt at the ends of the temperature and supply range, and ss_cold and ff_hot are the signoff corners, which the study rebuilds as a check.
 
@@ -315,7 +311,7 @@ osc_mismatch.csv holds f3db_mhz from the ac part and osc_mhz and osc_error_pct f
 ## Limits of the study
 
 - The transistors' process spread is one draw at 27 C and 1.8 V, and the drift over temperature and supply is taken at tt and applied to every part.
-- Q is the model's, not mapped to the transistors; the model's corner is 0.3 to 0.4 % below the transistors' in every run, which the corner's map carries.
+- Q is the model's and is not mapped to the transistors. The model's corner differs from the transistors' by -0.42 to -0.30 % over the runs, which the corner's map carries.
 - The count holds the one-count quantisation of each start phase and no comparator noise or jitter.
 - The transistors' mismatch enters as one extra term on RQ, sized from 16 samples of setting 1 and the filter.
 - The boxes take every figure as monotonic in u and linear in each mismatch term.
