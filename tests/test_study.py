@@ -470,7 +470,7 @@ def test_missing_run_fails():
         population.check_parameters(values, twin.PARAMETERS)
 
 
-RUNS_TEXT = "osc_mismatch.csv holds ... of each sample of `signoff sim signoff/biquad.toml osc --corner tt --samples 16 -j 2`."
+RUNS_TEXT = "osc_mismatch.csv holds ... `signoff sim signoff/biquad.toml osc --corner tt --samples 16 -j 2`."
 
 
 def test_mismatch_record_needs_its_columns(tmp_path):

@@ -153,7 +153,8 @@ def test_extra_mismatch_adds_to_the_element_in_quadrature():
 def flat_tables(first, second):
     size = frequencies.GRID.size
     return {"first": np.full((size, size), first), "second": np.full((size, size), second),
-            "damping": np.ones(frequencies.DAMPING.size), "damping_ratio": 1.4 + 0.1 * np.arange(frequencies.DAMPING.size)}
+            "damping": np.ones(frequencies.DAMPING.size),
+            "damping_ratio": 1.4 + 0.1 * np.arange(frequencies.DAMPING.size)}
 
 
 def test_shift_multiplies_the_linear_frequency():
@@ -458,8 +459,8 @@ def test_mismatch_record_with_its_command_first(tmp_path):
     source = os.path.join(os.path.dirname(__file__), "..", "study", "inputs", "osc_mismatch.csv")
     body = open(source).read()
     path = tmp_path / "osc_mismatch.csv"
-    path.write_text("# osc bench, mismatch samples at tt: signoff sim signoff/biquad.toml osc --corner tt --samples 16\n"
-                    + body)
+    command = "signoff sim signoff/biquad.toml osc --corner tt --samples 16"
+    path.write_text(f"# osc bench, mismatch samples at tt: {command}\n" + body)
     f3db, fosc = records.read_mismatch(str(path), "")
     assert f3db.size == 16 and fosc[0] == pytest.approx(0.97324)
     path.write_text("# osc bench: signoff sim signoff/biquad.toml osc --corner ff_hot --samples 16\n" + body)
