@@ -19,7 +19,7 @@ CORNER_FILES = ("signoff/biquad.limits.toml", "sweeps/study.toml", "sweeps/cross
 CROSSINGS = ("slow_hot", "fast_hot_low_supply", "fast_cold", "slow_passives_low", "fast_passives_high")
 NOT_RUNS = ("network",)
 
-CORNER_WORD = re.compile(r"--corner[ =](\S+)")
+CORNER_WORD = re.compile(r"--corner[ =]([^\s`]+)")
 
 
 # CORNERS

@@ -1,4 +1,11 @@
+import os
+import sys
+
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+
+from ekv import limiter_current  # noqa: E402
 
 # Unknowns of the differential half circuit, in this order: VG1, OUT1, VG2, OUT2.
 VG1, OUT1, VG2, OUT2 = range(4)
@@ -220,21 +227,6 @@ def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
-def ekv(x):
-    half = np.asarray(x, dtype=float) / 2
-    return np.where(half > 40, half * half, np.log1p(np.exp(np.minimum(half, 40))) ** 2)
-
-
-def limiter_current(vout, vground, p, vt):
-    """Current of one side of the limiter from OUT1 into VG1."""
-    ref = p["vcm"]
-    pmos = p["lim_ip"] * (ekv((vout - ref - p["lim_vh"]) / (p["lim_np"] * vt))
-                          - ekv((vground - ref - p["lim_vh"]) / (p["lim_np"] * vt)))
-    nmos = p["lim_in"] * (ekv((ref + p["lim_vl"] - vout) / (p["lim_nn"] * vt))
-                          - ekv((ref + p["lim_vl"] - vground) / (p["lim_nn"] * vt)))
-    return pmos - nmos
-
-
 def _derivatives(p, vt, setting):
     """Right-hand side of the test-mode equations of one part. R1 is open in both settings."""
     g2 = 1 / (p["r2"] + p["rsw"])
@@ -248,8 +240,6 @@ def _derivatives(p, vt, setting):
     rate2 = 2 * np.pi * p["gbw_2"] / p["a0_2"]
     pole1 = 2 * np.pi * p["fp2_1"]
     pole2 = 2 * np.pi * p["fp2_2"]
-    second = {name: p[name] for name in ("vcm",)}
-    second.update({name: p[name.replace("lim_", "lim2_")] for name in LIMITER})
     tau = p["lim_tau"] if setting == SETTING_1 else max(p["lim2_tau"], SHORTEST_LAG)
 
     def derivatives(_, y):
@@ -269,8 +259,8 @@ def _derivatives(p, vt, setting):
             static_p = limiter_current(out1p, vg1p, p, vt)
             static_n = limiter_current(out1n, vg1n, p, vt)
         else:
-            static_p = limiter_current(outp - p["rl"] * limit_p, vg2p, second, vt)
-            static_n = limiter_current(outn - p["rl"] * limit_n, vg2n, second, vt)
+            static_p = limiter_current(outp - p["rl"] * limit_p, vg2p, p, vt, "lim2")
+            static_n = limiter_current(outn - p["rl"] * limit_n, vg2n, p, vt, "lim2")
         if tau > 0:
             dlimit_p, dlimit_n = (static_p - limit_p) / tau, (static_n - limit_n) / tau
         else:
