@@ -628,7 +628,7 @@ when the network changes.
        over the lowest corner of each part. The study's figures are scaled to the transistors'
        by each run's transistors-to-model ratio. The OTA's second pole, which sat at its bound,
        is dropped (design notes).
-     - study/report.md at the study's rework for the Q screen (below): limits 2584..4036, no
+     - study/report.md at the study's rework for the Q screen (below): limits 2583..4038, no
        escape in the plain population and 14 losses, every one listed. Known-answer tests of the
        good-part rule (tests/cases/good_parts.csv: good at 27 C and bad at 125 C, bad only at
        -40 C, bad only at 1.62 V, conditions in both orders) and of the limits from unequal ratios
@@ -665,12 +665,12 @@ when the network changes.
        whose box (both ends of the shell, v and x_fet to 6 sigma, every mismatch term to 6 sigma
        with linear sensitivities) holds every part good and passing add only their mass outside
        the box; every other shell gets 5,000 to 40,000 draws of its own, weighted by its exact
-       mass. Parts beyond the Q window are drawn along Q's gradient in the mismatch terms, 31 and
-       41 sigma out. Escape per passed part and per bad part and yield loss, with 95 % bounds, for
+       mass. Parts beyond the Q window are drawn along Q's gradient in the mismatch terms, 33 and
+       44 sigma out. Escape per passed part and per bad part and yield loss, with 95 % bounds, for
        guard bands of 0 to 3 sigma and for each screen ("Analog and Mixed-Signal Test", section 5).
      - study/report.md: at 3 sigma, escape per passed part at most 4.86 ppm, per bad part at most
-       2.65 %, yield loss 154.5 ppm (at most 167.3 ppm); at 0 sigma 4.96 ppm (at most 11.6 ppm),
-       so the bound now tells the guard bands apart. The goal (escape below 10 ppm at a loss below
+       2.65 %, yield loss 145.3 ppm (at most 157.9 ppm). At 0 sigma the escape reads 5.12 ppm (at
+       most 11.8 ppm), so the bound now tells the guard bands apart. The goal (escape below 10 ppm at a loss below
        100 ppm) is met with 1 sigma, not with 3 (signoff/pending). Known-answer tests of the
        strata, the truncated draws and the bounds.
    * - R22
@@ -680,9 +680,12 @@ when the network changes.
      - The map takes tt runs with both passives high and low at the condition's temperature, along
        (x_res + x_cap) / 2, and the study rebuilds every corner of the inputs, the five crossings
        among them, through the population's path and gives each one's error.
-     - study/report.md, "Model and transistors"; known-answer tests of the map over the passives
-       and of a rebuilt corner. The present inputs hold neither the passive runs nor the
-       crossings (signoff/pending).
+     - study/report.md, "Model and transistors", with the inputs' runs at tt with the passives
+       high and low at -40, 27 and 125 C and at the five crossings. Rebuilt there, the corner is
+       within -0.005 to +0.105 % of the transistors' and fosc1 within -0.17 to +0.27 %, while
+       fosc2 reads -0.99 to +0.82 % and the count ratio -0.54 to +0.86 % off, most at hot and low
+       supply. The ratio is read at 27 C. Known-answer tests of the map over the passives and of
+       a rebuilt corner.
    * - R23
      - The study counted every part at exactly 27.0 C and 1.8 V.
      - medium
@@ -926,8 +929,8 @@ other leaves as schematics.
        the ratio -13 %), against 0.6 to 1 % from R2, R3, C1 and C2. The bench moves every element: RQ +-10 %, R2 and R3 x0.8, C1 x0.81
        and x1.2, C2 x1.2 and x1.235.
      - qscreen at every corner; the study's element table (study/report.md, "Q screen per
-       element"): with ratio limits 5618..6806, RQ trips them at Q -5.4 and +3.2 %, R2, R3 and C2
-       near -10.3 and +6.8 %, C1 at -10.0 and +6.5 % (model).
+       element"): with ratio limits 5617..6811, RQ trips them at Q -5.4 and +3.3 %, R2, R3 and C2
+       near -10.3 and +6.9 %, C1 at -10.0 and +6.5 % (model).
    * - Q11
      - The counter has no second count and no ratio limits, so nothing checks the ratio's verdict.
      - medium

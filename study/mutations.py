@@ -10,7 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 GENERATOR = "study/mutations.py (make study_mutations)"
 TESTS = ("tests/test_study.py", "tests/test_study_rules.py")
-COPIED = ("study", "tests", "signoff", "sweeps", "spice")
+COPIED = ("study", "tests", "signoff", "sweeps", "spice", "model")
 # This test checks the list above against the code, which a mutation changes on purpose.
 DESELECTED = "tests/test_study_rules.py::test_every_mutation_finds_its_place_once"
 

@@ -344,21 +344,29 @@ and every misclassified part.
 
 | Limit | Value |
 |---|---|
-| count_lo | 2584 |
-| count_hi | 4036 |
-| ratio_lo, in units of 2^-12 | 5618 (1.3716) |
-| ratio_hi, in units of 2^-12 | 6806 (1.6616) |
+| count_lo | 2583 |
+| count_hi | 4038 |
+| ratio_lo, in units of 2^-12 | 5617 (1.3713) |
+| ratio_hi, in units of 2^-12 | 6811 (1.6628) |
 
-With both screens at the 3-sigma guard band the escape per passed part is at most 4.9 ppm (95 %
-bound) and the yield loss 154 ppm (at most 167 ppm). The project's goal of an escape bound below
-10 ppm at a yield loss below 100 ppm is met with a 1-sigma guard band (escape at most 6.0 ppm, loss
-60 ppm, at most 70 ppm) and not with the 3-sigma band. Q moves with the mismatch alone, so no part
-of the population leaves the Q window, and the ratio limits act as a defect screen: RQ trips them at
-Q errors of -5.4 and +3.2 %, and R2, R3, C1 and C2 at about -10 and +6.5 % (model). These figures
-are the model's with the inputs made before R1 opened in test mode, which read setting 1 about
-0.55 % slower than the model as it is now (study/report.md, "Agreement of the equations"), so the
-limits must be set again from remade inputs.
-Its inputs are the fitted parameters of the model bench's runs in sweeps/study.toml and at the
+| Guard band | Escape per passed part, 95 % bound | Escape per bad part, 95 % bound | Yield loss |
+|---|---|---|---|
+| 0 sigma | 5.1 ppm, at most 11.8 ppm | 2.7 %, at most 6.4 % | 24 ppm, at most 31 ppm |
+| 1 sigma | 0.6 ppm, at most 5.9 ppm | 0.3 %, at most 3.2 % | 58 ppm, at most 67 ppm |
+| 2 sigma | 0.1 ppm, at most 5.0 ppm | 0.04 %, at most 2.7 % | 97 ppm, at most 108 ppm |
+| 3 sigma (the limits above) | 0, at most 4.9 ppm | 0, at most 2.6 % | 145 ppm, at most 158 ppm |
+
+The figures are for both screens. The project's goal of an escape bound below 10 ppm at a yield
+loss below 100 ppm is met with a 1-sigma guard band and not with the 3-sigma band of the limits.
+Q moves with the mismatch alone, so no drawn part leaves the Q window except those drawn beyond it
+on purpose, and none of those passes. The ratio limits therefore act as a defect screen: RQ trips
+them at Q errors of -5.4 and +3.3 %, and R2, R3, C1 and C2 at about -10 and +6.5 % (model). The
+study's equations follow the compiled model within 0.06 % in every run of the inputs. Rebuilt at
+the five crossings, the corner is within 0.11 % of the transistors', while the count ratio is off
+by -0.54 to +0.86 %, most at hot and low supply, where setting 2 does not follow the study's
+product of process and condition. The tester reads the ratio at 27 C, where the map holds.
+
+The study's inputs are the fitted parameters of the model bench's runs in sweeps/study.toml and at the
 crossings, the resistor unit's run and the osc bench's mismatch run (`make study_inputs`), copied
 into study/inputs/, each file with its own command in its first line.
 

@@ -107,21 +107,20 @@ condition. A part passes when count_lo <= count1 <= count_hi and count1 ratio_lo
 
 | Limit | Value |
 |---|---|
-| count_lo | 2584 |
-| count_hi | 4036 |
-| ratio_lo | 5618 (1.3716) |
-| ratio_hi | 6806 (1.6616) |
+| count_lo | 2583 |
+| count_hi | 4038 |
+| ratio_lo | 5617 (1.3713) |
+| ratio_hi | 6811 (1.6628) |
 
 | Figure, both screens | Study | 95 % upper bound |
 |---|---|---|
 | test escape, per passed part | 0 ppm | 4.86 ppm |
 | test escape, per bad part | 0 % | 2.65 % |
-| yield loss, per good part | 154.5 ppm | 167.3 ppm |
+| yield loss, per good part | 145.3 ppm | 157.9 ppm |
 
 The bounds come from the tails drawn on purpose, not from the population's size. With a 1-sigma
-guard band the escape is at most 6.0 ppm and the yield loss 60 ppm (at most 70 ppm). The figures
-are the model's with inputs made before R1 opened in test mode, and will move when the inputs are
-made again. The study's own report lists every misclassified part with its parameters.
+guard band the escape is at most 5.9 ppm and the yield loss 58 ppm (at most 67 ppm). The study's
+own report lists every misclassified part with its parameters.
 
 ### Q screen
 
@@ -148,7 +147,7 @@ rise together from filter mode (15.5 us for a part at Q -10 % from C2), well ins
 | OSC edges against output periods in setting 2 | 0 | 0 | 0 | 0 | qscreen |
 
 Q moves with the mismatch alone, so the ratio limits act as a defect screen. In the study's
-equations RQ trips them at Q errors of -5.4 and +3.2 %, and R2, R3, C1 and C2 at about -10 and
+equations RQ trips them at Q errors of -5.4 and +3.3 %, and R2, R3, C1 and C2 at about -10 and
 +6.5 % (study/report.md, "Q screen per element").
 
 ## Results
