@@ -34,7 +34,7 @@ MUTATIONS = (
     ("tester at -40 C (the harmonic shift's temperature)", "study/frequencies.py",
      "TEST_CELSIUS = 27.0", "TEST_CELSIUS = -40.0"),
     ("extra RQ mismatch dropped", "study/study.py",
-     'return ({"rq": summary["rq_sigma"]} if residual > 0 else {}), summary', "return {}, summary"),
+     'extra = {"rq": summary["rq_sigma"]} if residual > 0 else {}', "extra = {}"),
     ("input file tt_cold.txt holding the run at tt_hot", "study/inputs/tt_cold.txt", None, "study/inputs/tt_hot.txt"),
 )
 

@@ -173,6 +173,9 @@ def population_section(s):
     sigmas = population.total_sigmas(s["extra_sigmas"])
     spread = s["spread"]
     ratio = s["plain"]["fosc1"] / s["plain"]["fosc2"]
+    # 0.31 % over 16 samples has an upper 95 % bound of 1.437 times that
+    verdict = ("so the extra term widens the ratio's guard bands beyond what the transistors show"
+               if spread["count_ratio_mismatch"] > 0.0031 * 1.437 else "within that sample's 95 % bound")
     rows = [
         ["res_high_po, global", f"+{100 * population.RES_HIGH / 3:.2f} % / -{100 * population.RES_LOW / 3:.2f} %"],
         ["cap_mim_m3_1, global", f"+{100 * population.CAP_HIGH / 3:.2f} % / -{100 * population.CAP_LOW / 3:.2f} %"],
@@ -199,10 +202,11 @@ def population_section(s):
         f"alone gives {100 * spread['network']:.3f} %, and the rest is drawn as an extra sigma of "
         f"{100 * spread['rq_sigma']:.3f} % on RQ, added to its own in quadrature, which moves the "
         "corner as the OTAs' excess phase does. In setting 2 it moves the ratio as an RQ error "
-        "would, so the population's count ratio has a relative sigma of "
-        f"{100 * np.std(ratio) / np.mean(ratio):.3f} % over every spread, against 0.31 % over the "
-        "qratio bench's 16 mismatch samples at tt (README, \"Q screen\" table, row q_ratio_mismatch, "
-        "transistors).",
+        "would. At tt the count ratio's relative sigma from the mismatch is then "
+        f"{100 * spread['count_ratio_mismatch']:.3f} % ({100 * spread['count_ratio_network']:.3f} % from "
+        "the network alone), against 0.31 % over the qratio bench's 16 mismatch samples at tt "
+        f"(README, \"Q screen\" table, row q_ratio_mismatch, transistors), {verdict}. Over every "
+        f"spread the population's count ratio has a relative sigma of {100 * np.std(ratio) / np.mean(ratio):.3f} %.",
         "",
     ]
 

@@ -71,7 +71,14 @@ def transistor_mismatch(runs, sample_f3db, sample_fosc, seed, size=20_000):
     summary = {"samples": ratio.size, "mean_ratio": float(np.mean(ratio)), "measured": float(measured),
                "bound": float(bound), "network": float(network), "sensitivity": float(sensitivity),
                "rq_sigma": float(residual / sensitivity)}
-    return ({"rq": summary["rq_sigma"]} if residual > 0 else {}), summary
+    extra = {"rq": summary["rq_sigma"]} if residual > 0 else {}
+
+    # Spread of the count ratio from the mismatch alone, with and without the extra term
+    for name, sigmas in (("count_ratio_network", {}), ("count_ratio_mismatch", extra)):
+        params, _ = population.draw(runs, size, seed + 4, twin.PARAMETERS, extra_sigmas=sigmas, fixed=fixed)
+        counted = twin.fosc(params, 1)[0] / twin.fosc(params, 2)[0]
+        summary[name] = float(np.std(counted) / np.mean(counted))
+    return extra, summary
 
 
 # TAILS AND BOX

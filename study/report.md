@@ -274,7 +274,7 @@ The global spread puts the kit's corners at 3 sigma, which makes this population
 | c1, mismatch | 0.0053 % |
 | c2, mismatch | 0.0053 % |
 
-Mismatch of the network comes from the kit's coefficients for each unit and the number of units in each element (ten in R1, R2, R3 and RX2, seven in RQ, fourteen in RY, five in RL, seven RX segments, four MIM units in C1 and C2), halved in variance for the differential half circuit. The osc bench's fixed-seed run of 16 samples at tt has fosc / f3db with a relative sigma of 0.171 % (0.246 % at the upper 95 % bound, sqrt(15 / chi2) = 1.437 times). The network alone gives 0.110 %, and the rest is drawn as an extra sigma of 0.221 % on RQ, added to its own in quadrature, which moves the corner as the OTAs' excess phase does. In setting 2 it moves the ratio as an RQ error would, so the population's count ratio has a relative sigma of 0.494 % over every spread, against 0.31 % over the qratio bench's 16 mismatch samples at tt (README, "Q screen" table, row q_ratio_mismatch, transistors).
+Mismatch of the network comes from the kit's coefficients for each unit and the number of units in each element (ten in R1, R2, R3 and RX2, seven in RQ, fourteen in RY, five in RL, seven RX segments, four MIM units in C1 and C2), halved in variance for the differential half circuit. The osc bench's fixed-seed run of 16 samples at tt has fosc / f3db with a relative sigma of 0.171 % (0.246 % at the upper 95 % bound, sqrt(15 / chi2) = 1.437 times). The network alone gives 0.110 %, and the rest is drawn as an extra sigma of 0.221 % on RQ, added to its own in quadrature, which moves the corner as the OTAs' excess phase does. In setting 2 it moves the ratio as an RQ error would. At tt the count ratio's relative sigma from the mismatch is then 0.493 % (0.211 % from the network alone), against 0.31 % over the qratio bench's 16 mismatch samples at tt (README, "Q screen" table, row q_ratio_mismatch, transistors), so the extra term widens the ratio's guard bands beyond what the transistors show. Over every spread the population's count ratio has a relative sigma of 0.494 %.
 
 ## Tests of the study
 
