@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "study"))
 import collect  # noqa: E402
 import population  # noqa: E402
+import records  # noqa: E402
 import study  # noqa: E402
 from population import StudyError  # noqa: E402
 
@@ -53,7 +54,7 @@ def test_collected_inputs(tmp_path):
         ("res_high_nominal", -40.0), ("res_high_nominal", 27.0), ("res_high_nominal", 125.0),
         ("tt", -40.0), ("tt", 27.0), ("tt", 125.0)]
     assert rows[0]["unit_ohm"] == 2002.08 and rows[0]["unit_length_um"] == 16.32
-    f3db, fosc = study.read_mismatch(tmp_path / "inputs" / "osc_mismatch.csv")
+    f3db, fosc = records.read_mismatch(tmp_path / "inputs" / "osc_mismatch.csv", "")
     assert list(f3db) == [0.989159] * 4 and list(fosc) == [0.97183] * 4
 
 

@@ -16,8 +16,8 @@ the project's own at tt, ss_cold and ff_hot and over 16 mismatch samples. One OT
 extraction. The other leaves are still schematics. A Verilog-A model fitted from block runs
 follows the transistors' frequency in both test settings, the count ratio and the -3 dB corner;
 the test counter obt_counter is SystemVerilog taken through the stock OpenROAD flow, and a
-count-limit study over 100,000 model parts, each judged at three temperatures and three supplies,
-sets its limits. The datasheet is doc/datasheet.md.
+count-limit study over 100,000 model parts and their tails, each judged at three temperatures and
+three supplies, sets its count and ratio limits. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -334,19 +334,41 @@ pass at each corner.
 ## Count limits
 
 The study (`make study`, study/) draws 100,000 parts of the model with the kit's global spread of
-resistors, capacitors and transistors and the mismatch of the osc bench's 16-sample run. A part is
-good when its -3 dB corner lies within 0.75 to 1.30 MHz at -40, 27 and 125 C, each at 1.62, 1.8 and
-1.98 V, with the resistors following R(T) of a simulated res_high_po unit and the transistors'
-part following the model bench's fits at each condition. The tester counts each part at 27 C and
-1.8 V. It sets count_lo = 2593 and count_hi = 4067 (study/limits.txt), and finds no test escape
-(at most 30 ppm at 95 % confidence) and a yield loss of 130 ppm, 13 parts (at most 206.7 ppm), all
-each of them within 0.9 % of a limit. Judged at 27 C and 1.8 V alone, the same rule would give 2522 to
-4306 and pass 14 parts that are bad at another temperature or supply (140 ppm). study/report.md lists every misclassified part. Its inputs are the fitted
-parameters of the model bench's runs in sweeps/study.toml, the resistor unit's run and the osc
-bench's mismatch run (`make study_inputs`), copied into study/inputs/, each file with its own
-command in its first line. The inputs also hold model-bench runs at tt and 1.8 V with the passives
-high and low (at -40, 27 and 125 C) and at the five crossings, from which the study's map from model
-to transistors can be fitted in the passives and checked.
+resistors, capacitors and transistors and the mismatch of the osc bench's 16-sample run, and further
+parts in the tails near both ends of the -3 dB window and beyond both ends of the Q window. A part
+is good when its -3 dB corner lies within 0.75 to 1.30 MHz and its Q within 0.707 +- 10 % at -40, 27
+and 125 C, each at 1.62, 1.8 and 1.98 V. The tester counts both settings at 27 +- 3 C and 1.8 V +- 1 %,
+and each limit moves inwards by its largest shift over that condition as well as by a guard band of
+3 sigma of the ratio behind it. study/limits.txt holds the limits, study/report.md the figures
+and every misclassified part.
+
+| Limit | Value |
+|---|---|
+| count_lo | 2583 |
+| count_hi | 4038 |
+| ratio_lo, in units of 2^-12 | 5617 (1.3713) |
+| ratio_hi, in units of 2^-12 | 6811 (1.6628) |
+
+| Guard band | Escape per passed part, 95 % bound | Escape per bad part, 95 % bound | Yield loss |
+|---|---|---|---|
+| 0 sigma | 5.1 ppm, at most 11.8 ppm | 2.7 %, at most 6.4 % | 24 ppm, at most 31 ppm |
+| 1 sigma | 0.6 ppm, at most 5.9 ppm | 0.3 %, at most 3.2 % | 58 ppm, at most 67 ppm |
+| 2 sigma | 0.1 ppm, at most 5.0 ppm | 0.04 %, at most 2.7 % | 97 ppm, at most 108 ppm |
+| 3 sigma (the limits above) | 0, at most 4.9 ppm | 0, at most 2.6 % | 145 ppm, at most 158 ppm |
+
+The figures are for both screens. The project's goal of an escape bound below 10 ppm at a yield
+loss below 100 ppm is met with a 1-sigma guard band and not with the 3-sigma band of the limits.
+Q moves with the mismatch alone, so no drawn part leaves the Q window except those drawn beyond it
+on purpose, and none of those passes. The ratio limits therefore act as a defect screen: RQ trips
+them at Q errors of -5.4 and +3.3 %, and R2, R3, C1 and C2 at about -10 and +6.5 % (model). The
+study's equations follow the compiled model within 0.06 % in every run of the inputs. Rebuilt at
+the five crossings, the corner is within 0.11 % of the transistors', while the count ratio is off
+by -0.54 to +0.86 %, most at hot and low supply, where setting 2 does not follow the study's
+product of process and condition. The tester reads the ratio at 27 C, where the map holds.
+
+The study's inputs are the fitted parameters of the model bench's runs in sweeps/study.toml and at the
+crossings, the resistor unit's run and the osc bench's mismatch run (`make study_inputs`), copied
+into study/inputs/, each file with its own command in its first line.
 
 ## Fault campaign
 
@@ -433,6 +455,7 @@ the network's unit is 2 kOhm (W = 2.85 um, L = 16.32 um), and RX and the limiter
 | `make faults` | the fault campaign on the model, outside CI: writes study/faults.md and study/faults.png |
 | `make fault_transistors` | three of the campaign's faults on the transistors at tt, for the campaign's report |
 | `make study` | runs the count-limit study and writes study/report.md, limits.txt and count_histogram.png |
+| `make study_mutations` | runs the study's tests against mutations of its code and writes study/mutations.md |
 | `make curves` | runs the ac bench at three corners and the osc bench at tt, and writes the datasheet's plots |
 | `make -j3 counter_runs` | the counter against the transistors through both settings at tt, ss_cold and ff_hot, outside CI |
 | `make counter_q_runs` | the same at tt alone |
