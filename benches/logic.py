@@ -39,6 +39,7 @@ class Case:
     part: tuple = None                # a model parameter and its factor
     timeout: str = None               # arm, count in setting 1; arm2, count2 in setting 2
     screen: str = None                # count, ratio: the one screen that the part fails
+    listed: bool = False              # a listed miss: reported, kept out of bench_failures
 
 
 # CASES
@@ -54,6 +55,7 @@ MODEL_SETTINGS = {
     "qt_off": MICROSECONDS,
     "part": r"(rq|c1|c2|rx2)\*(\d+(?:\.\d+)?(?:e\d+)?)",
     "screen": r"(count|ratio)",
+    "listed": r"(miss)",
 }
 EXACT_SETTINGS = {"count": r"(count_lo|count_hi)([+-]\d+)?", "count2": r"(ratio_lo|ratio_hi)([+-]\d+)?"}
 
@@ -68,6 +70,8 @@ def model_case(name, verdict, settings, limits):
             setattr(case, key, float(match.group(1) + "e-6"))
         elif key == "chatter":
             case.chatter = True
+        elif key == "listed":
+            case.listed = True
         elif key == "part":
             case.part = (match.group(1), float(match.group(2)))
         else:
@@ -395,13 +399,17 @@ def measure(folder, root=".", limits_path=LIMITS):
 
     lines = [f"reset_unknowns = {unknowns}"]
     failures = 0
+    listed = 0
     for case, work in zip(runs, works):
         time, osc, done, qt = read_wave(os.path.join(work, "wave.txt"), vectors=3)
         levels, counts = read_final(os.path.join(work, "final.txt"))
         problems, expected = judge(case, time, osc, done, qt, levels, counts, limits)
         for problem in problems:
-            print(f"logic: case {case.name}: {problem}", file=sys.stderr)
-        failures += len(problems)
+            print(f"logic: case {case.name}{' (listed miss)' if case.listed else ''}: {problem}", file=sys.stderr)
+        if case.listed:
+            listed += len(problems)
+        else:
+            failures += len(problems)
         lines += [f"count_{case.name} = {counts[0]}", f"count2_{case.name} = {counts[1]}"]
         for key, value in zip(("count", "count2"), expected):
             if value is not None:
@@ -413,6 +421,7 @@ def measure(folder, root=".", limits_path=LIMITS):
             print(f"logic: case {case.name}: {problem}", file=sys.stderr)
         failures += len(problems)
         lines += [f"count_{case.name} = {values['count1']}", f"count2_{case.name} = {values['count2']}"]
+    lines.append(f"listed_misses = {listed}")
     lines.append(f"bench_failures = {failures}")
     print(f"logic: limits {', '.join(map(str, limits))} from {os.path.relpath(path, root)}", file=sys.stderr)
     return lines

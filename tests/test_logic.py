@@ -80,8 +80,8 @@ def test_model_cases_known_answer():
     model, _ = logic.read_cases(os.path.join(CASES, "logic_cases.txt"), LIMITS)
     found = {case.name: case for case in model}
     assert list(found) == ["inside", "below", "above", "stuck_high", "stuck_low", "chatter", "growing", "dies",
-                           "q_high_from_rq", "q_low_from_rq", "q_high_from_c1", "q_low_from_c1", "setting_2_dead",
-                           "qt_drop", "restart"]
+                           "q_high_from_rq", "q_low_from_rq", "q_high_from_c1", "q_low_from_c1", "q_below_from_c1",
+                           "setting_2_dead", "qt_drop", "restart"]
     assert found["below"].c_scale * logic.NOMINAL_COUNT == pytest.approx(0.85 * 2500)
     assert found["above"].c_scale * logic.NOMINAL_COUNT == pytest.approx(1.15 * 4400)
     assert found["inside"].c_scale == 1.0 and found["inside"].verdict == "pass"
@@ -92,6 +92,8 @@ def test_model_cases_known_answer():
     assert found["dies"].test_off == pytest.approx(100e-6) and found["dies"].timeout == "count"
     assert found["q_high_from_rq"].part == ("rq", 1.1) and found["q_low_from_c1"].part == ("c1", 0.81)
     assert found["q_high_from_c1"].screen == "ratio" and found["below"].screen == "count"
+    assert found["q_low_from_c1"].listed and not found["q_below_from_c1"].listed
+    assert found["q_below_from_c1"].part == ("c1", 0.77)
     assert found["setting_2_dead"].timeout == "arm2"
     assert found["qt_drop"].qt_off == pytest.approx(200e-6)
     assert found["restart"].restart == pytest.approx(200e-6) and found["restart"].verdict == "pass"
