@@ -1003,8 +1003,9 @@ The test as built: review of the fourth milestone
 -------------------------------------------------
 
 Two reviewers read the circuit and the test side of the second damping setting as built, with
-their own short runs on copies. Cases R20 to R25 are theirs. Figures marked input_move, qratio, osc
-or qscreen are from ``signoff sim signoff/biquad.toml BENCH --corner X --samples 0`` on main after
+their own short runs on copies. Cases R20 to R25 are theirs; R21 to R24 concern the count-limit
+study and stand with its other cases in the section "Count limits and the model's corner", and the
+study's inputs part of R22 stands here. Figures marked input_move, qratio, osc or qscreen are from ``signoff sim signoff/biquad.toml BENCH --corner X --samples 0`` on main after
 the repair, with jb_ota extracted and the other leaves as schematics.
 
 .. list-table::
@@ -1035,7 +1036,7 @@ the repair, with jb_ota extracted and the other leaves as schematics.
      - input_move at every corner in CI, rows osc_input_move and q_input_move (at most 0.2 %):
        0.0000 and 0.0001 % at tt, ss_cold and ff_hot. qratio at tt: 1.4518 (1.4459 before),
        setting 1 0.9786 MHz; osc at tt: osc_error -1.129 %; qscreen at tt: every row met.
-   * - R22
+   * - R22 (inputs)
      - The study mapped the model to the transistors with typical passives alone and checked the map
        only at ss_cold and ff_hot.
      - medium
@@ -1053,6 +1054,20 @@ the repair, with jb_ota extracted and the other leaves as schematics.
        periods at 0.504 MHz and 14 at 0.39 MHz.
      - model bench at 6acb569: model_ratio 0.363, 0.386 and 0.273 %, model_fosc2 -0.266, -0.423 and
        -0.140 % at tt, ss_cold and ff_hot; slow_hot 0.288 and -0.202 %; tests/test_model_compare.py.
+   * - R25 (small items)
+     - The comment on RX2's switch gave 0.4 % of RX2 (1 to 1.3 % at ss_cold); the comment on RL read
+       as if setting 2's frequency rose; the planted patch crossed_damping_seven_units rewrote the
+       product's comment into a false one; the crossings rows carried figures from before the
+       second damping setting; model/fit.py and study/twin.py each wrote the limiter's EKV
+       equations, and model/fit.py had grown to 797 lines.
+     - low
+     - Both comments say what the runs show. The planted patch leaves the product's comment as
+       drawn and says so in its first lines. The crossings were run again (section "Crossings
+       with R1 open in test mode"). model/ekv.py holds the EKV equations for the model bench and
+       the study, and the model bench is split by stage (model/blocks.py, fits.py, compare.py,
+       simulate.py, bench.py).
+     - The faults check in CI (crossed_damping_seven_units must fail q_ratio); tests of model/ekv.py
+       and of each stage; the crossings run.
 
 Review of the input switches
 ----------------------------
@@ -1086,8 +1101,10 @@ specification, the plan and the change, and made short runs on copies. Figures a
        count_hi stood 22 counts high and its guard band had shrunk from 0.73 to 0.19 %.
      - high
      - The study's equations open R1 in both test settings, its inputs are made again on the
-       network as changed, and the limits follow (section "Count limits and the Q screen" below).
-     - make study_inputs and make study; the study's tests.
+       network as changed, and the limits follow (cases R21 to R24).
+     - make study_inputs and make study at fa68e03: count_lo 2583 and count_hi 4038, each 0.74 %
+       inside its window end; the study's equations follow the compiled model within 0.0005 % in
+       both settings (tests/test_study_model.py).
    * - R28
      - R1's PMOS switches are lvt with their gates at VDD, so an input at or near VDD leaves them at
        Vgs = 0. At ff_hot the current into VG1P is 0.58 nA for an R1 end from 0.3 to 1.5 V, 0.13 uA
@@ -1141,7 +1158,7 @@ Crossings with R1 open in test mode
 ``make -k -j3 crossings`` was run again on the network as changed for case R20 (R1 opening in test
 mode, the input-move bench added; ``sweeps/crossings.toml``, jb_ota extracted, the other leaves as
 schematics), for every bench of the list but the model bench, whose crossing runs feed the study's
-inputs (section "Count limits and the Q screen"). The stab runs were repeated after case R26's
+inputs (case R22). The stab runs were repeated after case R26's
 repair, and the input_move runs after case R29's. Misses are in bold and stand in signoff/pending.
 
 .. list-table::
