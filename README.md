@@ -375,9 +375,8 @@ into study/inputs/, each file with its own command in its first line.
 `make faults` injects 80 faults into copies of the model fitted at tt (every string, capacitor,
 switch and limiter open and short, each element with a value at +-10 and +-20 %, each OTA with 20 dB
 less gain or half its GBW), runs both test settings and filter mode, and judges each against the
-count limits and the ratio limits. The committed report, study/faults.md with study/faults.png,
-took its ratio limits from tests/cases/ratio_limits.txt (5816 and 6062, the q_ratio row's 1.42 to
-1.48), because study/limits.txt does not yet hold them.
+study's count and ratio limits (study/limits.txt). The report is study/faults.md with
+study/faults.png, both written by study/fault_report.py.
 
 | Faults that break the -3 dB or Q window | Number | Setting 1 alone | Both settings |
 |---|---|---|---|
@@ -385,9 +384,9 @@ took its ratio limits from tests/cases/ratio_limits.txt (5816 and 6062, the q_ra
 | in test-only elements | 5 | 2 | 3 (one missed, one outside the model) |
 
 The misses that break a window are R1's input switch stuck open, R1 shorted on one side and RY's
-switch stuck closed (design notes). Of the 34 faults in test-only elements, 11 fail a filter that
-keeps both windows. Three faults rerun on the transistors (`make fault_transistors`) give the same
-verdicts as the model.
+switch stuck closed (design notes, signoff/pending). Of the 34 faults in test-only elements, 8 fail
+a filter that keeps both windows. Three faults rerun on the transistors (`make fault_transistors`)
+give the same verdicts as the model.
 
 ## Pins
 

@@ -111,63 +111,108 @@ At the typical 0.974 MHz a test takes about 50 + 67 + 50 + 97 = 264 us. A count 
 
 ### Test limits
 
-The limits come from the count-limit study, which draws 100,000 parts of the Verilog-A model with
-the kit's global spread of resistors, capacitors and transistors and the mismatch of the osc
-bench's 16-sample run, and further parts in the tails of both windows. A good part has its -3 dB
-corner within 0.75 to 1.30 MHz and its Q within 0.707 +- 10 % at every temperature and supply of
-the specification, judged at -40, 27 and 125 C, each at 1.62, 1.8 and 1.98 V. The tester counts
-each part in both settings at 27 +- 3 C and 1.8 V +- 1 %. The resistors' drift over temperature
-is deterministic, so one count at 27 C screens it: the study maps the window's ends through the
-population's median of fosc at 27 C over the highest and over the lowest corner of each part,
-and the Q window's ends through the ideal ratio and the median of the part's ratio over it. Each
-limit moves in by a guard band of 3 sigma of its ratio and by its largest shift over the tester's
-condition. A part passes when count_lo <= count1 <= count_hi and count1 ratio_lo <= 4096 count2
-<= count1 ratio_hi.
+The limits come from the count-limit study (`make study`), which draws 100,000 parts of the
+Verilog-A model with the kit's global spread of resistors, capacitors and transistors and the
+mismatch of the osc bench's 16-sample run, and further parts in the tails of both windows, weighted
+back to the true distribution. A good part has its -3 dB corner within 0.75 to 1.30 MHz and its Q
+within 0.707 +- 10 % at every temperature and supply of the specification, judged at -40, 27 and
+125 C, each at 1.62, 1.8 and 1.98 V. The resistors' drift over temperature is deterministic, so
+one count at the tester's condition screens it. Each limit is its window's end mapped through the
+population's median ratio, moved inwards by a guard band of 3 sigma of that ratio and by its
+largest shift over the tester's condition. A part passes when count_lo <= count1 <= count_hi and
+count1 x ratio_lo <= 4096 x count2 <= count1 x ratio_hi.
 
-| Limit | Value |
+| Tester's condition | Value |
 |---|---|
-| count_lo | 2583 |
-| count_hi | 4038 |
-| ratio_lo | 5617 (1.3713) |
-| ratio_hi | 6811 (1.6628) |
+| temperature | 27 +- 3 C |
+| supply | 1.8 V +- 1 % |
+| CLK | 50 MHz |
 
-| Figure, both screens | Study | 95 % upper bound |
-|---|---|---|
-| test escape, per passed part | 0 ppm | 4.86 ppm |
-| test escape, per bad part | 0 % | 2.65 % |
-| yield loss, per good part | 145.3 ppm | 157.9 ppm |
+| Limit | Value | Guard band | Shift over the tester's condition |
+|---|---|---|---|
+| count_lo, from 1.30 MHz | 2583 | 0.740 % | 0.161 % |
+| count_hi, from 0.75 MHz | 4038 | 0.742 % | 0.152 % |
+| ratio_lo, from Q = 0.778 | 5617 (1.3713) | 0.793 % | 0.005 % |
+| ratio_hi, from Q = 0.636 | 6811 (1.6628) | 0.781 % | 0.002 % |
 
-The bounds come from the tails drawn on purpose, not from the population's size. With a 1-sigma
-guard band the escape is at most 5.9 ppm and the yield loss 58 ppm (at most 67 ppm). The study's
-own report lists every misclassified part with its parameters.
+Escape and yield loss of both screens together, each with its one-sided 95 % upper bound (study at
+fa68e03, model):
+
+| Guard band | Counts | Ratios | Escape per passed part | Escape per bad part | Yield loss |
+|---|---|---|---|---|---|
+| 0 sigma | 2564..4069 | 5573..6864 | 5.1 ppm (11.8) | 2.7 % (6.4) | 24 ppm (31) |
+| 1 sigma | 2571..4059 | 5588..6847 | 0.6 ppm (5.9) | 0.3 % (3.2) | 58 ppm (67) |
+| 2 sigma | 2577..4049 | 5603..6829 | 0.1 ppm (5.0) | 0.04 % (2.7) | 97 ppm (108) |
+| 3 sigma, the limits | 2583..4038 | 5617..6811 | 0 (4.9) | 0 (2.6) | 145 ppm (158) |
+
+Every escape and loss comes from the corner screen. The Q screen fails no good part and passes no
+bad one: Q's spread is mismatch alone (0.25 %), because every R and every C of the network are
+ratios of like units, and none of the parts drawn 33 and 44 sigma out beyond the Q window passes.
+The bounds come from the tails drawn on purpose, not from the population's size. The project's
+goal of an escape bound below 10 ppm at a yield loss below 100 ppm is met with a 1 or 2 sigma
+guard band and not with the 3 sigma band of the limits. The study's report (study/report.md) lists
+every misclassified part.
 
 ### Q screen
 
-With QT high as well, the macro oscillates in its second setting near 0.69 w0, and the ratio of
-the two settings' counts over the same number of periods reads Q. The figures below are the
-transistors' (qratio and qscreen benches in CI's run at da50506). The ratio limits come from the
-count-limit study above.
+With QT high as well, the macro oscillates in its second setting near 0.69 w0, and the ratio of the
+two settings' counts reads Q while the process spread of w0 cancels. The elements move the ratio at
+different rates, RQ about twice as strongly as R2, R3, C1 and C2 because RQ and the crossed RY take
+their difference, so no pair of ratio limits is exactly Q +- 10 % for every element, and the Q
+screen acts as a defect screen. In the study's equations (model, 27 C, 1.8 V) the ratio leaves its
+limits at these moves:
 
-A test of both settings holds TEST high throughout, and the counter raises QT after the first count. Setting 2
-settles within 1 % of its amplitude 4.5 us after QT at every corner, and 6.8 us after TEST and QT
-rise together from filter mode (15.5 us for a part at Q -10 % from C2), well inside the counter's
-2500-cycle hold-off.
+| Element | Leaves ratio_lo (Q high) | Leaves ratio_hi (Q low) |
+|---|---|---|
+| R2, R3 | x 0.88, Q +6.9 % | x 1.23 to 1.24, Q -10.4 % |
+| RQ | x 1.032, Q +3.3 % | x 0.947, Q -5.4 % |
+| C1 | x 1.14, Q +6.5 % | x 0.81, Q -10.0 % |
+| C2 | x 0.88, Q +6.8 % | x 1.24, Q -10.3 % |
+| RY (sets no Q) | x 0.94 | x 1.13 |
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
+A test of both settings holds TEST high throughout, and the counter raises QT after the first count
+(see "Sequence"). Setting 2 settles within 1 % of its amplitude at most 4.7 us after QT at the CI
+corners and the crossings (qratio), and 6.7 us after TEST and QT rise together from filter mode
+(14.0 us for a part at Q -10 % from C2, qscreen at tt), inside the counter's 2500-cycle hold-off.
+
+The transistors' figures of setting 2 (qratio, input_move and qscreen benches, this milestone's
+runs at tt and CI's corners):
+
+| Figure | Limit of the own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| count ratio, setting 2 to setting 1 | 1.42 to 1.48 | 1.4518 | 1.4563 | 1.4457 |
+| setting 1 and setting 2 frequency (MHz) | | 0.979, 0.674 | 0.789, 0.542 | 1.222, 0.845 |
+| count ratio over 16 mismatch samples at tt, seeds 211 and 307 | sigma/mean at most 1.08 % | 0.28 % and 0.24 % | | |
+| ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.259 | | |
+| ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.626 | | |
+| ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +40.4, -9.3, -9.6, -6.2, +10.2 | | |
+| OSC edges against output periods in setting 2 | 0 | 0 | | |
+
+### Fault coverage
+
+A fault campaign on the model (`make faults`, study/faults.md) injects 80 faults into copies of the
+model fitted at tt: every resistor string open, shorted on one side and at +-10 and +-20 %, both
+capacitor arrays likewise, every switch stuck open and closed, both limiters open, and each OTA
+with 20 dB less gain or half its GBW. Each fault runs in both settings and in filter mode and is
+judged against the limits above.
+
+| Faults | Number | Caught by setting 1 | Caught only by setting 2 | Missed | Outside the model |
 |---|---|---|---|---|---|
-| count ratio, setting 2 to setting 1 | 1.42 to 1.48 | 1.4459 | 1.4497 | 1.4397 | qratio |
-| setting 1 and setting 2 frequency (MHz) | | 0.973, 0.673 | 0.784, 0.541 | 1.216, 0.844 | qratio |
-| count ratio over 16 mismatch samples at tt | sigma/mean at most 1.08 % | 1.4370 to 1.4545, 0.31 % | | | qratio |
-| setting 2's settling after QT (us) | at most 50 | 3.6 | 4.5 | 2.8 | qratio |
-| margin of both OTAs' outputs to the rails (V) | at least 0.1 | 0.60 | 0.53 | 0.68 | qratio |
-| ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.256 | 1.260 | 1.251 | qscreen |
-| ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.612 | 1.614 | 1.611 | qscreen |
-| ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +39.8, -9.6, -9.5, -6.1, +9.9 | +39.4, -9.6, -9.5, -6.0, +9.8 | +39.4, -9.4, -9.3, -6.2, +10.3 | qscreen |
-| OSC edges against output periods in setting 2 | 0 | 0 | 0 | 0 | qscreen |
+| filter elements, breaking a window | 22 | 10 | 10 | 2 | 0 |
+| filter elements, in both windows | 24 | 1 | 3 | 20 | 0 |
+| test-only elements, breaking a window | 5 | 2 | 1 | 1 | 1 |
+| test-only elements, in both windows | 29 | 0 | 8 | 19 | 2 |
 
-Q moves with the mismatch alone, so the ratio limits act as a defect screen. In the study's
-equations RQ trips them at Q errors of -5.4 and +3.3 %, and R2, R3, C1 and C2 at about -10 and
-+6.5 % (study/report.md, "Q screen per element").
+Of the faults in filter elements that break the -3 dB or the Q window, setting 1 alone catches 10
+of 22 (45 %) and both settings catch 20 of 22 (91 %). Three faults that break a window pass both
+settings: R1 shorted on one side (Q 0.623) and R1's input switch stuck open (no signal), because
+R1 is open in test mode, and RY's switch stuck closed (Q 1.48), because RY then damps the filter
+from behind the damping switch. A gain check in filter mode at the tester would catch all three;
+it is not part of this test. Of the 34 faults in test-only elements (RY, RX, RX2, RL, both
+limiters and their switches), 8 fail a filter that keeps both windows, the yield that the test
+circuitry can cost. Three faults rerun on the transistors (`make fault_transistors`: one RQ unit
+open, R3 at 0.8 R, C1 at 1.2 C) give the model's verdicts, caught only by setting 2 each, with
+ratios of 1.132, 1.313 and 1.361 against the model's 1.085, 1.317 and 1.365.
 
 ## Results
 
@@ -229,17 +274,22 @@ The frequency response at the three corners, from the ac bench (`signoff sim sig
 
 ![Frequency response](frequency_response.png)
 
-The oscillation after TEST rises at 2 us with a 10 mV input kick, and OSC while CLK runs, from the
-osc bench at tt:
+Setting 1 after TEST rises at 2 us from the 10 mV differential state that the bench holds at the
+input, and OSC while CLK runs, from the osc bench at tt (the run stops once OSC has risen 19 times):
 
 ![Oscillation and OSC](oscillation.png)
+
+Setting 2 from rest, TEST and QT rising together at 2 us, and OSC while CLK runs from 16 us, from
+the first segment of the qscreen bench at tt:
+
+![Setting 2 and OSC](oscillation_setting_2.png)
 
 The counts and count ratios of the study's population with the limits:
 
 ![Count histogram](../study/count_histogram.png)
 
-`make curves` runs those benches and writes the first two plots with doc/plot.py, and `make study`
-writes the histogram.
+`make curves` runs those benches and writes the first three plots with doc/plot.py, and
+`make study` writes the histogram.
 
 ## Area
 
