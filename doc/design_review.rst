@@ -1250,3 +1250,53 @@ repair, and the input_move runs after case R29's. Misses are in bold and stand i
   row at every crossing (osc_runts and osc_band 0, the noise floor at least 75.0 uV, q_rail_margin at
   least 0.54 V). iactive, held at tt alone by the specification, reads up to 2.19 mA at ff, 1.62 V,
   125 C and is judged by no row there.
+
+Mismatch at two more seeds, R1 open in test mode
+------------------------------------------------
+
+After R1 opened in test mode, the mismatch benches were run once more at seeds 211 and 307, 16
+samples each at tt, outside CI (``signoff sim signoff/biquad.toml BENCH --corner tt --samples 16
+--seed N -j 2`` or ``-j 3``, jb_ota extracted, the other leaves as schematics). Every sample met
+every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Bound
+     - Seed 211
+     - Seed 307
+   * - osc_error over the samples (%)
+     - -5 to +5
+     - -1.36 to -0.85
+     - -1.62 to -0.97
+   * - osc_edge_error, every sample
+     - 0
+     - 0
+     - 0
+   * - q_ratio over the samples
+     - 1.42 to 1.48
+     - 1.4442 to 1.4607
+     - 1.4440 to 1.4557
+   * - q_ratio sigma/mean (%)
+     - at most 1.08
+     - 0.28
+     - 0.24
+   * - setting 1 settling after TEST (us)
+     - 
+     - 7.9 to 11.0
+     - 7.9 to 11.0
+   * - osc_runts, every sample
+     - 0
+     - 0
+     - 0
+   * - osc_band over the samples (uV)
+     - at most 7
+     - 0 to 2
+     - 0 to 0
+
+osc_error now sits about half a point nearer zero than at seeds 23 and 31 before the change (-2.10
+to -1.51 %), as setting 1 moved toward the -3 dB corner, and its spread within a seed is the same
+0.5 to 0.6 points. The count ratio's spread is below the 0.31 % of the default seed before the
+change.
