@@ -9,7 +9,7 @@ With QT high as well, the test mode takes a second damping setting whose frequen
 the ratio of the two settings' counts screens Q as the first count screens the corner frequency.
 The supply range is 1.62 to 1.98 V and the junction range -40 to 125 C.
 
-The macro is at its fourth milestone. Every analog block and the control logic are transistors of
+The macro is at its fifth milestone. Every analog block and the control logic are transistors of
 the kit, and the filter, both test settings and the comparator meet the specification's rows and
 the project's own at tt, ss_cold and ff_hot and over 16 mismatch samples. One OTA with its CMFB
 (jb_ota) is drawn in Magic, passes DRC and LVS, and every bench of the macro simulates its
@@ -58,63 +58,68 @@ Every figure below comes from CI's run, `.ci/run` on a clean clone of main, whic
 signoff/biquad.toml` (and signoff/ota.toml for the drawn OTA), unless the row says otherwise. In it
 jb_ota is its extracted layout (capacitance only, fingers merged, see below) and the other leaves
 are schematics; signoff prints such rows as met "on the schematic", because the macro as a whole is
-not drawn. Model rows compare the Verilog-A model with those transistors. That run was at da50506 and ended
-in SIGNOFF PASS for signoff/ota.toml and for signoff/biquad.toml.
+not drawn. Model rows compare the Verilog-A model with those transistors. That run was at 56a8b78 and
+ended in SIGNOFF PASS for signoff/ota.toml and for signoff/biquad.toml (67 of 67 rows, 5 of 5
+planted faults).
 
 ### Q screen (test setting 2)
 
 The Q screen's figures come from the qratio bench (setting 1 from TEST at 2 us, then setting 2
-from QT at 48 us, CLK held low) and the qscreen bench (setting 2 from rest with CLK running, then
-the network's elements moved one at a time), both on the transistors, and the model bench.
+from QT at 48 us, CLK held low), the qscreen bench (setting 2 from rest with CLK running, then the
+network's elements moved one at a time) and the input_move bench (both settings with the input
+stepped while oscillating), all on the transistors, and the model bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| q_ratio, count ratio of setting 2 to setting 1 | 1.42 to 1.48 | 1.4459 | 1.4497 | 1.4397 | qratio, transistors |
-| setting 1 and setting 2 frequency (MHz), printed | | 0.973, 0.673 | 0.784, 0.541 | 1.216, 0.844 | qratio, transistors |
+| q_ratio, count ratio of setting 2 to setting 1 | 1.42 to 1.48 | 1.4518 | 1.4562 | 1.4459 | qratio, transistors |
 | q_ratio_mismatch, sigma/mean over 16 samples at tt | at most 1.08 % | 0.31 % | | | qratio, transistors |
-| q_ratio_samples, every sample | 1.42 to 1.48 | 1.4370 to 1.4545 | | | qratio, transistors |
-| q_settle, setting 2 settled after QT | at most 50 us | 3.6 | 4.5 | 2.8 | qratio, transistors |
-| q_rail_margin, both OTAs in both settings | at least 0.1 V | 0.60 | 0.53 | 0.68 | qratio, transistors |
-| q_start, setting 2 settled from rest (TEST and QT together) | at most 50 us | 5.5 | 6.8 | 5.6 | qscreen, transistors |
-| q_low_start, the same at C2 x 1.235 (Q -10 %) | at most 50 us | 12.5 | 15.5 | 11.5 | qscreen, transistors |
+| q_ratio_samples, every sample | 1.42 to 1.48 | 1.4432 to 1.4598 | | | qratio, transistors |
+| q_settle, setting 2 settled after QT | at most 50 us | 2.8 | 4.5 | 1.9 | qratio, transistors |
+| q_rail_margin, both OTAs in both settings | at least 0.1 V | 0.61 | 0.52 | 0.69 | qratio, transistors |
+| osc_input_move, setting 1 with the input stepped to 100 mV, common mode + 0.1 V | -0.2 to +0.2 % | 0.0000 | 0.0000 | 0.0000 | input_move, transistors |
+| q_input_move, the count ratio, the same step | -0.2 to +0.2 % | -0.0002 | -0.0003 | -0.0001 | input_move, transistors |
+| q_start, setting 2 settled from rest (TEST and QT together) | at most 50 us | 6.7 | 8.4 | 5.4 | qscreen, transistors |
+| q_low_start, the same at C2 x 1.235 (Q -10 %) | at most 50 us | 14.0 | 17.4 | 14.2 | qscreen, transistors |
 | q_edge_error, OSC edges against output periods | at most 0 | 0 | 0 | 0 | qscreen, transistors |
-| q_high_reads, ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.256 | 1.260 | 1.251 | qscreen, transistors |
-| q_low_reads, ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.612 | 1.614 | 1.611 | qscreen, transistors |
-| q_low_amplitude at C1 x 0.81 | at least 0.4 Vppd | 0.80 | 0.75 | 0.81 | qscreen, transistors |
-| q_sign_rq, ratio's move at RQ x 0.9 | at least +2 % | +39.8 | +39.4 | +39.4 | qscreen, transistors |
-| q_sign_r2, R2 x 0.8 | at most -2 % | -9.6 | -9.6 | -9.4 | qscreen, transistors |
-| q_sign_r3, R3 x 0.8 | at most -2 % | -9.5 | -9.5 | -9.3 | qscreen, transistors |
-| q_sign_c1, C1 x 1.2 | at most -2 % | -6.1 | -6.0 | -6.2 | qscreen, transistors |
-| q_sign_c2, C2 x 1.2 | at least +2 % | +9.9 | +9.8 | +10.3 | qscreen, transistors |
-| model_ratio, count ratio, model against transistors | -0.5 to +0.5 % | 0.360 | 0.390 | 0.267 | model |
-| model_fosc2, setting 2's frequency | -3 to +3 % | -0.273 | -0.425 | -0.143 | model |
+| q_high_reads, ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.259 | 1.263 | 1.254 | qscreen, transistors |
+| q_low_reads, ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.626 | 1.630 | 1.624 | qscreen, transistors |
+| q_low_amplitude at C1 x 0.81 | at least 0.4 Vppd | 0.78 | 0.73 | 0.78 | qscreen, transistors |
+| q_sign_rq, ratio's move at RQ x 0.9 | at least +2 % | +40.4 | +40.1 | +40.2 | qscreen, transistors |
+| q_sign_r2, R2 x 0.8 | at most -2 % | -9.3 | -9.7 | -9.5 | qscreen, transistors |
+| q_sign_r3, R3 x 0.8 | at most -2 % | -9.6 | -9.6 | -9.4 | qscreen, transistors |
+| q_sign_c1, C1 x 1.2 | at most -2 % | -6.2 | -6.2 | -6.4 | qscreen, transistors |
+| q_sign_c2, C2 x 1.2 | at least +2 % | +10.2 | +10.0 | +10.5 | qscreen, transistors |
+| model_ratio, count ratio, model against transistors | -0.5 to +0.5 % | 0.363 | 0.386 | 0.273 | model |
+| model_fosc2, setting 2's frequency | -3 to +3 % | -0.266 | -0.423 | -0.140 | model |
 
 Every element moves the ratio with the sign of its Q error: a higher Q lowers the ratio. RQ reads
 about twice as strongly as R2, R3, C1 and C2, because RQ and the crossed RY = 2 RQ take their
-difference (design review, cases Q6 and Q18). At seeds 57 and 89 outside CI the ratio's spread over
-16 samples was 0.17 and 0.15 % (design review, "Mismatch at two more seeds").
+difference (design review, cases Q6 and Q18). The q_ratio window of 1.42 to 1.48 is the project's
+own bound on the transistors; the tester's ratio limits come from the study (Count limits). At
+seeds 211 and 307 outside CI the ratio's spread over 16 samples was 0.28 and 0.24 % (design review,
+"Mismatch at two more seeds, R1 open in test mode").
 
 ### The specification's rows
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.974 | | | met |
-| function | 0.75 to 1.30 MHz | 0.974 | 0.784 | 1.216 | met |
+| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.979 | | | met |
+| function | 0.75 to 1.30 MHz | 0.979 | 0.789 | 1.221 | met |
 | f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.990 | 0.799 | 1.234 | met |
 | ota_pm, worse OTA | at least 55 deg | 76.5 | 79.5 | 73.1 | met, extracted OTA |
 | cmfb_pm, worse OTA | at least 50 deg | 59.9 | 61.9 | 56.8 | met, extracted OTA |
 | noise, 10 kHz to 1 MHz | at most 150 uVrms | 82.4 | | | met |
 | wake | at most 5 us | 0.36 | 0.54 | 0.38 | met |
-| ipd, CLK running | at most 10 uA | 0.63 | 0.54 | 2.87 | met |
+| ipd, CLK running | at most 10 uA | 0.62 | 0.54 | 2.87 | met |
 | iactive | at most 2.0 mA | 1.52 | | | met |
-| osc_error | -5 to +5 % | -1.65 | -1.85 | -1.48 | met |
-| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -2.03 to -1.38 | | | met |
+| osc_error | -5 to +5 % | -1.13 | -1.26 | -0.98 | met |
+| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -1.49 to -0.85 | | | met |
 | thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.8 | -130.6 | -117.1 | met |
-| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.720 | 0.671 | 0.733 | met |
+| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.716 | 0.666 | 0.728 | met |
 | startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.11 | 0.29 | 0.06 | met |
-| model_fosc, setting 1, model against transistors | -3 to +3 % | 0.086 | -0.037 | 0.124 | met, model |
-| logic_bench, failed checks around the model | 0 | 0 | | | open: met with tests/cases/counter_limits.txt, no value with study/limits.txt (Test counter) |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | open, as logic_bench |
+| model_fosc, setting 1, model against transistors | -3 to +3 % | 0.096 | -0.038 | 0.132 | met, model |
+| logic_bench, failed checks around the model | 0 | 0 | | | met, with one listed miss (Test counter) |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
 | flow_setup, worst of three corners | at least 0 ns | 3.905 | | | met (Test counter, flow) |
 | flow_hold, worst of three corners | at least 0 ns | 0.111 | | | met (Test counter, flow) |
 | flow_route, DRC and antenna violations | 0 | 0 | | | met (Test counter, flow) |
@@ -152,7 +157,7 @@ The project's own rows in signoff/biquad.toml hold what the design reviews asked
 | limiter_off, conductance in filter mode | at most 1 nS | 0.002 | 0.002 | 0.003 |
 | limiter_headroom | at least 0.1 V | 0.35 | 0.16 | 0.52 |
 | model_damping_switch, fitted on-resistance of SQ | at most 70 Ohm | 12.1 | 53.4 | 8.3 |
-| model_f3db, model against transistors | -1 to +1 % | -0.328 | -0.416 | -0.303 |
+| model_f3db, model against transistors | -1 to +1 % | -0.374 | -0.447 | -0.353 |
 
 The limiter rows judge the first limiter's cell, which the second repeats on IREF2.
 
@@ -172,20 +177,17 @@ inside every MIM as if the top plate did not shield it (87 fF across each Miller
 layout/mim_overlap.py takes each plate's area times the kit's 84.03 aF/um2 off that capacitance
 first; signoff/pending keeps this as a 'tool:' row.
 
-`make -k -j6 crossings` runs the shortest benches at the five crossings outside CI. The ac, stab,
-startup, osc, power, comparator and limiter benches were run there before the second damping
-setting was built, and the qratio, model, power_hold and comparator_noise benches after it; their
-figures, misses too, are in the design review, and signoff/pending lists the misses.
+`make -k -j6 crossings` runs the shortest benches at the five crossings outside CI. They were run
+again on the network with R1 opening in test mode (all but the model bench, whose crossing runs feed
+the study); their figures, misses too, are in the design review ("Crossings with R1 open in test
+mode"), and signoff/pending lists the misses.
 
-A whole `.ci/run` on a clean clone of main at da50506, with an empty HOME, took 44 minutes of wall
-time on 8 cores (2656 s: signoff/biquad.toml's spec check 2336 s and its planted faults 222 s),
-past the 30 minutes that CI aims at. The osc bench's 16 mismatch samples (about 8 minutes each on
-the loaded machine), the power bench (about 9 minutes a corner) and the qscreen bench (nine
-segments in one run a corner) take most of it. The run before it, at 2a03049, failed: its power
-bench, then with a third macro, ran past its time-out at every corner (design notes), and its
-other figures were the same to the last digit. A third, at 2a1e8a4 (a constant named in the model bench and
-document changes), ended in SIGNOFF PASS for both configurations in 40 minutes (2425 s) with every
-figure the same as at da50506.
+A whole `.ci/run` on a clean clone of main at 56a8b78, with an empty HOME, took 50 minutes of wall
+time on 8 cores (3015 s: signoff/biquad.toml's spec check 2631 s and its planted faults 252 s),
+past the 30 minutes that CI aims at. The machine was not idle: the counter's run against the
+transistors took one core throughout, and three further mismatch runs shared it for its first 20
+minutes. The qscreen bench, whose three runs take about 12 minutes each, started last and set the
+tail, so signoff/biquad.toml now lists it first.
 The logic and flow rows sit at one corner, because the counter's benches and the flow are digital
 runs that no analog corner bears on.
 
@@ -273,16 +275,17 @@ after start or after qt rises, a chattering OSC ends it early with a low count, 
 while counting lowers qt and begins the test again.
 
 A good part at the typical 0.97 MHz takes about 50 + 67 + 50 + 97 = 264 us from start to done.
-The slowest part that the limits can pass (count1 4067 and a ratio of 1.48) takes about 310 us,
+The slowest part that the limits can pass (count1 4038 and a ratio of 1.66) takes about 320 us,
 and a part with a ratio near 2.0 reads count2 near 8300, well inside the counters.
 
 ### Logic bench
 
 The logic bench (benches/logic.py, cases in tests/cases/logic_cases.txt) runs the reset test in
-Icarus, 15 cases of the compiled model with the counter in d_cosim, and 8 exact counts in Icarus.
+Icarus, 16 cases of the compiled model with the counter in d_cosim, and 8 exact counts in Icarus.
 The model cases are a good part, parts below and above the count limits, OSC stuck high and low,
 chatter after start, a start while the oscillation grows, an oscillation that dies in setting 1,
-Q 10 % high and low from RQ (x 1.1 and x 0.9) and from C1 (x 1.21 and x 0.81), a setting 2 that
+Q 10 % high and low from RQ (x 1.1 and x 0.9) and from C1 (x 1.21 and x 0.81), Q 12 % low from C1
+(x 0.77), a setting 2 that
 never starts (RX2 open), the macro's QT pulled low while count2 runs, and a second start while
 count2 runs. Each case checks both counts against the model's own OSC edges, qt's and done's
 timing, and each screen's verdict. The exact counts put count1 on count_lo and on count_hi and one
@@ -295,7 +298,13 @@ two workers.
 | Run | Limits | bench_failures | reset_unknowns |
 |---|---|---|---|
 | `signoff sim signoff/biquad.toml logic -D counter_limits=tests/cases/counter_limits.txt --out build/signoff/counter.logic` | 2593..4067, 5816..6062 | 0 | 0 |
-| `signoff sim signoff/biquad.toml logic --out build/signoff/counter.logic_study` | study/limits.txt, no ratio limits yet | no value | no value |
+| CI's run at 56a8b78 | study/limits.txt: 2583..4038, 5617..6811 | 0, with 2 checks of one listed miss | 0 |
+
+With the study's limits the case C1 x 0.81 passes where the case file expects fail: the model puts
+its Q 9.8 % low, inside the Q window, so the study's ratio limits pass it (ratio 1.642 against
+ratio_hi's 1.6628). The case stays in the file as a listed miss, printed with its two checks as
+listed_misses and kept out of bench_failures, and the case C1 x 0.77 (Q -12 %, ratio 1.709) fails
+as expected.
 
 In the first run the model read count1 3296 and count2 4783 for the good part (ratio 1.451). The
 Q cases read ratios of 1.258 and 2.031 from RQ and 1.353 and 1.628 from C1, each failing the ratio
@@ -324,9 +333,21 @@ The counter reading the macro's OSC from start to done, with qt driving QT, runs
 rows counter_count, counter_count2 and counter_pass of sweeps/counter.toml. One run simulates 230
 to 300 us of the macro (ff_hot to ss_cold). A 3 us run of its deck at tt, made by hand with the
 stop moved, took 28 s of CPU per simulated us after the operating point and read OSC and the
-counter's outputs, so a whole run takes two to three hours of one core. While study/limits.txt holds no
-ratio limits, the run is started with `make counter_q_runs COUNTER_LIMITS=tests/cases/counter_limits.txt`.
-The two-setting run has not been made. In the runs of setting 1 alone at 9c725b7, against the
+counter's outputs, so a whole run takes two to three hours of one core. One run at tt, with the
+limits of tests/cases/counter_limits.txt (`make counter_q_runs
+COUNTER_LIMITS=tests/cases/counter_limits.txt`, on the network of 56a8b78, about 2 h 45 min while
+the machine was shared), read:
+
+| Figure | Row | tt |
+|---|---|---|
+| count1, and its distance from the CLK cycles over the same 64 output periods | counter_count, at most 1 | 3269, 0.15 |
+| count2, the same in setting 2 with qt driving QT | counter_count2, at most 1 | 4748, 0.27 |
+| count ratio | | 1.4524 |
+| verdict, both screens | counter_pass | pass |
+| qt rises, done rises, after start (us) | | 118.3, 263.6 |
+
+Both counts also pass the study's limits. ss_cold and ff_hot were not run with the two-setting
+counter, so the run stays in signoff/pending. In the runs of setting 1 alone at 9c725b7, against the
 limits of that time (2533 to 4291), the counter read 3293, 4085 and 2639 at tt, ss_cold and
 ff_hot, within 0.31, 0.39 and 0.52 of the CLK cycles over the same 64 output periods, and raised
 pass at each corner.

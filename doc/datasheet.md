@@ -106,8 +106,8 @@ A test runs as follows:
   qt rises, and never hangs the tester.
 - rst_n low clears every output asynchronously.
 
-At the typical 0.974 MHz a test takes about 50 + 67 + 50 + 97 = 264 us. A count is about
-64 x 50 / fosc[MHz] cycles (3285 at 0.974 MHz), and the start phase adds one count of quantisation.
+At the typical 0.979 MHz a test takes about 50 + 67 + 50 + 97 = 264 us. A count is about
+64 x 50 / fosc[MHz] cycles (3269 at 0.979 MHz), and the start phase adds one count of quantisation.
 
 ### Test limits
 
@@ -175,18 +175,18 @@ A test of both settings holds TEST high throughout, and the counter raises QT af
 corners and the crossings (qratio), and 6.7 us after TEST and QT rise together from filter mode
 (14.0 us for a part at Q -10 % from C2, qscreen at tt), inside the counter's 2500-cycle hold-off.
 
-The transistors' figures of setting 2 (qratio, input_move and qscreen benches, this milestone's
-runs at tt and CI's corners):
+The transistors' figures of setting 2 (qratio, input_move and qscreen benches in CI's run at
+56a8b78, and the mismatch runs at two more seeds outside CI):
 
 | Figure | Limit of the own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| count ratio, setting 2 to setting 1 | 1.42 to 1.48 | 1.4518 | 1.4563 | 1.4457 |
-| setting 1 and setting 2 frequency (MHz) | | 0.979, 0.674 | 0.789, 0.542 | 1.222, 0.845 |
-| count ratio over 16 mismatch samples at tt, seeds 211 and 307 | sigma/mean at most 1.08 % | 0.28 % and 0.24 % | | |
-| ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.259 | | |
-| ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.626 | | |
-| ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +40.4, -9.3, -9.6, -6.2, +10.2 | | |
-| OSC edges against output periods in setting 2 | 0 | 0 | | |
+| count ratio, setting 2 to setting 1 | 1.42 to 1.48 | 1.4518 | 1.4562 | 1.4459 |
+| count ratio's move with the input stepped to 100 mV, common mode + 0.1 V (%) | -0.2 to +0.2 | -0.0002 | -0.0003 | -0.0001 |
+| count ratio over 16 mismatch samples at tt | sigma/mean at most 1.08 % | 0.31 % (CI), 0.28 and 0.24 % (seeds 211, 307) | | |
+| ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.259 | 1.263 | 1.254 |
+| ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.626 | 1.630 | 1.624 |
+| ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +40.4, -9.3, -9.6, -6.2, +10.2 | +40.1, -9.7, -9.6, -6.2, +10.0 | +40.2, -9.5, -9.4, -6.4, +10.5 |
+| OSC edges against output periods in setting 2 | 0 | 0 | 0 | 0 |
 
 ### Fault coverage
 
@@ -216,37 +216,37 @@ ratios of 1.132, 1.313 and 1.361 against the model's 1.085, 1.317 and 1.365.
 
 ## Results
 
-The figures below come from CI's run of `signoff run signoff/biquad.toml` on a clean clone of main at da50506.
+The figures below come from CI's run of `signoff run signoff/biquad.toml` on a clean clone of main at 56a8b78.
 The macro was simulated with jb_ota as its extracted layout (capacitance only) and the other leaves
 as schematics, so signoff reports the rows as met on the schematic. ss_cold is ss, 1.62 V, -40 C
 with the passives high, and ff_hot is ff, 1.98 V, 125 C with the passives low.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.974 | | | met |
-| function | 0.75 to 1.30 MHz | 0.974 | 0.784 | 1.216 | met |
+| function_typical, frequency counted at OSC | 0.75 to 1.30 MHz | 0.979 | | | met |
+| function | 0.75 to 1.30 MHz | 0.979 | 0.789 | 1.221 | met |
 | f3db, -3 dB corner | 0.75 to 1.30 MHz | 0.990 | 0.799 | 1.234 | met |
 | ota_pm, worse OTA | at least 55 deg | 76.5 | 79.5 | 73.1 | met, extracted OTA |
 | cmfb_pm, worse OTA | at least 50 deg | 59.9 | 61.9 | 56.8 | met, extracted OTA |
 | noise, 10 kHz to 1 MHz | at most 150 uVrms | 82.4 | | | met |
 | wake | at most 5 us | 0.36 | 0.54 | 0.38 | met |
-| ipd, CLK running | at most 10 uA | 0.63 | 0.54 | 2.87 | met |
+| ipd, CLK running | at most 10 uA | 0.62 | 0.54 | 2.87 | met |
 | iactive | at most 2.0 mA | 1.52 | | | met |
-| osc_error | -5 to +5 % | -1.65 | -1.85 | -1.48 | met |
-| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -2.03 to -1.38 | | | met |
+| osc_error | -5 to +5 % | -1.13 | -1.26 | -0.98 | met |
+| osc_error_mismatch, 16 samples at tt | -5 to +5 % | -1.49 to -0.85 | | | met |
 | thd, 1 Vppd at 100 kHz (stretch) | at most -60 dBc | -124.8 | -130.6 | -117.1 | met |
-| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.720 | 0.671 | 0.733 | met |
+| osc_amplitude (stretch) | 0.4 to 1.2 Vppd | 0.716 | 0.666 | 0.728 | met |
 | startup, worse of the 20 us and 1 us ramps | at most 5 us | 0.11 | 0.29 | 0.06 | met |
 
 The model and the counter in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| model_fosc, setting 1 (%) | -3 to +3 | 0.086 | -0.037 | 0.124 | model against the extracted OTA and schematic leaves |
-| model_fosc2, setting 2 (%) | -3 to +3 | -0.273 | -0.425 | -0.143 | same |
-| model_ratio, count ratio (%) | -0.5 to +0.5 | 0.360 | 0.390 | 0.267 | same |
-| model_f3db, -3 dB corner (%) | -1 to +1 | -0.328 | -0.416 | -0.303 | same |
-| logic_bench, failed checks | 0 | 0 | | | RTL in Icarus around the model, with ratio limits 5816 to 6062 |
+| model_fosc, setting 1 (%) | -3 to +3 | 0.096 | -0.038 | 0.132 | model against the extracted OTA and schematic leaves |
+| model_fosc2, setting 2 (%) | -3 to +3 | -0.266 | -0.423 | -0.140 | same |
+| model_ratio, count ratio (%) | -0.5 to +0.5 | 0.363 | 0.386 | 0.273 | same |
+| model_f3db, -3 dB corner (%) | -1 to +1 | -0.374 | -0.447 | -0.353 | same |
+| logic_bench, failed checks | 0 | 0 | | | RTL in Icarus around the model, with the study's limits; one listed miss (C1 x 0.81, Q -9.8 %, passes) |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL in Icarus |
 | flow_setup (ns) | at least 0 | 3.905 | | | routed counter of both settings, worst of three Liberty corners |
 | flow_hold (ns) | at least 0 | 0.111 | | | routed counter of both settings, worst of three Liberty corners |
@@ -254,8 +254,10 @@ The model and the counter in the same run:
 
 The counter's rows sit at one corner because its benches and flow are digital runs, and its
 figures come from the runs named in the project's overview, "Test counter". The counter reading the
-transistor macro's OSC from start to done runs outside CI (`make -j3 counter_runs`), because one run
-through both settings takes two to three hours and has not been made. The runs at 9c725b7, with the
+transistor macro's OSC from start to done runs outside CI (`make counter_q_runs` at tt), because one
+run through both settings takes two to three hours. Its run at tt read count1 3269 and count2 4748
+(ratio 1.4524), within 0.15 and 0.27 of the CLK cycles over the same output periods, and raised
+pass on both screens 263.6 us after start. The runs at 9c725b7, with the
 counter of setting 1 alone and the limits of that time (2533 to 4291), read:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
