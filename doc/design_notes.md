@@ -617,3 +617,27 @@ give the same verdict as the model, with the count ratio within 0.4 % for R3 and
 -3 dB corner within 0.5 %. With RQ open the model's ratio reads 1.085 against 1.132, because
 setting 2 then swings past the rails (3.4 Vppd on the transistors), where the model does not clip.
 
+
+## The stab bench after the network gained EN
+
+R1's switches at VG1 take EN and EN_B, so jb_network gained two ports. Every bench that includes
+jb_biquad followed, but the stab bench instances the network by hand to break the loops at the OTA
+outputs, and it kept the old port list. ngspice stopped on "too few parameters" and every stab row
+read no value at every corner. The deck now passes en and en_b, and tests/test_deck_ports.py holds
+every instance of our own subcircuits in the benches and spice levels to the subcircuit's port
+count (design review, case R26).
+
+## The input-move bench at the slow hot crossing
+
+The first input_move deck read setting 1 from 12 us after TEST, which holds at the CI corners. At
+ss, 1.62 V, 125 C the oscillation grows at 3.7 us per e-fold and settles within 1 % only 17.5 us
+after TEST, so the crossing run stopped on "the amplitude moves". The bench now reads setting 1
+from 20 us after TEST, and its later segments moved out to keep 18 us windows (case R29).
+
+## The old kick with R1 open
+
+The benches kicked the oscillator with a 10 mV differential input step as TEST rose. With R1 open
+in test mode that step never reaches the integrators, and the exactly symmetric netlist had nothing
+to grow from. The benches and the model decks now hold the 10 mV from the start, so the filter
+carries a differential state when TEST rises. Four mismatch samples with the input held at
+exactly VDD/2 started from their own offsets and settled 10.5 to 12.6 us after TEST at tt.
