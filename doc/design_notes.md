@@ -606,11 +606,11 @@ gain reads no signal, +12.8 dB and a peak of Q 1.48), but it is not part of the 
 signoff/pending lists the misses. SX2 stuck closed runs away in setting 1 and breaks both windows,
 but the model has no rails, so the campaign gives it no verdict.
 
-The committed report takes its ratio limits from tests/cases/ratio_limits.txt (5816 to 6062, the
-q_ratio row's window). With the limits that the study's branch writes at 3026370 (count 2584 to
-4036, ratio 5618 to 6806) the coverage of window-breaking faults is the same, 10 and 20 of 22, while
-20 faults in filter elements that keep both windows pass instead of 10, and 8 faults in test-only
-elements fail a good filter instead of 11.
+The campaign was first judged with the ratio limits of tests/cases/ratio_limits.txt (5816 to 6062,
+the q_ratio row's window), before the study wrote its own. The committed report takes the study's
+limits (2583 to 4038, 5617 to 6811): the coverage of window-breaking faults stays 10 and 20 of 22,
+while 20 faults in filter elements that keep both windows pass instead of 10, and 8 faults in
+test-only elements fail a good filter instead of 11.
 
 Three faults rerun on the transistors at tt (RQ's P string open at one unit, R3 x 0.8 and C1 x 1.2)
 give the same verdict as the model, with the count ratio within 0.4 % for R3 and C1 and the
