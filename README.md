@@ -186,8 +186,11 @@ A whole `.ci/run` on a clean clone of main at 56a8b78, with an empty HOME, took 
 time on 8 cores (3015 s: signoff/biquad.toml's spec check 2631 s and its planted faults 252 s),
 past the 30 minutes that CI aims at. The machine was not idle: the counter's run against the
 transistors took one core throughout, and three further mismatch runs shared it for its first 20
-minutes. The qscreen bench, whose three runs take about 12 minutes each, started last and set the
-tail, so signoff/biquad.toml now lists it first.
+minutes. A second run at 8c3075b, on the idle machine, ended in SIGNOFF PASS for both
+configurations in 43 minutes (2560 s: spec check 2211 s, planted faults 242 s) with every figure
+the same to the last digit. In both runs the qscreen bench, whose three runs take about 12 minutes
+each, started near the end and set the tail; signoff does not start the benches in the order in
+which the configuration lists them, so listing qscreen first did not move it.
 The logic and flow rows sit at one corner, because the counter's benches and the flow are digital
 runs that no analog corner bears on.
 
