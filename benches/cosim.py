@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+import oscillation
 import postrun
 from postrun import MeasurementError
 
@@ -175,15 +176,9 @@ def read_final(path, supply=SUPPLY):
 
 
 def read_wave(path, vectors):
-    """Time and each vector of a wrdata file, with repeated time points dropped."""
-    table = postrun.load_table(path)
-    if table.shape[1] != 2 * vectors or table.shape[0] < 100:
-        raise MeasurementError(f"{path}: expected {2 * vectors} columns and many rows, got {table.shape}")
-    step = np.diff(table[:, 0])
-    if np.any(step < 0):
-        raise MeasurementError(f"{path}: time does not rise")
-    table = table[np.concatenate(([True], step > 0))]
-    return (table[:, 0],) + tuple(table[:, 2 * k + 1] for k in range(vectors))
+    """Time and each vector of a wrdata file, with repeated time points dropped, as one tuple."""
+    time, columns = oscillation.read_wave(path, vectors)
+    return (time,) + tuple(columns)
 
 
 def arming_candidates(edges, holdoff_end):
