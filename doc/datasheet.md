@@ -17,7 +17,7 @@ RQ stays in through its filter-mode switch, a crossed RY = 2 RQ halves the net d
 crossed RX2 = R with a second limiter at the second virtual ground keeps the oscillation going. The
 frequency is then w0 sqrt(1 - 1/Qd^2) with Qd = 2Q, so the ratio of the two settings' counts,
 about 1.45, reads Q while the process spread of w0 cancels. The counter runs both settings and
-judges the ratio against two limits, which the count-limit study has not set yet.
+judges the ratio against two limits set by the count-limit study (see Test limits).
 
 ## Pins
 
@@ -322,8 +322,8 @@ control and the routing, none of which is drawn yet.
 - The limiter's conductance at rest reads 2.39 uS at ss, 1.62 V, 125 C and 3.69 uS at ff, 1.62 V,
   125 C against its own 2 uS budget, because IREF grows hot. The oscillation still starts and
   settles there.
-- The ratio limits are not set yet, so the counter's bench runs with limits of its own (1.42 to
-  1.48), and the counter against the transistors has not run through both settings.
+- The counter has run against the transistors through both settings at tt alone. ss_cold and
+  ff_hot are not run.
 - The kit's res_high_po model has its voltage coefficient commented out and its MIM model is
   linear, so the THD figures hold the transistors' distortion alone.
 - ngspice's devices are silent in transient, so the noise figure comes from .noise alone.
