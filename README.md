@@ -191,8 +191,8 @@ configurations in 43 minutes (2560 s: spec check 2211 s, planted faults 242 s) w
 the same to the last digit. In both runs the qscreen bench, whose three runs take about 12 minutes
 each, started near the end and set the tail; signoff does not start the benches in the order in
 which the configuration lists them, so listing qscreen first did not move it.
-Two later runs at 4c15492, a change to the datasheet alone, on a machine that ran every bench about
-twice as slowly (spec check 4386 s and 4423 s), took 86 and 84 minutes and ended in SIGNOFF FAIL for
+Two later runs at 4c15492, a change to the datasheet alone, on a machine where the spec check ran about
+twice as long (4386 s and 4423 s), took 86 and 84 minutes and ended in SIGNOFF FAIL for
 signoff/biquad.toml: qscreen at tt and ss_cold had not finished after its 25 minutes, so its 11 rows
 gave no value. The other 56 rows gave the same figures in both runs, and the planted faults passed.
 The logic and flow rows sit at one corner, because the counter's benches and the flow are digital
