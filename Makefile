@@ -6,7 +6,7 @@ CONFIG := signoff/biquad.toml
 
 LEAVES := jb_ota jb_bias jb_testsw jb_limiter jb_comparator jb_control
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-TYPICAL := ac stab noise power power_hold osc thd startup comparator comparator_noise limiter qratio qscreen
+TYPICAL := ac stab noise power power_hold osc thd startup comparator comparator_noise limiter qratio qscreen qscreen_later qscreen_raised qscreen_lowered
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold slow_passives_low fast_passives_high
 CROSSING_BENCHES := ac stab startup osc power power_hold comparator comparator_noise limiter qratio input_move model
 

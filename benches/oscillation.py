@@ -90,32 +90,32 @@ def settled_periods(time, wave, start, end, periods, name="segment"):
     return edges[first] - start, frequency, float(final)
 
 
-def counted_at_osc(time, differential, osc, half, after=0.0):
+def counted_at_osc(time, differential, osc, half, after=0.0, periods=PERIODS):
     """Frequency counted at OSC as the counter does, and OSC's edges against the output's periods.
 
     The first OSC edge after `after` arms the count and the next one starts it. Returns the CLK
-    cycles over PERIODS periods, OSC's frequency from them, the output's frequency over the same
+    cycles over `periods` periods, OSC's frequency from them, the output's frequency over the same
     window, the window's ends and the edge error.
     """
     clocked = threshold_edges(time, osc, half)
     clocked = clocked[clocked > after]
-    if len(clocked) < PERIODS + 2:
-        raise MeasurementError(f"only {len(clocked)} rising edges at OSC, {PERIODS + 2} needed")
-    cycles = round((clocked[PERIODS + 1] - clocked[1]) / CLOCK_PERIOD)
-    osc_hz = PERIODS / (cycles * CLOCK_PERIOD)
+    if len(clocked) < periods + 2:
+        raise MeasurementError(f"only {len(clocked)} rising edges at OSC, {periods + 2} needed")
+    cycles = round((clocked[periods + 1] - clocked[1]) / CLOCK_PERIOD)
+    osc_hz = periods / (cycles * CLOCK_PERIOD)
 
     # FREQUENCY AT THE OUTPUT, SAME WINDOW
     output = rising_edges(time, differential, 0.0, HYSTERESIS_V)
     output = output[output > clocked[0]]
-    if len(output) < PERIODS + 1:
-        raise MeasurementError(f"only {len(output)} rising edges at the output, {PERIODS + 1} needed")
-    start, end = output[0], output[PERIODS]
-    output_hz = PERIODS / (end - start)
+    if len(output) < periods + 1:
+        raise MeasurementError(f"only {len(output)} rising edges at the output, {periods + 1} needed")
+    start, end = output[0], output[periods]
+    output_hz = periods / (end - start)
 
     # OSC's edges follow the output's by up to a clock cycle, so their window is shifted half a period.
-    shift = (end - start) / PERIODS / 2
+    shift = (end - start) / periods / 2
     in_window = clocked[(clocked > start + shift) & (clocked <= end + shift)]
-    edge_error = abs(len(in_window) - PERIODS)
+    edge_error = abs(len(in_window) - periods)
     return cycles, osc_hz, output_hz, start, end, edge_error
 
 

@@ -1,60 +1,32 @@
-* jasper-biquad qscreen: setting 2 from rest with OSC, then the count ratio with Q moved element by element
+* jasper-biquad qscreen: setting 2 from rest, and its first periods read at OSC
 .include spice/jb_network.spice
 .include spice/jb_biquad.spice
 
 .param rsource=200
+.param clock_on=22u
 
 * Gear integration, as in the osc bench, so that the comparator's latch does not ring.
 .options method=gear
-
-* SEGMENTS
-* QT falls for each setting 1 segment and rises for each setting 2 segment. At the start of each
-* altered segment the control section stops the run and scales the network's own devices with
-* alter, so that every sample keeps its mismatch. Its stop times and segments.txt follow this table.
-*   start (us)  setting  network
-*   2           2        nominal
-*   50          1        nominal
-*   86          2        RQ +10 %, Q +10 %
-*   112         1        C1 x 0.81, Q -10 %
-*   136         2        C1 x 0.81, Q -10 %
-*   162         1        R3 x 0.8, Q +11.8 %
-*   186         2        R3 x 0.8, Q +11.8 %
-*   212         1        C1 x 1.2, Q +9.5 %
-*   236         2        C1 x 1.2, Q +9.5 %
-*   262         1        R2 x 0.8, Q +11.8 %
-*   286         2        R2 x 0.8, Q +11.8 %
-*   312         1        C2 x 1.2, Q -8.7 %
-*   336         2        C2 x 1.2, Q -8.7 %
-*   362         2        RQ -10 %, Q -10 %, setting 2 alone
-*   388         filter   C2 x 1.235, Q -10 %, TEST and QT low
-*   394         2        C2 x 1.235, Q -10 %, from rest, the slowest start
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * CONTROLS, REAL EDGES BEHIND 100 OHM
-* TEST and QT rise together from filter mode, so setting 2 starts from rest. CLK runs over 16 periods
-* of that first segment alone.
+* TEST and QT rise together from filter mode, so setting 2 starts from rest. CLK runs from 22 us to
+* the end of the run, over 8 periods of setting 2 and the edges that arm the count. The
+* qscreen_later bench reads 8 later periods.
 vpd pd_drive 0 0
-vtest test_drive 0 pwl(0 0 2u 0 2.0002u {vdd} 388u {vdd} 388.0002u 0 394u 0 394.0002u {vdd})
-vqt qt_drive 0 pwl(0 0 2u 0 2.0002u {vdd} 50u {vdd}
-+ 50.0002u 0 86u 0 86.0002u {vdd} 112u {vdd}
-+ 112.0002u 0 136u 0 136.0002u {vdd} 162u {vdd}
-+ 162.0002u 0 186u 0 186.0002u {vdd} 212u {vdd}
-+ 212.0002u 0 236u 0 236.0002u {vdd} 262u {vdd}
-+ 262.0002u 0 286u 0 286.0002u {vdd} 312u {vdd}
-+ 312.0002u 0 336u 0 336.0002u {vdd} 388u {vdd}
-+ 388.0002u 0 394u 0 394.0002u {vdd})
-vclk clk_drive 0 pulse(0 {vdd} 16u 0.15n 0.15n 9.85n 20n 1700)
+vtest test_drive 0 pwl(0 0 2u 0 2.0002u {vdd})
+vqt qt_drive 0 pwl(0 0 2u 0 2.0002u {vdd})
+vclk clk_drive 0 pulse(0 {vdd} {clock_on} 0.15n 0.15n 9.85n 20n)
 rpd pd_drive pd 100
 rtest test_drive test 100
 rqt qt_drive qt 100
 rclk clk_drive clk 100
 
 * INPUT, DRIVING STAGE AT VDD/2 WITH 10 MV DIFFERENTIAL HELD
-* R1 opens each time TEST rises, so the input no longer reaches the oscillator. The 10 mV held in filter
-* mode (before 2 us and from 388 to 394 us) leaves the integrators a differential state to grow from,
-* which the symmetric netlist would lack.
+* R1 opens as TEST rises, so the input no longer reaches the oscillator. The 10 mV held in filter
+* mode leaves the integrators a differential state to grow from, which the symmetric netlist would lack.
 vinp inp_drive 0 {vdd/2+5m}
 vinn inn_drive 0 {vdd/2-5m}
 rinp inp_drive inp {rsource}
@@ -70,142 +42,30 @@ xosc_load osc 0 0 vdd vdd osc_b sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(osc)
 
-* UNITS OF THE NETWORK
-set rq_units = ( xrqp_1 xrqp_2 xrqp_3 xrqp_4 xrqp_5 xrqp_6 xrqp_7 xrqn_1 xrqn_2 xrqn_3 xrqn_4 xrqn_5 xrqn_6 xrqn_7 )
-set r2_units = ( xr2p_1 xr2p_2 xr2p_3 xr2p_4 xr2p_5 xr2p_6 xr2p_7 xr2p_8 xr2p_9 xr2p_10 xr2n_1 xr2n_2 xr2n_3 xr2n_4 xr2n_5 xr2n_6 xr2n_7 xr2n_8 xr2n_9 xr2n_10 )
-set r3_units = ( xr3p_1 xr3p_2 xr3p_3 xr3p_4 xr3p_5 xr3p_6 xr3p_7 xr3p_8 xr3p_9 xr3p_10 xr3n_1 xr3n_2 xr3n_3 xr3n_4 xr3n_5 xr3n_6 xr3n_7 xr3n_8 xr3n_9 xr3n_10 )
-set c1_units = ( xc1p_1 xc1p_2 xc1p_3 xc1p_4 xc1n_1 xc1n_2 xc1n_3 xc1n_4 )
-set c2_units = ( xc2p_1 xc2p_2 xc2p_3 xc2p_4 xc2n_1 xc2n_2 xc2n_3 xc2n_4 )
-
-stop when time = 86u
-stop when time = 112u
-stop when time = 162u
-stop when time = 212u
-stop when time = 262u
-stop when time = 312u
-stop when time = 362u
-stop when time = 388u
-tran 1n 430u 0 5n
-
-* RQ +10 %, Q +10 %
-foreach unit $rq_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * 1.1
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * 1.1
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
+* CLK costs most of the run, so the run stops every 2 us from 34 us on once OSC has risen 11 times,
+* one more than the post script counts; the slowest corner runs on to 46 us.
+stop when time = 34u
+stop when time = 36u
+stop when time = 38u
+stop when time = 40u
+stop when time = 42u
+stop when time = 44u
+tran 1n 46u 0 5n
+repeat 6
+  let high = v(osc) gt (v(vdd)[0] / 2)
+  let points = length(high)
+  let rises = high[1,points-1] - high[0,points-2]
+  let osc_rises = mean(rises gt 0.5) * (points - 1)
+  if osc_rises < 11
+    resume
+  end
 end
-resume
-
-* C1 X 0.81, Q -10 %
-foreach unit $rq_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * (1 / 1.1)
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * (1 / 1.1)
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
-end
-foreach unit $c1_units
-  let value = @c.x1.xnetwork.{$unit}.c1[capacitance] * 0.81
-  alter @c.x1.xnetwork.{$unit}.c1[capacitance] = value
-end
-resume
-
-* R3 X 0.8, Q +11.8 %
-foreach unit $c1_units
-  let value = @c.x1.xnetwork.{$unit}.c1[capacitance] * (1 / 0.81)
-  alter @c.x1.xnetwork.{$unit}.c1[capacitance] = value
-end
-foreach unit $r3_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * 0.8
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * 0.8
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
-end
-resume
-
-* C1 X 1.2, Q +9.5 %
-foreach unit $r3_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * (1 / 0.8)
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * (1 / 0.8)
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
-end
-foreach unit $c1_units
-  let value = @c.x1.xnetwork.{$unit}.c1[capacitance] * 1.2
-  alter @c.x1.xnetwork.{$unit}.c1[capacitance] = value
-end
-resume
-
-* R2 X 0.8, Q +11.8 %
-foreach unit $c1_units
-  let value = @c.x1.xnetwork.{$unit}.c1[capacitance] * (1 / 1.2)
-  alter @c.x1.xnetwork.{$unit}.c1[capacitance] = value
-end
-foreach unit $r2_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * 0.8
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * 0.8
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
-end
-resume
-
-* C2 X 1.2, Q -8.7 %
-foreach unit $r2_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * (1 / 0.8)
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * (1 / 0.8)
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
-end
-foreach unit $c2_units
-  let value = @c.x1.xnetwork.{$unit}.c1[capacitance] * 1.2
-  alter @c.x1.xnetwork.{$unit}.c1[capacitance] = value
-end
-resume
-
-* RQ -10 %, Q -10 %, SETTING 2 ALONE
-foreach unit $c2_units
-  let value = @c.x1.xnetwork.{$unit}.c1[capacitance] * (1 / 1.2)
-  alter @c.x1.xnetwork.{$unit}.c1[capacitance] = value
-end
-foreach unit $rq_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * 0.9
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * 0.9
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
-end
-resume
-
-* C2 X 1.235, Q -10 %, FROM REST
-foreach unit $rq_units
-  let value = @r.x1.xnetwork.{$unit}.rbody[resistance] * (1 / 0.9)
-  alter @r.x1.xnetwork.{$unit}.rbody[resistance] = value
-  let value = @r.x1.xnetwork.{$unit}.rhead[resistance] * (1 / 0.9)
-  alter @r.x1.xnetwork.{$unit}.rhead[resistance] = value
-end
-foreach unit $c2_units
-  let value = @c.x1.xnetwork.{$unit}.c1[capacitance] * 1.235
-  alter @c.x1.xnetwork.{$unit}.c1[capacitance] = value
-end
-resume
+let stop_time = time[length(time) - 1]
 
 * RECORD FOR THE POST SCRIPT
 let differential = v(outp) - v(outn)
 wrdata qscreen_wave.txt differential v(osc) v(vdd)
 echo "start 2e-6 s2 nominal" > segments.txt
-echo "start 50e-6 s1 nominal" >> segments.txt
-echo "start 86e-6 s2 rq_high" >> segments.txt
-echo "start 112e-6 s1 c1_low" >> segments.txt
-echo "start 136e-6 s2 c1_low" >> segments.txt
-echo "start 162e-6 s1 r3_low" >> segments.txt
-echo "start 186e-6 s2 r3_low" >> segments.txt
-echo "start 212e-6 s1 c1_high" >> segments.txt
-echo "start 236e-6 s2 c1_high" >> segments.txt
-echo "start 262e-6 s1 r2_low" >> segments.txt
-echo "start 286e-6 s2 r2_low" >> segments.txt
-echo "start 312e-6 s1 c2_high" >> segments.txt
-echo "start 336e-6 s2 c2_high" >> segments.txt
-echo "start 362e-6 s2 rq_low" >> segments.txt
-echo "start 388e-6 filter rest" >> segments.txt
-echo "start 394e-6 s2 c2_low" >> segments.txt
-echo "start 430e-6 end end" >> segments.txt
+echo "start $&stop_time end end" >> segments.txt
 .endc
 .end

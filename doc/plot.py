@@ -110,9 +110,9 @@ def main(argv=None):
     try:
         plot_response(args.runs, os.path.join(args.out, "frequency_response.png"))
         plot_oscillation(args.runs, os.path.join(args.out, "oscillation.png"))
-        # Setting 2 from rest is the qscreen run's first segment, with CLK running from 16 us.
+        # Setting 2 from rest is the qscreen run, with CLK running from 22 us; it stops at 34 us or later.
         plot_oscillation(args.runs, os.path.join(args.out, "oscillation_setting_2.png"), setting_2_path(args.runs),
-                         end=50, window=(40, 46))
+                         window=(28, 34))
     except PlotError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

@@ -64,10 +64,14 @@ planted faults).
 
 ### Q screen (test setting 2)
 
-The Q screen's figures come from the qratio bench (setting 1 from TEST at 2 us, then setting 2
-from QT at 48 us, CLK held low), the qscreen bench (setting 2 from rest with CLK running, then the
-network's elements moved one at a time) and the input_move bench (both settings with the input
-stepped while oscillating), all on the transistors, and the model bench.
+The Q screen's figures come from the qratio bench (setting 1 from TEST at 2 us, then setting 2 from
+QT at 48 us, CLK held low), the qscreen and qscreen_later benches (setting 2 from rest, with CLK
+running over two windows of 8 periods), the qscreen_raised and qscreen_lowered benches (the
+network's elements moved one at a time, up and down in Q, with CLK held low, each against its own
+nominal pair of settings) and the input_move bench (both settings with the input stepped while
+oscillating), all on the transistors, and the model bench. The rows of the four qscreen benches come
+from `signoff sim` runs at each corner after the Q screen's runs were split into four decks (design
+notes, "The qscreen bench's time-out"), not from CI's run at 56a8b78.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -79,16 +83,17 @@ stepped while oscillating), all on the transistors, and the model bench.
 | osc_input_move, setting 1 with the input stepped to 100 mV, common mode + 0.1 V | -0.2 to +0.2 % | 0.0000 | 0.0000 | 0.0000 | input_move, transistors |
 | q_input_move, the count ratio, the same step | -0.2 to +0.2 % | -0.0002 | -0.0003 | -0.0001 | input_move, transistors |
 | q_start, setting 2 settled from rest (TEST and QT together) | at most 50 us | 6.7 | 8.4 | 5.4 | qscreen, transistors |
-| q_low_start, the same at C2 x 1.235 (Q -10 %) | at most 50 us | 14.0 | 17.4 | 14.2 | qscreen, transistors |
-| q_edge_error, OSC edges against output periods | at most 0 | 0 | 0 | 0 | qscreen, transistors |
-| q_high_reads, ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.259 | 1.263 | 1.254 | qscreen, transistors |
-| q_low_reads, ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.626 | 1.630 | 1.624 | qscreen, transistors |
-| q_low_amplitude at C1 x 0.81 | at least 0.4 Vppd | 0.78 | 0.73 | 0.78 | qscreen, transistors |
-| q_sign_rq, ratio's move at RQ x 0.9 | at least +2 % | +40.4 | +40.1 | +40.2 | qscreen, transistors |
-| q_sign_r2, R2 x 0.8 | at most -2 % | -9.3 | -9.7 | -9.5 | qscreen, transistors |
-| q_sign_r3, R3 x 0.8 | at most -2 % | -9.6 | -9.6 | -9.4 | qscreen, transistors |
-| q_sign_c1, C1 x 1.2 | at most -2 % | -6.2 | -6.2 | -6.4 | qscreen, transistors |
-| q_sign_c2, C2 x 1.2 | at least +2 % | +10.2 | +10.0 | +10.5 | qscreen, transistors |
+| q_low_start, the same at C2 x 1.235 (Q -10 %) | at most 50 us | 14.0 | 17.4 | 14.2 | qscreen_lowered, transistors |
+| q_edge_error, OSC edges against output periods, first 8 periods (CLK from 22 us) | at most 0 | 0 | 0 | 0 | qscreen, transistors |
+| q_edge_error_later, the same over 8 later periods (CLK from 44 us) | at most 0 | 0 | 0 | 0 | qscreen_later, transistors |
+| q_high_reads, ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.259 | 1.263 | 1.254 | qscreen_raised, transistors |
+| q_low_reads, ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.627 | 1.629 | 1.625 | qscreen_lowered, transistors |
+| q_low_amplitude at C1 x 0.81 | at least 0.4 Vppd | 0.78 | 0.73 | 0.78 | qscreen_lowered, transistors |
+| q_sign_rq, ratio's move at RQ x 0.9 | at least +2 % | +40.4 | +40.2 | +40.2 | qscreen_lowered, transistors |
+| q_sign_r2, R2 x 0.8 | at most -2 % | -9.7 | -9.7 | -9.5 | qscreen_raised, transistors |
+| q_sign_r3, R3 x 0.8 | at most -2 % | -9.6 | -9.6 | -9.4 | qscreen_raised, transistors |
+| q_sign_c1, C1 x 1.2 | at most -2 % | -6.3 | -6.2 | -6.4 | qscreen_raised, transistors |
+| q_sign_c2, C2 x 1.2 | at least +2 % | +10.1 | +10.0 | +10.5 | qscreen_lowered, transistors |
 | model_ratio, count ratio, model against transistors | -0.5 to +0.5 % | 0.363 | 0.386 | 0.273 | model |
 | model_fosc2, setting 2's frequency | -3 to +3 % | -0.266 | -0.423 | -0.140 | model |
 
@@ -483,7 +488,7 @@ the network's unit is 2 kOhm (W = 2.85 um, L = 16.32 um), and RX and the limiter
 | `make fault_transistors` | three of the campaign's faults on the transistors at tt, for the campaign's report |
 | `make study` | runs the count-limit study and writes study/report.md, limits.txt and count_histogram.png |
 | `make study_mutations` | runs the study's tests against mutations of its code and writes study/mutations.md |
-| `make curves` | runs the ac bench at three corners and the osc bench at tt, and writes the datasheet's plots |
+| `make curves` | runs the ac bench at three corners and the osc and qscreen benches at tt, and writes the datasheet's plots |
 | `make -j3 counter_runs` | the counter against the transistors through both settings at tt, ss_cold and ff_hot, outside CI |
 | `make counter_q_runs` | the same at tt alone |
 

@@ -173,10 +173,10 @@ limits at these moves:
 A test of both settings holds TEST high throughout, and the counter raises QT after the first count
 (see "Sequence"). Setting 2 settles within 1 % of its amplitude at most 4.7 us after QT at the CI
 corners and the crossings (qratio), and 6.7 us after TEST and QT rise together from filter mode
-(14.0 us for a part at Q -10 % from C2, qscreen at tt), inside the counter's 2500-cycle hold-off.
+(14.0 us for a part at Q -10 % from C2; qscreen and qscreen_lowered at tt), inside the counter's 2500-cycle hold-off.
 
-The transistors' figures of setting 2 (qratio, input_move and qscreen benches in CI's run at
-56a8b78, and the mismatch runs at two more seeds outside CI):
+The transistors' figures of setting 2 (qratio and input_move benches in CI's run at 56a8b78, the four
+qscreen benches in `signoff sim` runs at each corner outside CI, and the mismatch runs at two more seeds outside CI):
 
 | Figure | Limit of the own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -184,9 +184,9 @@ The transistors' figures of setting 2 (qratio, input_move and qscreen benches in
 | count ratio's move with the input stepped to 100 mV, common mode + 0.1 V (%) | -0.2 to +0.2 | -0.0002 | -0.0003 | -0.0001 |
 | count ratio over 16 mismatch samples at tt | sigma/mean at most 1.08 % | 0.31 % (CI), 0.28 and 0.24 % (seeds 211, 307) | | |
 | ratio at RQ x 1.1 (Q +10 %) | at most 1.42 | 1.259 | 1.263 | 1.254 |
-| ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.626 | 1.630 | 1.624 |
-| ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +40.4, -9.3, -9.6, -6.2, +10.2 | +40.1, -9.7, -9.6, -6.2, +10.0 | +40.2, -9.5, -9.4, -6.4, +10.5 |
-| OSC edges against output periods in setting 2 | 0 | 0 | 0 | 0 |
+| ratio at C1 x 0.81 (Q -10 %) | at least 1.48 | 1.627 | 1.629 | 1.625 |
+| ratio's move at RQ x 0.9, R2 x 0.8, R3 x 0.8, C1 x 1.2, C2 x 1.2 (%) | signs of the Q error | +40.4, -9.7, -9.6, -6.3, +10.1 | +40.2, -9.7, -9.6, -6.2, +10.0 | +40.2, -9.5, -9.4, -6.4, +10.5 |
+| OSC edges against output periods in setting 2, 16 periods in two windows of 8 | 0 | 0 | 0 | 0 |
 
 ### Fault coverage
 
@@ -281,8 +281,8 @@ input, and OSC while CLK runs, from the osc bench at tt (the run stops once OSC 
 
 ![Oscillation and OSC](oscillation.png)
 
-Setting 2 from rest, TEST and QT rising together at 2 us, and OSC while CLK runs from 16 us, from
-the first segment of the qscreen bench at tt:
+Setting 2 from rest, TEST and QT rising together at 2 us, and OSC while CLK runs from 22 us, from
+the qscreen bench at tt:
 
 ![Setting 2 and OSC](oscillation_setting_2.png)
 

@@ -641,3 +641,26 @@ in test mode that step never reaches the integrators, and the exactly symmetric 
 to grow from. The benches and the model decks now hold the 10 mV from the start, so the filter
 carries a differential state when TEST rises. Four mismatch samples with the input held at
 exactly VDD/2 started from their own offsets and settled 10.5 to 12.6 us after TEST at tt.
+
+## The qscreen bench's time-out
+
+The Q screen's transistor runs began as one deck: setting 2 from rest with CLK running for 34 us,
+then fourteen segments with the network's elements altered, 430 us in all. On a machine where the
+spec check took twice as long as before, that run at tt and ss_cold had not finished after its 25
+minutes, and its 11 rows read no value. CLK costs most of the time, because each of its edges at
+50 MHz sets the comparator deciding and the step shrinks with it. Beside seven other runs on the
+same machine, 16 us of setting 2 took 31 s of analysis with CLK held low, and 2 us more with CLK
+running took 105 s (ngspice's own count: 3,247 time points against 10,527). A first split kept
+the 16 counted periods in one deck with CLK from 16 us, and that deck also ran past 25 minutes at
+tt and ss_cold there.
+
+The runs are now four decks that run side by side, and their rows come first among the project's
+own, so that they start early:
+- qscreen and qscreen_later start setting 2 from rest and read 8 periods each at OSC, with CLK from
+  22 us and from 44 us, so that 16 periods are read in all. Each stops once OSC has risen 11 times.
+- qscreen_raised and qscreen_lowered move the elements up and down in Q with CLK held low, each
+  against its own nominal pair of settings.
+
+At the three corners qscreen and qscreen_later took 13 to 20 minutes with eleven runs on the 8
+cores, and qscreen_raised and qscreen_lowered 5 to 7 minutes with four to eight; every row met its
+limit (signoff sim, one corner a run).
