@@ -58,9 +58,10 @@ Every figure below comes from CI's run, `.ci/run` on a clean clone of main, whic
 signoff/biquad.toml` (and signoff/ota.toml for the drawn OTA), unless the row says otherwise. In it
 jb_ota is its extracted layout (capacitance only, fingers merged, see below) and the other leaves
 are schematics; signoff prints such rows as met "on the schematic", because the macro as a whole is
-not drawn. Model rows compare the Verilog-A model with those transistors. That run was at 56a8b78 and
-ended in SIGNOFF PASS for signoff/ota.toml and for signoff/biquad.toml (67 of 67 rows, 5 of 5
-planted faults).
+not drawn. Model rows compare the Verilog-A model with those transistors. That run was at 1b76b66 and
+ended in SIGNOFF PASS for signoff/ota.toml and for signoff/biquad.toml (68 of 68 rows, 5 of 5
+planted faults). Every figure outside the four qscreen benches is the same to the last digit as in
+CI's run at 4c15492 (values.csv compared).
 
 ### Q screen (test setting 2)
 
@@ -69,9 +70,8 @@ QT at 48 us, CLK held low), the qscreen and qscreen_later benches (setting 2 fro
 running over two windows of 8 periods), the qscreen_raised and qscreen_lowered benches (the
 network's elements moved one at a time, up and down in Q, with CLK held low, each against its own
 nominal pair of settings) and the input_move bench (both settings with the input stepped while
-oscillating), all on the transistors, and the model bench. The rows of the four qscreen benches come
-from `signoff sim` runs at each corner after the Q screen's runs were split into four decks (design
-notes, "The qscreen bench's time-out"), not from CI's run at 56a8b78.
+oscillating), all on the transistors, and the model bench. The Q screen runs as four decks so that
+no run is long (design notes, "The qscreen bench's time-out").
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -187,19 +187,17 @@ again on the network with R1 opening in test mode (all but the model bench, whos
 the study); their figures, misses too, are in the design review ("Crossings with R1 open in test
 mode"), and signoff/pending lists the misses.
 
-A whole `.ci/run` on a clean clone of main at 56a8b78, with an empty HOME, took 50 minutes of wall
-time on 8 cores (3015 s: signoff/biquad.toml's spec check 2631 s and its planted faults 252 s),
-past the 30 minutes that CI aims at. The machine was not idle: the counter's run against the
-transistors took one core throughout, and three further mismatch runs shared it for its first 20
-minutes. A second run at 8c3075b, on the idle machine, ended in SIGNOFF PASS for both
-configurations in 43 minutes (2560 s: spec check 2211 s, planted faults 242 s) with every figure
-the same to the last digit. In both runs the qscreen bench, whose three runs take about 12 minutes
-each, started near the end and set the tail; signoff does not start the benches in the order in
-which the configuration lists them, so listing qscreen first did not move it.
-Two later runs at 4c15492, a change to the datasheet alone, on a machine where the spec check ran about
-twice as long (4386 s and 4423 s), took 86 and 84 minutes and ended in SIGNOFF FAIL for
-signoff/biquad.toml: qscreen at tt and ss_cold had not finished after its 25 minutes, so its 11 rows
-gave no value. The other 56 rows gave the same figures in both runs, and the planted faults passed.
+CI's wall time depends on the machine, and it is past the 30 minutes that CI aims at. A whole
+`.ci/run` on a clean clone of main at 8c3075b, with an empty HOME, took 43 minutes on an idle
+machine with 8 cores (2560 s: signoff/biquad.toml's spec check 2211 s, planted faults 242 s). On a
+machine about twice as slow, two runs at 4c15492 took 86 and 84 minutes and failed: the one qscreen
+deck of that time had not finished after its 25 minutes at tt and ss_cold. The Q screen now runs as
+four shorter decks, and the osc and power benches have signoff's longest time-out of 30 minutes
+(design notes, "The qscreen bench's time-out"). On a slower machine again, `.ci/run` at 1b76b66
+took 109 minutes (6514 s: spec check 5695 s, planted faults 582 s) and ended in SIGNOFF PASS for
+both configurations. There the longest runs were osc at ss_cold (1360 s), power at ss_cold (1282 s)
+and qscreen_later at ss_cold (1211 s). Runs start in the order of the rows that need them, locked rows
+first, so the Q screen's rows come first among the project's own.
 The logic and flow rows sit at one corner, because the counter's benches and the flow are digital
 runs that no analog corner bears on.
 

@@ -176,7 +176,7 @@ corners and the crossings (qratio), and 6.7 us after TEST and QT rise together f
 (14.0 us for a part at Q -10 % from C2; qscreen and qscreen_lowered at tt), inside the counter's 2500-cycle hold-off.
 
 The transistors' figures of setting 2 (qratio and input_move benches in CI's run at 56a8b78, the four
-qscreen benches in `signoff sim` runs at each corner outside CI, and the mismatch runs at two more seeds outside CI):
+qscreen benches in CI's run at 1b76b66, and the mismatch runs at two more seeds outside CI):
 
 | Figure | Limit of the own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -664,3 +664,10 @@ own, so that they start early:
 At the three corners qscreen and qscreen_later took 13 to 20 minutes with eleven runs on the 8
 cores, and qscreen_raised and qscreen_lowered 5 to 7 minutes with four to eight; every row met its
 limit (signoff sim, one corner a run).
+
+CI's run on a clean clone of 5bc1022, on a machine slower again, then stopped the osc bench at
+ss_cold after its 20 minutes; osc at tt took 931 s and power 1018 to 1141 s. The osc bench's
+locked rows read 16 counted periods in one run, so it can't be split in the same way, and edges of
+0.5 ns in place of 0.15 ns at CLK left the cost as it was (10,949 time points against 10,527 over
+2 us of CLK in setting 2). The osc and power benches now have signoff's longest time-out, 30
+minutes; the time-out only stops a hung run, and no figure or limit changed.
