@@ -1300,3 +1300,62 @@ osc_error now sits about half a point nearer zero than at seeds 23 and 31 before
 to -1.51 %), as setting 1 moved toward the -3 dB corner, and its spread within a seed is the same
 0.5 to 0.6 points. The count ratio's spread is below the 0.31 % of the default seed before the
 change.
+
+Mismatch at seeds 419 and 547, Q screen in four decks
+-----------------------------------------------------
+
+After the Q screen's runs were split into four decks, the mismatch benches were run once more
+outside CI, 16 samples each at tt (``signoff sim signoff/biquad.toml BENCH --corner tt --samples 16
+--seed N``, jb_ota extracted, the other leaves as schematics). The split changes no deck of these
+benches, so the runs draw new samples of the same circuit. Not every osc sample finished:
+
+- At seed 419 four osc samples (5, 7, 8 and 9) stopped at the osc bench's time-out, then 20
+  minutes, while eleven runs shared the 8 cores; the other 12 are in the table.
+- At seed 547 the osc bench ran five runs at a time and was stopped after 9 of its 16 samples had
+  finished; the other 7 were not run to the end.
+
+Every sample that finished met every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Bound
+     - Seed 419
+     - Seed 547
+   * - osc_error over the samples (%)
+     - -5 to +5
+     - -1.21 to -0.90 (12 samples)
+     - -1.41 to -0.96 (9 samples)
+   * - osc_edge_error, every sample that finished
+     - 0
+     - 0
+     - 0
+   * - q_ratio over the samples
+     - 1.42 to 1.48
+     - 1.4429 to 1.4595
+     - 1.4437 to 1.4580
+   * - q_ratio sigma/mean (%)
+     - at most 1.08
+     - 0.26
+     - 0.28
+   * - setting 1 settling after TEST (us)
+     -
+     - 7.9 to 11.0
+     - 7.9 to 11.0
+   * - osc_runts, every sample
+     - 0
+     - 0
+     - 0
+   * - osc_band over the samples (uV)
+     - at most 7
+     - 0 to 0
+     - 0 to 3
+   * - comparator offset (mV)
+     -
+     - -6.55 to 8.64
+     - -4.22 to 7.02
+
+The count ratio's spread stays near the 0.24 to 0.31 % of seeds 211 and 307 and CI's seed, and
+osc_error within the -1.62 to -0.85 % of seeds 211 and 307.
